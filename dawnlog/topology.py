@@ -1,0 +1,81 @@
+# ============================================================================
+# topology.py  Devices and nets of the pixel block cells
+# ============================================================================
+
+from dataclasses import dataclass
+
+PIXELS_PER_COLUMN = 5
+
+
+@dataclass(frozen=True)
+class Device:
+    name:  str
+    kind:  str
+    pins:  tuple    # drain gate source body, or top and bottom plate
+    role:  str
+
+
+# ----------------------------------------------------------------------------
+# log_pixel
+# ----------------------------------------------------------------------------
+
+PIXEL_PORTS = ("VPD", "VDD", "VSS", "PDW", "PDD", "MODE", "RSB", "VBREF", "REF", "COL")
+
+PIXEL_DEVICES = (
+    Device("PD",   "pfet_01v8",     ("PDD", "PDW",   "VPD", "PDW"), "photodetector, gate and well tied"),
+    Device("MN1",  "nfet_01v8",     ("PDD", "MODE",  "LOG", "VSS"), "signal switch"),
+    Device("MP2",  "pfet_01v8_hvt", ("LOG", "MODE",  "REF", "VDD"), "reference switch"),
+    Device("MP1",  "pfet_01v8",     ("REF", "VBREF", "VDD", "VDD"), "reference segment"),
+    Device("MN2",  "nfet_01v8",     ("LOG", "LOG",   "VSS", "VSS"), "subthreshold load"),
+    Device("MP3",  "pfet_01v8_lvt", ("VSS", "LOG",   "SF",  "SF"),  "source follower, well tied to source"),
+    Device("MP4",  "pfet_01v8",     ("COL", "RSB",   "SF",  "VDD"), "row select"),
+    Device("CLOG", "pfet_01v8",     ("VDD", "LOG",   "VDD", "VDD"), "MOS capacitor on LOG"),
+)
+
+# ----------------------------------------------------------------------------
+# scds_column
+# ----------------------------------------------------------------------------
+
+COLUMN_PORTS = ("VDD", "VSS", "COL", "IBIAS", "IREF", "VCLAMP", "CLAMP", "SEL", "OUT")
+
+COLUMN_DEVICES = (
+    Device("MBIAS", "pfet_01v8",     ("IBIAS",  "IBIAS",  "VDD",    "VDD"), "bias master"),
+    Device("MREF",  "pfet_01v8",     ("IREF",   "IREF",   "VDD",    "VDD"), "reference master"),
+    Device("MLOAD", "pfet_01v8",     ("COL",    "IBIAS",  "VDD",    "VDD"), "column load"),
+    Device("MSRC",  "pfet_01v8",     ("BUF",    "IBIAS",  "VDD",    "VDD"), "buffer current source"),
+    Device("MBUF",  "pfet_01v8_lvt", ("VSS",    "X",      "BUF",    "BUF"), "column buffer, well tied to source"),
+    Device("CH",    "cap_mim_m3_1",  ("X",      "COL"),                     "hold capacitor, top plate on X"),
+    Device("MCLN",  "nfet_01v8",     ("X",      "CLAMP",  "VCLAMP", "VSS"), "SW1 n side"),
+    Device("MCLP",  "pfet_01v8",     ("X",      "CLAMPB", "VCLAMP", "VDD"), "SW1 p side"),
+    Device("MCIN",  "nfet_01v8",     ("CLAMPB", "CLAMP",  "VSS",    "VSS"), "clamp inverter"),
+    Device("MCIP",  "pfet_01v8",     ("CLAMPB", "CLAMP",  "VDD",    "VDD"), "clamp inverter"),
+    Device("MSLN",  "nfet_01v8",     ("OUT",    "SEL",    "BUF",    "VSS"), "SW2 n side"),
+    Device("MSLP",  "pfet_01v8",     ("OUT",    "SELB",   "BUF",    "VDD"), "SW2 p side"),
+    Device("MSIN",  "nfet_01v8",     ("SELB",   "SEL",    "VSS",    "VSS"), "select inverter"),
+    Device("MSIP",  "pfet_01v8",     ("SELB",   "SEL",    "VDD",    "VDD"), "select inverter"),
+)
+
+# ----------------------------------------------------------------------------
+# pixel_column
+# ----------------------------------------------------------------------------
+
+PER_PIXEL_PORTS = ("PDW", "PDD", "MODE", "RSB")
+
+COLUMN_TOP_PORTS = ("VPD", "VDD", "VSS", "IBIAS", "IREF", "VCLAMP", "CLAMP", "SEL", "OUT", "COL")
+
+
+def pixel_column_ports():
+    ports = list(COLUMN_TOP_PORTS)
+    for index in range(PIXELS_PER_COLUMN):
+        ports += [f"{name}{index}" for name in PER_PIXEL_PORTS]
+    return tuple(ports)
+
+
+def pixel_connections(index):
+    """Nets of pixel INDEX in pixel_column, in PIXEL_PORTS order."""
+    shared = {"VPD": "VPD", "VDD": "VDD", "VSS": "VSS", "VBREF": "IREF",
+              "REF": "REF", "COL": "COL"}
+    return tuple(shared.get(port, f"{port}{index}") for port in PIXEL_PORTS)
+
+
+DEVICES = {device.name: device for device in PIXEL_DEVICES + COLUMN_DEVICES}
