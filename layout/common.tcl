@@ -1,0 +1,396 @@
+# ============================================================================
+# common.tcl  Drawing helpers shared by the Dawnlog layouts
+# ============================================================================
+
+namespace eval dawnlog {
+    namespace export *
+    variable grid 0.005
+    variable device
+    array set device {}
+
+    # Generator rules, mirrored from the kit's device generator
+    variable rule
+    array set rule {
+        diff_to_contact      0.145
+        contact              0.17
+        diff_surround        0.06
+        poly_surround        0.08
+        li_surround          0.08
+        well_surround        0.18
+        min_effective_length 0.185
+        nfet_poly_contact    0.275
+        pfet_poly_contact    0.32
+        diff_poly_space      0.075
+    }
+}
+
+# ----------------------------------------------------------------------------
+# Cells and units
+# ----------------------------------------------------------------------------
+
+proc dawnlog::on_grid {value} {
+    variable grid
+    return [format %.3f [expr {round($value / $grid) * $grid}]]
+}
+
+proc dawnlog::read_sizes {} {
+    if {![info exists ::env(SIZES)]} {
+        error "SIZES does not name a sizes file"
+    }
+    uplevel #0 [list source $::env(SIZES)]
+}
+
+proc dawnlog::size {name} {
+    if {![info exists ::device($name)]} {
+        error "no size for device $name in $::env(SIZES)"
+    }
+    return $::device($name)
+}
+
+# Start the cell afresh, so that a copy left from an earlier run is not read
+proc dawnlog::open_cell {name} {
+    drc off
+    file delete -force $name.mag
+    if {[lsearch [cellname list allcells] (UNNAMED)] >= 0} {
+        cellname rename (UNNAMED) $name
+    }
+    load $name
+    box values 0 0 0 0
+}
+
+# Read the box in microns.  Restore the old units afterwards, because the
+# kit's drawing procedures read the box in internal units.
+proc dawnlog::box_um {} {
+    set saved [lindex [units] 0]
+    units microns
+    set values [box values]
+    units $saved
+    return $values
+}
+
+proc dawnlog::set_box {x1 y1 x2 y2} {
+    box values [on_grid $x1]um [on_grid $y1]um [on_grid $x2]um [on_grid $y2]um
+}
+
+proc dawnlog::rect {layer x1 y1 x2 y2} {
+    if {$x1 > $x2} {lassign [list $x2 $x1] x1 x2}
+    if {$y1 > $y2} {lassign [list $y2 $y1] y1 y2}
+    set_box $x1 $y1 $x2 $y2
+    paint $layer
+}
+
+# ----------------------------------------------------------------------------
+# Wires and vias
+# ----------------------------------------------------------------------------
+
+# Straight wire of given width between two points on one axis, its ends
+# grown by half the width so that wires meeting at a corner overlap.
+proc dawnlog::line {layer width x1 y1 x2 y2} {
+    set half [expr {$width / 2.0}]
+    if {$x1 == $x2} {
+        rect $layer [expr {$x1 - $half}] [expr {min($y1, $y2) - $half}] \
+                    [expr {$x1 + $half}] [expr {max($y1, $y2) + $half}]
+    } elseif {$y1 == $y2} {
+        rect $layer [expr {min($x1, $x2) - $half}] [expr {$y1 - $half}] \
+                    [expr {max($x1, $x2) + $half}] [expr {$y1 + $half}]
+    } else {
+        error "line $layer from ($x1, $y1) to ($x2, $y2) is not straight"
+    }
+}
+
+# Wire that turns once, first along x and then along y
+proc dawnlog::line_xy {layer width x1 y1 x2 y2} {
+    line $layer $width $x1 $y1 $x2 $y1
+    line $layer $width $x2 $y1 $x2 $y2
+}
+
+# Local interconnect to metal 1 contact centred at a point.  Metal 1 covers
+# the cut by 0.06 along the given axis and 0.03 across it.
+proc dawnlog::mcon {x y {axis x}} {
+    set h 0.085
+    rect mcon [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+    if {$axis eq "x"} {
+        rect m1 [expr {$x - $h - 0.06}] [expr {$y - $h - 0.03}] \
+                [expr {$x + $h + 0.06}] [expr {$y + $h + 0.03}]
+    } else {
+        rect m1 [expr {$x - $h - 0.03}] [expr {$y - $h - 0.06}] \
+                [expr {$x + $h + 0.03}] [expr {$y + $h + 0.06}]
+    }
+}
+
+# Row of contacts along a local interconnect bar, one cut area per span
+proc dawnlog::mcon_bar {x1 x2 y} {
+    set h 0.085
+    rect mcon $x1 [expr {$y - $h}] $x2 [expr {$y + $h}]
+    rect m1 [expr {$x1 - 0.06}] [expr {$y - $h - 0.03}] \
+            [expr {$x2 + 0.06}] [expr {$y + $h + 0.03}]
+}
+
+# Metal 1 to metal 2 via centred at a point, metal 2 grown along y and
+# metal 1 along x as the kit's via procedure does
+proc dawnlog::via1 {x y} {
+    set h 0.13
+    rect via1 [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+    rect m2 [expr {$x - $h}] [expr {$y - $h - 0.05}] [expr {$x + $h}] [expr {$y + $h + 0.05}]
+    rect m1 [expr {$x - $h - 0.05}] [expr {$y - $h}] [expr {$x + $h + 0.05}] [expr {$y + $h}]
+}
+
+# ----------------------------------------------------------------------------
+# Taps
+# ----------------------------------------------------------------------------
+
+# Horizontal tap strip between x1 and x2 centred on y, with its contact row
+# and local interconnect.  Kind is ptap (substrate) or ntap (well).
+proc dawnlog::tap_row {kind x1 x2 y} {
+    if {$kind eq "ptap"} {
+        set diff psd
+        set contact psc
+    } else {
+        set diff nsd
+        set contact nsc
+    }
+    rect $diff $x1 [expr {$y - 0.145}] $x2 [expr {$y + 0.145}]
+    rect $contact [expr {$x1 + 0.12}] [expr {$y - 0.085}] [expr {$x2 - 0.12}] [expr {$y + 0.085}]
+    rect li [expr {$x1 + 0.04}] [expr {$y - 0.085}] [expr {$x2 - 0.04}] [expr {$y + 0.085}]
+}
+
+# Vertical tap strip between y1 and y2 centred on x
+proc dawnlog::tap_column {kind x y1 y2} {
+    if {$kind eq "ptap"} {
+        set diff psd
+        set contact psc
+    } else {
+        set diff nsd
+        set contact nsc
+    }
+    rect $diff [expr {$x - 0.145}] $y1 [expr {$x + 0.145}] $y2
+    rect $contact [expr {$x - 0.085}] [expr {$y1 + 0.12}] [expr {$x + 0.085}] [expr {$y2 - 0.12}]
+    rect li [expr {$x - 0.085}] [expr {$y1 + 0.04}] [expr {$x + 0.085}] [expr {$y2 - 0.04}]
+}
+
+# ----------------------------------------------------------------------------
+# Devices
+# ----------------------------------------------------------------------------
+
+# Place one kit transistor named as in the sizes file, centred at (x, y).
+# Mirror 1 flips it left to right so that its drain is on the right.
+proc dawnlog::place_device {name x y {mirror 0} args} {
+    variable device
+    set size  [size $name]
+    set kind  [dict get $size kind]
+    set w     [dict get $size w]
+    set l     [dict get $size l]
+    set nf    [dict get $size nf]
+    set shape [shape $name]
+
+    box values 0 0 0 0
+    magic::gencell sky130::sky130_fd_pr__$kind $name w $w l $l nf $nf \
+        guard 0 topc 1 botc 1 viagate 0 viasrc 100 viadrn 100 {*}$args
+    select cell $name
+    if {$mirror} {sideways}
+    lassign [box_um] x1 y1 x2 y2
+
+    set width  [expr {$x2 - $x1}]
+    set height [expr {$y2 - $y1}]
+    if {abs($width - 2 * [dict get $shape half_width]) > 0.006 ||
+        abs($height - 2 * [dict get $shape half_height]) > 0.006} {
+        error "$name: generated size $width x $height differs from the expected shape"
+    }
+
+    set dx [on_grid [expr {$x - ($x1 + $x2) / 2.0}]]
+    set dy [on_grid [expr {$y - ($y1 + $y2) / 2.0}]]
+    if {$dx >= 0} {move e ${dx}um} else {move w [expr {-$dx}]um}
+    if {$dy >= 0} {move n ${dy}um} else {move s [expr {-$dy}]um}
+    select clear
+
+    set device($name) [dict merge $shape [dict create x $x y $y mirror $mirror \
+        kind $kind w $w l $l nf $nf]]
+    return $device($name)
+}
+
+# Outline of a generated transistor about its centre.  Poly contacts sit
+# above and below the channel, so the shape is symmetric on both axes.
+proc dawnlog::device_shape {kind w l nf} {
+    variable rule
+    set pfet [string match pfet* $kind]
+    set gate_length $l
+    if {$nf > 1 && $l < $rule(min_effective_length)} {
+        set gate_length $rule(min_effective_length)
+    }
+    set pitch [expr {$gate_length + 2 * $rule(diff_to_contact)}]
+    set diff_half [expr {$nf * $pitch / 2.0 + $rule(diff_to_contact)}]
+
+    set to_contact [expr {$pfet ? $rule(pfet_poly_contact) : $rule(nfet_poly_contact)}]
+    set poly_contact_width [expr {$rule(contact) + 2 * $rule(poly_surround)}]
+    set stem [expr {$to_contact - $poly_contact_width / 2.0}]
+    set grow [expr {$rule(diff_poly_space) - $stem}]
+    if {$l < $poly_contact_width && $grow > 0} {
+        set to_contact [expr {$to_contact + $grow}]
+    }
+    set contact_y [expr {$w / 2.0 + $to_contact}]
+    set half_height [expr {$contact_y + $rule(contact) / 2.0 + $rule(poly_surround)}]
+
+    # The generator grows the well from the gate poly, contacts included
+    set half_width $diff_half
+    if {$pfet} {
+        set half_width  [expr {$diff_half + $rule(well_surround)}]
+        set half_height [expr {$contact_y + $rule(well_surround)}]
+    }
+    set cut [expr {max($l - 2 * $rule(poly_surround), $rule(contact))}]
+    return [dict create pfet $pfet pitch $pitch diff_half $diff_half \
+        contact_y $contact_y half_width $half_width half_height $half_height \
+        gate_li_half [expr {$cut / 2.0 + $rule(li_surround)}]]
+}
+
+proc dawnlog::shape {name} {
+    set size [size $name]
+    return [device_shape [dict get $size kind] [dict get $size w] \
+        [dict get $size l] [dict get $size nf]]
+}
+
+# One dimension of a device before it is placed
+proc dawnlog::extent {name key} {
+    return [dict get [shape $name] $key]
+}
+
+proc dawnlog::device {name} {
+    variable device
+    return $device($name)
+}
+
+proc dawnlog::field {name key} {
+    variable device
+    return [dict get $device($name) $key]
+}
+
+# Source and drain stripe j (0 at the drain end) as an x position
+proc dawnlog::x_stripe {name j} {
+    set d [device $name]
+    set offset [expr {($j - [dict get $d nf] / 2.0) * [dict get $d pitch]}]
+    if {[dict get $d mirror]} {set offset [expr {-$offset}]}
+    return [on_grid [expr {[dict get $d x] + $offset}]]
+}
+
+proc dawnlog::x_drain {name} {return [x_stripe $name 0]}
+proc dawnlog::x_source {name} {return [x_stripe $name [field $name nf]]}
+
+proc dawnlog::stripes {name parity} {
+    set list {}
+    for {set j 0} {$j <= [field $name nf]} {incr j} {
+        if {$j % 2 == $parity} {lappend list [x_stripe $name $j]}
+    }
+    return $list
+}
+
+proc dawnlog::drains {name} {return [stripes $name 0]}
+proc dawnlog::sources {name} {return [stripes $name 1]}
+
+proc dawnlog::x_gate {name k} {
+    set d [device $name]
+    set offset [expr {($k - ([dict get $d nf] - 1) / 2.0) * [dict get $d pitch]}]
+    if {[dict get $d mirror]} {set offset [expr {-$offset}]}
+    return [on_grid [expr {[dict get $d x] + $offset}]]
+}
+
+# Poly contact row above (1) or below (-1) the channel
+proc dawnlog::y_gate {name side} {
+    set d [device $name]
+    return [on_grid [expr {[dict get $d y] + $side * [dict get $d contact_y]}]]
+}
+
+proc dawnlog::top {name} {
+    return [on_grid [expr {[field $name y] + [field $name half_height]}]]
+}
+
+proc dawnlog::bottom {name} {
+    return [on_grid [expr {[field $name y] - [field $name half_height]}]]
+}
+
+proc dawnlog::left {name} {
+    return [on_grid [expr {[field $name x] - [field $name half_width]}]]
+}
+
+proc dawnlog::right {name} {
+    return [on_grid [expr {[field $name x] + [field $name half_width]}]]
+}
+
+proc dawnlog::diff_top {name} {
+    return [on_grid [expr {[field $name y] + [field $name w] / 2.0}]]
+}
+
+proc dawnlog::diff_bottom {name} {
+    return [on_grid [expr {[field $name y] - [field $name w] / 2.0}]]
+}
+
+proc dawnlog::diff_left {name} {
+    return [on_grid [expr {[field $name x] - [field $name diff_half]}]]
+}
+
+proc dawnlog::diff_right {name} {
+    return [on_grid [expr {[field $name x] + [field $name diff_half]}]]
+}
+
+# Local interconnect bar joining every poly contact of one row.  With span
+# "stripes" it reaches over the outer stripes too, for contacts down to them.
+proc dawnlog::gate_bar {name side {span gates}} {
+    set nf [field $name nf]
+    if {$span eq "stripes"} {
+        set half 0.085
+        set a [x_stripe $name 0]
+        set b [x_stripe $name $nf]
+    } else {
+        set half [field $name gate_li_half]
+        set a [x_gate $name 0]
+        set b [x_gate $name [expr {$nf - 1}]]
+    }
+    set y [y_gate $name $side]
+    rect li [expr {min($a, $b) - $half}] [expr {$y - 0.085}] \
+            [expr {max($a, $b) + $half}] [expr {$y + 0.085}]
+}
+
+proc dawnlog::require_single_finger {args} {
+    foreach name $args {
+        set nf [dict get [size $name] nf]
+        if {$nf != 1} {
+            error "$name has $nf fingers; this floorplan draws it with one"
+        }
+    }
+}
+
+# ----------------------------------------------------------------------------
+# Labels and output
+# ----------------------------------------------------------------------------
+
+proc dawnlog::pin {name index layer x1 y1 x2 y2} {
+    set_box $x1 $y1 $x2 $y2
+    label $name c $layer
+    port make $index
+}
+
+# Record the abutment box in the cell so that arrays can be stepped by it
+proc dawnlog::set_outline {x1 y1 x2 y2} {
+    set saved [lindex [units] 0]
+    set_box $x1 $y1 $x2 $y2
+    units internal
+    property FIXED_BBOX [box values]
+    units $saved
+}
+
+proc dawnlog::outline {cell} {
+    set saved [lindex [units] 0]
+    set bbox [cellname list property $cell FIXED_BBOX]
+    units internal
+    box values {*}$bbox
+    set values [box_um]
+    units $saved
+    return $values
+}
+
+proc dawnlog::finish {name} {
+    select clear
+    box values 0 0 0 0
+    save $name
+    writeall force
+    file mkdir ../gds
+    gds write ../gds/$name.gds
+}
