@@ -2,15 +2,53 @@
 # Makefile  Sizing, netlists and layouts of the Dawnlog blocks
 # ============================================================================
 
-PYTHON  ?= python3
 PDK_ROOT ?= /opt/pdk
-PDK     ?= sky130A
+PDK      ?= sky130A
+export PDK_ROOT PDK
+
+PYTHON_BASE ?= $(shell command -v python3.11 || ls /root/.pyenv/versions/3.11*/bin/python3.11 2>/dev/null | head -n 1 || command -v python3)
+VENV     = .venv
+PYTHON   = $(VENV)/bin/python
+DAWNLOG  = $(VENV)/bin/dawnlog
 MAGIC    = magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/sky130A.magicrc
 SIZES    = build/logpixel/sizes.tcl
+CELLS    = log_pixel scds_column pixel_column
+GDS      = $(foreach cell,$(CELLS),build/gds/$(cell).gds)
+
+.PHONY: all build cells layouts test characterise clean
+
+all: build layouts
+
+# ----------------------------------------------------------------------------
+# Python environment
+# ----------------------------------------------------------------------------
+
+$(VENV)/stamp: pyproject.toml
+	$(PYTHON_BASE) -m venv $(VENV)
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -e '.[test]'
+	touch $@
+
+# ----------------------------------------------------------------------------
+# Sizing and netlists
+# ----------------------------------------------------------------------------
+
+build: $(SIZES)
+
+$(SIZES): designs/logpixel.toml dawnlog/*.py dawnlog/data/devices.toml $(VENV)/stamp
+	$(DAWNLOG) build designs/logpixel.toml --cells build/cells
+
+# Committed schematics, held equal to the built ones by sign-off
+cells: $(SIZES)
+	cp build/cells/*.spice cells/
+
+characterise: $(VENV)/stamp
+	$(DAWNLOG) characterise designs/logpixel.toml
 
 # ----------------------------------------------------------------------------
 # Layouts
 # ----------------------------------------------------------------------------
+
+layouts: $(GDS)
 
 build/gds/log_pixel.gds: layout/log_pixel.tcl layout/common.tcl $(SIZES)
 	mkdir -p build/magic build/gds
@@ -23,3 +61,14 @@ build/gds/scds_column.gds: layout/scds_column.tcl layout/common.tcl $(SIZES)
 build/gds/pixel_column.gds: layout/pixel_column.tcl build/gds/log_pixel.gds build/gds/scds_column.gds
 	mkdir -p build/magic build/gds
 	cd build/magic && SIZES=../logpixel/sizes.tcl $(MAGIC) ../../layout/pixel_column.tcl
+
+# ----------------------------------------------------------------------------
+# Tests and sign-off
+# ----------------------------------------------------------------------------
+
+test: all
+	$(PYTHON) -m pytest -q
+	signoff run signoff/logpixel.toml
+
+clean:
+	rm -rf build

@@ -92,9 +92,10 @@ def model_library():
 
 
 def deck_header(corner):
+    """Models and temperature; gmin is lowered so that it does not mask leakage."""
     return (f".lib {model_library()} {corner.process}\n"
             f".temp {corner.temp:g}\n"
-            f".options nopage\n")
+            f".options nopage gmin=1e-15\n")
 
 
 FIGURE_LINE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+0-9.eE]+)\s*$")

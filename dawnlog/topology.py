@@ -28,7 +28,7 @@ PIXEL_DEVICES = (
     Device("MP1",  "pfet_01v8",     ("REF", "VBREF", "VDD", "VDD"), "reference segment"),
     Device("MN2",  "nfet_01v8",     ("LOG", "LOG",   "VSS", "VSS"), "subthreshold load"),
     Device("MP3",  "pfet_01v8_lvt", ("VSS", "LOG",   "SF",  "SF"),  "source follower, well tied to source"),
-    Device("MP4",  "pfet_01v8",     ("COL", "RSB",   "SF",  "VDD"), "row select"),
+    Device("MP4",  "pfet_01v8_lvt", ("COL", "RSB",   "SF",  "VDD"), "row select"),
     Device("CLOG", "pfet_01v8",     ("VDD", "LOG",   "VDD", "VDD"), "MOS capacitor on LOG"),
 )
 

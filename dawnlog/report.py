@@ -1,0 +1,55 @@
+# ============================================================================
+# report.py  Sizing report and machine-readable result
+# ============================================================================
+
+import json
+
+from .pixel import total_width, worst_budgets
+
+BUDGET_ORDER = ("load_ic", "headroom", "chain_swing", "hold_ratio", "clamp_window",
+                "clamp_switch", "kick", "leakage", "recovery", "column_current")
+
+
+def text(result):
+    lines = ["Sizes (w is one finger)", ""]
+    lines.append(f"  {'device':<7} {'w um':>7} {'l um':>7} {'nf':>3} {'W total':>8}")
+    for name, size in result.sizes.items():
+        lines.append(f"  {name:<7} {size['w']:>7.2f} {size['l']:>7.2f} {size.get('nf', 1):>3} "
+                     f"{total_width(size):>8.2f}")
+    lines += ["", "Bench biases", ""]
+    biases = result.biases
+    lines.append(f"  IBIAS  {biases['ibias_a'] * 1e9:8.1f} nA")
+    lines.append(f"  IREF   {biases['iref_a'] * 1e9:8.1f} nA")
+    lines.append(f"  VCLAMP {biases['vclamp_v']:8.3f} V")
+    lines += ["", "Budgets, every corner", ""]
+    corners = list(result.figures)
+    lines.append(f"  {'budget':<15}" + "".join(f"{name:>10}" for name in corners) + "   limit")
+    names = [name for name in BUDGET_ORDER if any(b.name == name for b in result.budgets)]
+    for name in names:
+        row = {b.corner: b for b in result.budgets if b.name == name}
+        first = next(iter(row.values()))
+        cells = ""
+        for corner in corners:
+            budget = row.get(corner)
+            cells += f"{'':>10}" if budget is None else f"{budget.show(budget.value) + (' ' if budget.met else '*'):>10}"
+        relation = "<=" if first.sense == "max" else ">="
+        lines.append(f"  {name:<15}{cells}   {relation} {first.show(first.limit)}")
+    lines += ["", "  * broken", "", "Worst corner of each budget", ""]
+    for budget in worst_budgets(result):
+        lines.append(f"  {budget.describe()}")
+    for note in result.notes:
+        lines.append(f"  note: {note}")
+    return "\n".join(lines)
+
+
+def write(result, folder):
+    data = {
+        "sizes":   result.sizes,
+        "biases":  result.biases,
+        "figures": result.figures,
+        "budgets": [{"name": b.name, "corner": b.corner, "value": b.value, "limit": b.limit,
+                     "sense": b.sense, "met": b.met} for b in result.budgets],
+        "warnings": result.warnings,
+    }
+    (folder / "sizing.json").write_text(json.dumps(data, indent=2) + "\n")
+    (folder / "sizing.txt").write_text(text(result) + "\n")
