@@ -54,7 +54,7 @@ build/gds/log_pixel.gds: layout/log_pixel.tcl layout/common.tcl $(SIZES)
 	mkdir -p build/magic build/gds
 	cd build/magic && SIZES=../logpixel/sizes.tcl $(MAGIC) ../../layout/log_pixel.tcl
 
-build/gds/scds_column.gds: layout/scds_column.tcl layout/common.tcl $(SIZES)
+build/gds/scds_column.gds: layout/scds_column.tcl $(SIZES)
 	mkdir -p build/magic build/gds
 	cd build/magic && SIZES=../logpixel/sizes.tcl $(MAGIC) ../../layout/scds_column.tcl
 

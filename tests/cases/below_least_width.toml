@@ -1,0 +1,6 @@
+block  = "logpixel"
+limits = "signoff/logpixel.limits.toml"
+
+[device.MN2]
+w = 0.2
+l = 1.0

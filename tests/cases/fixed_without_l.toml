@@ -1,0 +1,5 @@
+block  = "logpixel"
+limits = "signoff/logpixel.limits.toml"
+
+[device.CH]
+w = 5.0

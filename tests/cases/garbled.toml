@@ -1,0 +1,3 @@
+# Deliberately broken TOML for the input tests
+block = "logpixel
+limits = [

@@ -1,0 +1,6 @@
+block  = "logpixel"
+limits = "signoff/logpixel.limits.toml"
+
+[device.MN9]
+w = 1.0
+l = 1.0

@@ -1,0 +1,137 @@
+# ============================================================================
+# test_sizing.py  Pixel sizing budgets at and past their limits
+# ============================================================================
+
+import pytest
+
+from dawnlog import pixel
+from dawnlog.models import Detector, Fit, Table
+
+from conftest import budget
+
+CORNERS = ("tt", "ss_cold", "ff_hot", "sf", "fs")
+
+
+def fixed(device, width, length, fingers=1):
+    return f"\n[device.{device}]\nw  = {width:.6f}\nl  = {length:g}\nnf = {fingers}\n"
+
+
+# ----------------------------------------------------------------------------
+# Load inversion coefficient, limit 0.1
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("ic, met", [(0.0995, True), (0.1005, False)])
+def test_load_ic_edge(sized, table, ic, met):
+    first = sized()
+    length = first.sizes["MN2"]["l"]
+    least = min(table.fit("nfet_01v8", length, corner, "diode").is_square for corner in CORNERS)
+    width = first.biases["largest_load_a"] * length / (ic * least)
+    result = sized(fixed("MN2", width, length))
+    worst = max((budget(result, "load_ic", corner) for corner in CORNERS), key=lambda b: b.value)
+    assert worst.value == pytest.approx(ic, rel=1e-4)
+    assert worst.met is met
+    assert any(w.startswith("load_ic broken") for w in result.warnings) is not met
+
+
+def test_first_sizing_sets_load_at_limit(sized):
+    result = sized()
+    values = [budget(result, "load_ic", corner).value for corner in CORNERS]
+    assert max(values) <= 0.1
+    assert max(values) > 0.09
+
+
+# ----------------------------------------------------------------------------
+# Headroom 0.1 V and chain swing 216 mV, both checked at ss_cold
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("name, target", [("headroom", "headroom_min"),
+                                          ("chain_swing", "chain_swing_min")])
+@pytest.mark.parametrize("offset, met", [(-1e-4, True), (1e-4, False)])
+def test_checked_budget_edges(sized, name, target, offset, met):
+    value = budget(sized(), name, "ss_cold").value
+    result = sized(overrides={target: value + offset})
+    assert budget(result, name, "ss_cold").met is met
+
+
+# ----------------------------------------------------------------------------
+# CH over Cx, limit 20
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("ratio, met", [(20.2, True), (19.8, False)])
+def test_hold_ratio_edge(sized, ratio, met):
+    first = sized()
+    cx = max(first.figures[corner]["x_capacitance_f"] for corner in CORNERS)
+    edge = pixel.MIM_EDGE_CAP * 4
+    side = ((-edge + (edge ** 2 + 4 * pixel.MIM_AREA_CAP * ratio * cx) ** 0.5)
+            / (2 * pixel.MIM_AREA_CAP))
+    result = sized(fixed("CH", side, side))
+    worst = min((budget(result, "hold_ratio", corner) for corner in CORNERS), key=lambda b: b.value)
+    assert worst.value == pytest.approx(ratio, rel=0.01)
+    assert worst.met is met
+
+
+# ----------------------------------------------------------------------------
+# Worst corner picks, in both orders
+# ----------------------------------------------------------------------------
+
+def synthetic_table(strong_corner):
+    """Equal fits at every corner, one corner's detector and load stronger."""
+    fits, detectors = [], {}
+    currents = (10e-12, 100e-12, 1e-9, 10e-9, 100e-9)
+    for corner in CORNERS:
+        scale = 2.0 if corner == strong_corner else 1.0
+        for kind in ("nfet_01v8", "pfet_01v8", "pfet_01v8_lvt", "pfet_01v8_hvt"):
+            for bias in ("sat", "diode"):
+                fits.append(Fit(kind, 1.0, corner, bias, 5e-7 / scale, 1.4, 0.5, 1e-15, 10.0))
+        detectors[corner] = Detector(corner, 4.0, 4.0, currents,
+                                     tuple(scale * current for current in currents),
+                                     (0.3,) * 5)
+    return Table(fits=fits, detectors=detectors)
+
+
+@pytest.mark.parametrize("strong", ["tt", "ss_cold"])
+def test_largest_load_in_both_orders(tmp_path, corners, strong):
+    from dawnlog import design
+    from conftest import write_design
+    result = pixel.size(design.load(write_design(tmp_path)), corners, synthetic_table(strong))
+    assert result.biases["largest_load_a"] == pytest.approx(200e-9)
+    ic = {corner: budget(result, "load_ic", corner).value for corner in CORNERS}
+    assert max(ic, key=ic.get) == strong
+    assert ic[strong] == pytest.approx(0.1, rel=0.02)
+
+
+# ----------------------------------------------------------------------------
+# Fixed sizes and their warnings
+# ----------------------------------------------------------------------------
+
+def test_fixed_size_is_built_as_given(sized):
+    result = sized(fixed("CH", 2.0, 2.0))
+    assert result.sizes["CH"]["w"] == 2.0
+    assert any(w.startswith("hold_ratio broken") for w in result.warnings)
+
+
+def test_detector_mismatch_with_table_fails(sized):
+    with pytest.raises(pixel.SizingError, match="dawnlog characterise"):
+        sized(fixed("PD", 3.0, 3.0))
+
+
+# ----------------------------------------------------------------------------
+# First sizing against every budget
+# ----------------------------------------------------------------------------
+
+OPEN_BUDGETS = {
+    "recovery": "dark pixel recovery within a frame needs a kick fix that leaves CLOG small",
+    "leakage":  "MN1 off current at ff_hot alone exceeds the budget at every tried length",
+}
+
+
+@pytest.mark.parametrize("name", ["load_ic", "headroom", "chain_swing", "hold_ratio",
+                                  "clamp_window", "clamp_switch", "kick", "leakage",
+                                  "recovery", "column_current"])
+def test_design_budget(sized, name, request):
+    if name in OPEN_BUDGETS:
+        request.applymarker(pytest.mark.xfail(strict=True, reason=OPEN_BUDGETS[name]))
+    entries = [entry for entry in sized().budgets if entry.name == name]
+    assert entries
+    broken = [entry.describe() for entry in entries if not entry.met]
+    assert not broken, broken

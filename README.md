@@ -1,0 +1,36 @@
+# Dawnlog
+
+Dawnlog sizes SKY130 1.8 V analog blocks from equations, writes their schematic netlists and Magic layout scripts, and hands them to the `signoff` command for DRC, LVS, extraction and the specification table. The first block is a logarithmic pixel with simplified correlated double sampling: five pixels with gate and n-well tied PMOS photodetectors above one SCDS column cell.
+
+## 1 Set-up and use
+
+Two commands do all of the set-up and work, from the project's root.
+
+| Command | What it does |
+|---|---|
+| `make` | makes a Python environment in `.venv`, sizes `designs/logpixel.toml`, writes the netlists to `build/cells/` and the layouts to `build/gds/` |
+| `make test` | does all that `make` does, runs the pytest suite, then `signoff run signoff/logpixel.toml` whole, and fails when sign-off fails |
+
+`make cells` copies the built netlists over the committed ones in `cells/` after a change of sizes, and `make characterise` refits the device table `dawnlog/data/devices.toml` from ngspice sweeps at every corner of the locked limits.
+
+## 2 Tools the project needs
+
+The project needs the machine's `signoff` command, which is the project's sign-off. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list `signoff/pending`, and no block is released while that list holds a row. The flow also needs ngspice, Magic, netgen and KLayout on PATH, the SKY130 PDK under `PDK_ROOT` (default `/opt/pdk`, kit `sky130A`), Python 3.11 or newer, and `make`. `.ci/run` installs `make` and a Python with `venv` from Debian's packages where they are missing, and fails when any other tool is absent.
+
+## 3 Flow
+
+A design file holds the targets and any sizes fixed by hand. `dawnlog size` turns it into sizes and budgets, printed at every corner and written to `build/logpixel/sizing.json` and `sizing.txt`. `dawnlog build` also writes the three netlists and `build/logpixel/sizes.tcl`, which the Magic scripts under `layout/` read. A size fixed in the design file is built as given, with a warning for each budget that it breaks. A design file that is missing, cannot be parsed or names an unknown device stops the command with an error before anything is written.
+
+## 4 Repository
+
+The repository is laid out as follows.
+
+| Path | Contents |
+|---|---|
+| `dawnlog/` | device model and fits, sizing, budgets, netlist writer, command line |
+| `designs/` | design files |
+| `cells/` | generated schematics, held equal to the built ones by sign-off |
+| `layout/` | Magic Tcl layout scripts |
+| `signoff/` | sign-off configuration, the copied locked limits and the pending list |
+| `doc/` | design review |
+| `tests/` | pytest tests and their inputs in `tests/cases/` |
