@@ -1,3 +1,7 @@
+# ============================================================================
+# below_least_width.toml  Design fixing a width below the kit's least
+# ============================================================================
+
 block  = "logpixel"
 limits = "signoff/logpixel.limits.toml"
 

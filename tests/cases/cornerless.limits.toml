@@ -1,2 +1,6 @@
+# ============================================================================
+# cornerless.limits.toml  Limits with no corner
+# ============================================================================
+
 kind = "analog"
 kit  = "sky130"

@@ -1,3 +1,7 @@
+# ============================================================================
+# fixed_without_l.toml  Design fixing a width without a length
+# ============================================================================
+
 block  = "logpixel"
 limits = "signoff/logpixel.limits.toml"
 

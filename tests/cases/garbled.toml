@@ -1,3 +1,6 @@
-# Deliberately broken TOML for the input tests
+# ============================================================================
+# garbled.toml  Deliberately broken TOML for the input tests
+# ============================================================================
+
 block = "logpixel
 limits = [

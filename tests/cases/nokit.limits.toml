@@ -1,3 +1,7 @@
+# ============================================================================
+# nokit.limits.toml  Limits naming a kit that does not exist
+# ============================================================================
+
 kind = "analog"
 kit  = "nokit"
 

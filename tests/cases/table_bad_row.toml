@@ -1,3 +1,7 @@
+# ============================================================================
+# table_bad_row.toml  Device table row without is_square
+# ============================================================================
+
 [[fit]]
 kind   = "nfet_01v8"
 length = 1.0

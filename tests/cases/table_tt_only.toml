@@ -1,3 +1,7 @@
+# ============================================================================
+# table_tt_only.toml  Device table with one tt fit
+# ============================================================================
+
 [[fit]]
 kind      = "nfet_01v8"
 length    = 1.0

@@ -1,3 +1,7 @@
+# ============================================================================
+# text_target.toml  Design with a target given as text
+# ============================================================================
+
 block  = "logpixel"
 limits = "signoff/logpixel.limits.toml"
 

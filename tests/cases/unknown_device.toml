@@ -1,3 +1,7 @@
+# ============================================================================
+# unknown_device.toml  Design fixing a device the block lacks
+# ============================================================================
+
 block  = "logpixel"
 limits = "signoff/logpixel.limits.toml"
 

@@ -1,3 +1,7 @@
+# ============================================================================
+# unknown_key.toml  Design with an unknown target
+# ============================================================================
+
 block  = "logpixel"
 limits = "signoff/logpixel.limits.toml"
 
