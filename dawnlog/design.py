@@ -2,12 +2,11 @@
 # design.py  Design files: targets, choices and fixed sizes
 # ============================================================================
 
-import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
 from . import topology
-from .kit import DEVICE_KINDS
+from .kit import DEVICE_KINDS, read_toml
 
 
 class DesignError(Exception):
@@ -123,12 +122,7 @@ def _fixed_sizes(data, path):
 
 def load(path):
     path = Path(path)
-    if not path.is_file():
-        raise DesignError(f"design file not found: {path}")
-    try:
-        data = tomllib.loads(path.read_text())
-    except tomllib.TOMLDecodeError as error:
-        raise DesignError(f"design file {path} cannot be parsed: {error}") from None
+    data = read_toml(path, "design file", DesignError)
     unknown = sorted(set(data) - {"block", "limits", "targets", "choices", "device"})
     if unknown:
         raise DesignError(f"{path}: unknown keys {', '.join(unknown)}")

@@ -51,15 +51,21 @@ class Corner:
         return thermal_voltage(self.temp)
 
 
+def read_toml(path, what, error_class, hint=""):
+    """A TOML file, or error_class saying it is missing or garbled."""
+    path = Path(path)
+    if not path.is_file():
+        raise error_class(f"{what} not found: {path}{hint}")
+    try:
+        return tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as error:
+        raise error_class(f"{what} {path} cannot be parsed: {error}") from None
+
+
 def read_corners(limits_path):
     """Corners of a locked limits file, in file order."""
     path = Path(limits_path)
-    if not path.is_file():
-        raise KitError(f"limits file not found: {path}")
-    try:
-        data = tomllib.loads(path.read_text())
-    except tomllib.TOMLDecodeError as error:
-        raise KitError(f"limits file {path} cannot be parsed: {error}") from None
+    data = read_toml(path, "limits file", KitError)
     if data.get("kit") != KIT_NAME:
         raise KitError(f"limits file {path} names kit {data.get('kit')!r}, "
                        f"Dawnlog knows only {KIT_NAME!r}")

@@ -3,11 +3,11 @@
 # ============================================================================
 
 import math
-import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
 from . import ekv
+from .kit import read_toml
 
 
 class ModelError(Exception):
@@ -100,13 +100,7 @@ class Detector:
 # ----------------------------------------------------------------------------
 
 def load(path):
-    path = Path(path)
-    if not path.is_file():
-        raise ModelError(f"device table not found: {path}; run `dawnlog characterise`")
-    try:
-        data = tomllib.loads(path.read_text())
-    except tomllib.TOMLDecodeError as error:
-        raise ModelError(f"device table {path} cannot be parsed: {error}") from None
+    data = read_toml(path, "device table", ModelError, "; run `dawnlog characterise`")
     try:
         fits = [Fit(kind=row["kind"], length=float(row["length"]), corner=row["corner"],
                     bias=row["bias"], is_square=float(row["is_square"]), n=float(row["n"]),

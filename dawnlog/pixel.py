@@ -296,24 +296,20 @@ class PixelSizer:
         fit = self.fit(device, corner)
         return current / fit.early if fit.early > 0 else 0.0
 
-    def follower_gain(self, corner):
-        current = self.choices["column_current"]
-        fit = self.fit("MP3", corner)
+    def source_follower_gain(self, follower, load, current, corner):
+        """Well tied to the source, so only the two output conductances load gm."""
+        fit = self.fit(follower, corner)
         gm = ekv.transconductance(current, fit.is_square, fit.n, self.corners[corner].ut,
-                                  ratio(self.sizes["MP3"]))
-        # Well tied to the source, so gm alone drives; gds of follower and load load it
-        conductance = (self.output_conductance("MP3", corner, current)
-                       + self.output_conductance("MLOAD", corner, current))
+                                  ratio(self.sizes[follower]))
+        conductance = (self.output_conductance(follower, corner, current)
+                       + self.output_conductance(load, corner, current))
         return gm / (gm + conductance)
 
+    def follower_gain(self, corner):
+        return self.source_follower_gain("MP3", "MLOAD", self.choices["column_current"], corner)
+
     def buffer_gain(self, corner):
-        current = self.choices["buffer_current"]
-        fit = self.fit("MBUF", corner)
-        gm = ekv.transconductance(current, fit.is_square, fit.n, self.corners[corner].ut,
-                                  ratio(self.sizes["MBUF"]))
-        conductance = (self.output_conductance("MBUF", corner, current)
-                       + self.output_conductance("MSRC", corner, current))
-        return gm / (gm + conductance)
+        return self.source_follower_gain("MBUF", "MSRC", self.choices["buffer_current"], corner)
 
     def buffer_vsg(self, corner):
         fit = self.fit("MBUF", corner)
