@@ -13,7 +13,6 @@ namespace eval dawnlog {
     array set rule {
         diff_to_contact      0.145
         contact              0.17
-        diff_surround        0.06
         poly_surround        0.08
         li_surround          0.08
         well_surround        0.18
@@ -376,21 +375,76 @@ proc dawnlog::set_outline {x1 y1 x2 y2} {
     units $saved
 }
 
-proc dawnlog::outline {cell} {
-    set saved [lindex [units] 0]
-    set bbox [cellname list property $cell FIXED_BBOX]
-    units internal
-    box values {*}$bbox
-    set values [box_um]
-    units $saved
-    return $values
+# Abutment box of a cell and its bounding box, both in its own microns.
+# The abutment box is the bounding box when the cell records none.  This
+# loads the cell, so read frames before opening the parent.
+proc dawnlog::frame {cell} {
+    load $cell
+    box values 0 0 0 0
+    select top cell
+    set bounds [box_um]
+    select clear
+    set outline $bounds
+    if {![catch {property FIXED_BBOX} bbox] && [llength $bbox] == 4} {
+        set saved [lindex [units] 0]
+        units internal
+        box values {*}$bbox
+        units $saved
+        set outline [box_um]
+    }
+    return [list $outline $bounds]
 }
 
-proc dawnlog::finish {name} {
+# Labelled pins of a cell as name, layer and rectangle in its own microns
+proc dawnlog::pins {cell names} {
+    load $cell
+    box values 0 0 0 0
+    set result [dict create]
+    foreach name $names {
+        if {[catch {findlabel $name}]} {
+            error "$cell has no label $name"
+        }
+        set area [box_um]
+        select area
+        set layer {}
+        foreach entry [lindex [what -list] 1] {
+            lassign $entry text label_layer owner
+            if {$text eq $name && $owner eq {}} {set layer $label_layer}
+        }
+        select clear
+        if {$layer eq {}} {
+            error "$cell: label $name is not on a layer of the cell itself"
+        }
+        dict set result $name [list $layer {*}$area]
+    }
+    return $result
+}
+
+# Place an instance of a cell, given its frame, with the lower left corner
+# of its abutment box at (x, y)
+proc dawnlog::place_cell {cell frame name x y} {
+    lassign $frame outline bounds
+    lassign $outline ox1 oy1
+    lassign $bounds bx1 by1
+    box values 0 0 0 0
+    set use [getcell $cell]
+    select cell $use
+    identify $name
+    select cell $name
+    lassign [box_um] ix1 iy1
+    set dx [on_grid [expr {$x + $bx1 - $ox1 - $ix1}]]
+    set dy [on_grid [expr {$y + $by1 - $oy1 - $iy1}]]
+    if {$dx >= 0} {move e ${dx}um} else {move w [expr {-$dx}]um}
+    if {$dy >= 0} {move n ${dy}um} else {move s [expr {-$dy}]um}
+    select clear
+}
+
+# Write the cell, its generated devices too unless told "alone", and GDS
+proc dawnlog::finish {name {scope all}} {
     select clear
     box values 0 0 0 0
     save $name
-    writeall force
+    if {$scope ne "alone"} {writeall force}
     file mkdir ../gds
     gds write ../gds/$name.gds
 }

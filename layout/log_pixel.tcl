@@ -139,7 +139,11 @@ set ref_x [on_grid [expr {([x_drain MP1] + [x_source MP2]) / 2.0}]]
 line m1 $wire_width [x_drain MP1] $middle_y [x_source MP2] $middle_y
 via1 $ref_x $middle_y
 
-set vdd_x [on_grid [expr {[x_source MP1] - 0.45}]]
+# Supply well tap under the VDD drop keeps the middle row within latch-up reach
+set vdd_x [on_grid [expr {[x_source MP1] - 0.6}]]
+set vdd_half [expr {max([field MP1 w] / 2.0, 0.25)}]
+tap_column ntap $vdd_x [expr {$middle_y - $vdd_half}] [expr {$middle_y + $vdd_half}]
+mcon $vdd_x $middle_y y
 line m1 $wire_width $vdd_x $middle_y [x_source MP1] $middle_y
 via1 $vdd_x $middle_y
 
@@ -187,16 +191,20 @@ foreach x [concat [drains CLOG] [sources CLOG]] {
 # Outline, supply well and rails
 # ----------------------------------------------------------------------------
 
-set width 0
 set vss_x [on_grid [expr {$mp3_right + 0.5}]]
+set width 0
 foreach x [list [right CLOG] $mp3_right [right MP4] [expr {$vss_x + $bus_width}]] {
     set width [expr {max($width, $x)}]
 }
 set width [on_grid [expr {$width + $margin}]]
-set well_top [on_grid [expr {$vdd_y + $tap_half + 0.18}]]
-set height   [on_grid [expr {$well_top + $margin}]]
 
-set well_left  [expr {min([left CLOG], [left MP1])}]
+# Stacked pixels put this supply well above the next pixel's lowest well
+set well_top  [on_grid [expr {$vdd_y + $tap_half + 0.18}]]
+set low_well  [expr {min([bottom PD], $mp3_low)}]
+set top_space [expr {max($margin, $well_space - $low_well)}]
+set height    [on_grid [expr {$well_top + $top_space}]]
+
+set well_left  [expr {min([left CLOG], [left MP1], $vdd_x - $tap_half - 0.18)}]
 set well_right [expr {max([right CLOG], [right MP4])}]
 rect nwell $well_left $well_y $well_right $well_top
 
@@ -210,6 +218,7 @@ rect m1 $margin [expr {$vss_y - 0.15}] [expr {$width - $margin}] [expr {$vss_y +
 via1 $vdd_x $vdd_y
 via1 $vss_x $vss_y
 
+# Row select leaves on the right edge
 set rsb_y [y_gate MP4 1]
 rect m1 [x_gate MP4 0] [expr {$rsb_y - $edge}] $width [expr {$rsb_y + $edge}]
 
