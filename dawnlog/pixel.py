@@ -175,7 +175,7 @@ class PixelSizer:
         segment = self.reference_total / SEGMENTS
         length = self.choices["reference_length"]
         fit = self.table.fit("pfet_01v8", length, "tt")
-        # Moderate inversion for matching with a short reference line
+        # Inversion coefficient of four at tt, for matching of the segments
         width = max(0.42, segment / (4.0 * fit.is_square) * length)
         size = self.place("MP1", dict(fingers(width), l=length))
         self.place("MREF", dict(size))
@@ -457,7 +457,7 @@ class PixelSizer:
         saturation = ekv.saturation_voltage(self.choices["buffer_current"], source_fit.is_square,
                                             corner.ut, ratio(self.sizes["MSRC"]))
         high = corner.vdd - saturation - self.buffer_vsg(name) - span
-        low = self.targets["clamp_margin"]
+        low = 0.0
         figures["x_span_v"] = span
         return low, high
 

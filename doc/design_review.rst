@@ -105,9 +105,10 @@ committed device table, not simulations.
        buffer leave no VCLAMP that serves both at ss_cold.
      - moderate
      - SW1 is a transmission gate and the buffer a pfet_01v8_lvt follower
-       in its own well. Dawnlog centres VCLAMP (0.248 V) in the window of
-       every corner and checks that SW1 conducts there. The margin is
-       198 mV at the worst corner.
+       in its own well. Dawnlog centres VCLAMP (0.223 V) in the window of
+       every corner, from VSS up to the top that keeps the buffer's current
+       source saturated, and checks that SW1 conducts there. The margin is
+       223 mV at the worst corner.
      - ``test_design_budget[clamp_window]`` and
        ``test_design_budget[clamp_switch]``. The readout bench at ss_cold
        and ff_hot is not built yet.

@@ -140,14 +140,15 @@ proc dawnlog::via1 {x y} {
 
 # Horizontal tap strip between x1 and x2 centred on y, with its contact row
 # and local interconnect.  Kind is ptap (substrate) or ntap (well).
-proc dawnlog::tap_row {kind x1 x2 y} {
+proc dawnlog::tap_layers {kind} {
     if {$kind eq "ptap"} {
-        set diff psd
-        set contact psc
-    } else {
-        set diff nsd
-        set contact nsc
+        return {psd psc}
     }
+    return {nsd nsc}
+}
+
+proc dawnlog::tap_row {kind x1 x2 y} {
+    lassign [tap_layers $kind] diff contact
     rect $diff $x1 [expr {$y - 0.145}] $x2 [expr {$y + 0.145}]
     rect $contact [expr {$x1 + 0.12}] [expr {$y - 0.085}] [expr {$x2 - 0.12}] [expr {$y + 0.085}]
     rect li [expr {$x1 + 0.04}] [expr {$y - 0.085}] [expr {$x2 - 0.04}] [expr {$y + 0.085}]
@@ -155,13 +156,7 @@ proc dawnlog::tap_row {kind x1 x2 y} {
 
 # Vertical tap strip between y1 and y2 centred on x
 proc dawnlog::tap_column {kind x y1 y2} {
-    if {$kind eq "ptap"} {
-        set diff psd
-        set contact psc
-    } else {
-        set diff nsd
-        set contact nsc
-    }
+    lassign [tap_layers $kind] diff contact
     rect $diff [expr {$x - 0.145}] $y1 [expr {$x + 0.145}] $y2
     rect $contact [expr {$x - 0.085}] [expr {$y1 + 0.12}] [expr {$x + 0.085}] [expr {$y2 - 0.12}]
     rect li [expr {$x - 0.085}] [expr {$y1 + 0.04}] [expr {$x + 0.085}] [expr {$y2 - 0.04}]
