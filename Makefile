@@ -58,7 +58,7 @@ build/gds/scds_column.gds: layout/scds_column.tcl $(SIZES)
 	mkdir -p build/magic build/gds
 	cd build/magic && SIZES=../logpixel/sizes.tcl $(MAGIC) ../../layout/scds_column.tcl
 
-build/gds/pixel_column.gds: layout/pixel_column.tcl build/gds/log_pixel.gds build/gds/scds_column.gds
+build/gds/pixel_column.gds: layout/pixel_column.tcl layout/common.tcl build/gds/log_pixel.gds build/gds/scds_column.gds
 	mkdir -p build/magic build/gds
 	cd build/magic && SIZES=../logpixel/sizes.tcl $(MAGIC) ../../layout/pixel_column.tcl
 
