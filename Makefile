@@ -35,7 +35,7 @@ $(VENV)/stamp: pyproject.toml
 build: $(SIZES)
 
 $(SIZES): designs/logpixel.toml dawnlog/*.py dawnlog/data/devices.toml $(VENV)/stamp
-	$(DAWNLOG) build designs/logpixel.toml --cells build/cells
+	$(DAWNLOG) build designs/logpixel.toml
 
 # Committed schematics, held equal to the built ones by sign-off
 cells: $(SIZES)

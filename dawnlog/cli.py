@@ -13,10 +13,6 @@ from . import kit, models, netlist, pixel, report
 TABLE = Path(__file__).parent / "data" / "devices.toml"
 
 
-def build_folder(design):
-    return Path("build") / design.block
-
-
 # ----------------------------------------------------------------------------
 # Commands
 # ----------------------------------------------------------------------------
@@ -38,7 +34,7 @@ def command_size(arguments):
     result = pixel.size(design, corners, table)
     for warning in result.warnings:
         print(f"warning: {warning}", file=sys.stderr)
-    folder = build_folder(design)
+    folder = Path(arguments.folder) / design.block
     folder.mkdir(parents=True, exist_ok=True)
     report.write(result, folder)
     print(report.text(result))
@@ -66,7 +62,8 @@ def main(argv=None):
         sub = commands.add_parser(name, help=text)
         sub.add_argument("design")
         sub.add_argument("--table", default=TABLE)
-        sub.add_argument("--cells", default="cells")
+        sub.add_argument("--cells", default="build/cells")
+        sub.add_argument("--folder", default="build")
         sub.set_defaults(function=function)
 
     sub = commands.add_parser("characterise", help="fit the device table to ngspice sweeps")

@@ -119,20 +119,21 @@ class PixelSizer:
             if required not in self.corners:
                 raise SizingError(f"the limits file has no corner {required!r}")
 
-    def fit(self, device, corner, bias="sat"):
-        size = self.sizes[device]
-        kind = topology.DEVICES[device].kind
+    def device_fit(self, device, length, corner, bias="sat"):
+        """Fit of the device's kind from the topology, at a length."""
         try:
-            return self.table.fit(kind, size["l"], corner, bias)
+            return self.table.fit(topology.DEVICES[device].kind, length, corner, bias)
         except ModelError as error:
             raise SizingError(str(error)) from None
+
+    def fit(self, device, corner, bias="sat"):
+        return self.device_fit(device, self.sizes[device]["l"], corner, bias)
 
     def place(self, device, size):
         """Takes the fixed size where the design file gives one."""
         fixed = self.design.fixed.get(device)
         if fixed:
-            size = dict(size)
-            size.update(fixed)
+            size = dict(size, **fixed)
             size.setdefault("nf", 1)
             self.notes.append(f"{device} fixed by the design file at "
                               f"w={size['w']:g} l={size['l']:g} nf={size['nf']}")
@@ -166,7 +167,7 @@ class PixelSizer:
         length = self.choices["load_length"]
         needed = 0.0
         for name in self.corners:
-            fit = self.table.fit("nfet_01v8", length, name, "diode")
+            fit = self.device_fit("MN2", length, name, "diode")
             needed = max(needed, self.largest_load / (self.targets["load_ic_max"] * fit.is_square))
         self.place("MN2", dict(fingers(needed * length), l=length))
 
@@ -174,27 +175,27 @@ class PixelSizer:
         self.reference_total = self.targets["reference_ratio"] * self.largest_load
         segment = self.reference_total / SEGMENTS
         length = self.choices["reference_length"]
-        fit = self.table.fit("pfet_01v8", length, "tt")
+        fit = self.device_fit("MP1", length, "tt")
         # Inversion coefficient of four at tt, for matching of the segments
         width = max(0.42, segment / (4.0 * fit.is_square) * length)
         size = self.place("MP1", dict(fingers(width), l=length))
         self.place("MREF", dict(size))
-        self.reference_total = SEGMENTS * segment
         self.reference_segment = segment
 
-    def switch_leakage(self, size, kind, corner):
-        fit = self.table.fit(kind, size["l"], corner)
-        return fit.ioff_square * ratio(size)
+    def switch_leakage(self, device, corner, size=None):
+        """Off current at zero gate voltage and VDD across, at ff_hot the worst."""
+        size = size or self.sizes[device]
+        return self.device_fit(device, size["l"], corner).ioff_square * ratio(size)
 
     def size_switches(self):
         hot = "ff_hot"
-        for device, kind in (("MP2", "pfet_01v8_hvt"), ("MN1", "nfet_01v8")):
+        for device in ("MP2", "MN1"):
             if self.fixed(device):
                 self.place(device, {})
                 continue
             # Shortest length within half the budget, else the least leaky one
             trials = [{"w": 0.42, "l": length, "nf": 1} for length in LEAK_LENGTHS]
-            leaks = [self.switch_leakage(size, kind, hot) for size in trials]
+            leaks = [self.switch_leakage(device, hot, size) for size in trials]
             within = [size for size, leak in zip(trials, leaks)
                       if leak <= self.targets["leakage_max"] / 2]
             least = trials[leaks.index(min(leaks))]
@@ -210,7 +211,7 @@ class PixelSizer:
         """Drop across MP4 at the column current, body on VDD."""
         corner_data = self.corners[corner]
         size = {"w": width, "l": self.choices["select_length"], "nf": 1}
-        fit = self.table.fit("pfet_01v8_lvt", size["l"], corner)
+        fit = self.device_fit("MP4", size["l"], corner)
         current = self.choices["column_current"]
         source = self.follower_source(corner, self.log_reference(corner))
         vdd = corner_data.vdd
@@ -354,7 +355,7 @@ class PixelSizer:
         channel = ekv.inversion_charge(current, fit.is_square, fit.n, ut, ratio(size),
                                        OXIDE_CAP["p"] * total_width(size) * size["l"])
         # Unselected, SF floats down until MP3 carries only the select switch's leakage
-        leak = max(self.switch_leakage(self.sizes["MP4"], "pfet_01v8_lvt", corner), 1e-15)
+        leak = max(self.switch_leakage("MP4", corner), 1e-15)
         rise = self.follower_vsg(corner) - self.follower_vsg(corner, leak)
         return channel + OVERLAP_CAP["p"] * total_width(size) * rise
 
@@ -410,8 +411,7 @@ class PixelSizer:
                 self.add("headroom", name, corner.vdd - column_top, self.targets["headroom_min"],
                          "min", "V", "column headroom in the reference phase")
 
-            leakage = (self.switch_leakage(self.sizes["MP2"], "pfet_01v8_hvt", name)
-                       + self.switch_leakage(self.sizes["MN1"], "nfet_01v8", name))
+            leakage = self.switch_leakage("MP2", name) + self.switch_leakage("MN1", name)
             figures["leakage_a"] = leakage
             if name == "ff_hot":
                 self.add("leakage", name, leakage, self.targets["leakage_max"], "max", "A",
@@ -477,8 +477,8 @@ class PixelSizer:
     def check_switch_passes(self, name, voltage):
         """One side of SW1 conducts at VCLAMP."""
         corner = self.corners[name]
-        n_fit = self.table.fit("nfet_01v8", 0.15, name)
-        p_fit = self.table.fit("pfet_01v8", 0.15, name)
+        n_fit = self.fit("MCLN", name)
+        p_fit = self.fit("MCLP", name)
         n_overdrive = corner.vdd - voltage - n_fit.vt0 - (n_fit.n - 1) * voltage
         p_overdrive = voltage - p_fit.vt0 - (p_fit.n - 1) * (corner.vdd - voltage)
         self.figures[name]["clamp_overdrive_v"] = max(n_overdrive, p_overdrive)

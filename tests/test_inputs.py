@@ -26,7 +26,8 @@ def test_bad_design_fails(case, message):
 @pytest.mark.parametrize("case", ["missing.toml", "garbled.toml", "unknown_device.toml"])
 def test_bad_design_writes_nothing(tmp_path, case, capsys):
     cells = tmp_path / "cells"
-    status = cli.main(["build", str(CASES / case), "--cells", str(cells)])
+    status = cli.main(["build", str(CASES / case), "--cells", str(cells),
+                       "--folder", str(tmp_path / "build")])
     assert status == 1
     assert not cells.exists()
     assert "dawnlog:" in capsys.readouterr().err
@@ -66,7 +67,7 @@ def test_table_without_corner_fails():
 def test_good_design_builds(tmp_path):
     cells = tmp_path / "cells"
     status = cli.main(["build", str(write_design(tmp_path)), "--cells", str(cells),
-                       "--table", str(TABLE)])
+                       "--table", str(TABLE), "--folder", str(tmp_path / "build")])
     assert status == 0
     assert sorted(path.name for path in cells.iterdir()) == [
         "log_pixel.spice", "pixel_column.spice", "scds_column.spice"]
