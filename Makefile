@@ -4,6 +4,7 @@
 
 PDK_ROOT ?= /opt/pdk
 PDK      ?= sky130A
+JOBS     ?= 2
 export PDK_ROOT PDK
 
 PYTHON_BASE ?= $(shell command -v python3.11 || ls /root/.pyenv/versions/3.11*/bin/python3.11 2>/dev/null | head -n 1 || command -v python3)
@@ -42,7 +43,8 @@ cells: $(SIZES)
 	cp build/cells/*.spice cells/
 
 characterise: $(VENV)/stamp
-	$(DAWNLOG) characterise designs/logpixel.toml
+	OPENBLAS_NUM_THREADS=1 $(DAWNLOG) characterise designs/logpixel.toml \
+	    --limits signoff/linebuf.limits.toml --jobs $(JOBS)
 
 # ----------------------------------------------------------------------------
 # Layouts

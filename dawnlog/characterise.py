@@ -1,80 +1,106 @@
 # ============================================================================
-# characterise.py  EKV and detector fits from ngspice sweeps
+# characterise.py  Device and detector fits from ngspice sweeps
 # ============================================================================
 
 import math
-from concurrent.futures import ThreadPoolExecutor
+import os
+from concurrent.futures import ProcessPoolExecutor, ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
+from scipy.optimize import least_squares
 
-from . import ekv
-from .kit import PREFIX, KitError, deck_header, run_ngspice
+from . import ekv, screen
+from .kit import PREFIX, KitError, deck_header, run_ngspice, thermal_voltage
 
-SWEEP_WIDTH   = 2.0                       # um, every swept device
-SWEEP_STEP    = 0.005                     # V
-SWEEP_START   = -0.5                      # V, reaches weak inversion of leaky devices
+# ----------------------------------------------------------------------------
+# Grid
+# ----------------------------------------------------------------------------
+
+# Lengths and finger widths (um) on the kit's bin edges, since each bin's
+# parameters run linearly in 1/L and 1/W and bend at its edges. The short
+# bins get a middle length too, where threshold roll-off bends the current.
 LENGTHS = {
-    "nfet_01v8":     (0.15, 0.5, 1.0, 2.0, 4.0),
-    "pfet_01v8":     (0.15, 0.5, 1.0, 2.0, 4.0),
-    "pfet_01v8_lvt": (0.35, 0.5, 1.0, 2.0, 4.0),
-    "pfet_01v8_hvt": (0.15, 0.5, 1.0, 2.0, 4.0),
+    "nfet_01v8":     (0.15, 0.18, 0.21, 0.25, 0.35, 0.5, 1.0, 2.0, 4.0, 8.0),
+    "pfet_01v8":     (0.15, 0.18, 0.21, 0.25, 0.35, 0.5, 1.0, 2.0, 4.0, 8.0),
+    "pfet_01v8_lvt": (0.35, 0.5, 0.7, 1.0, 1.5, 2.0, 4.0, 8.0),
+    "pfet_01v8_hvt": (0.15, 0.18, 0.21, 0.25, 0.35, 0.5, 1.0, 2.0, 4.0, 8.0),
 }
-BIASES        = {"nfet_01v8": ("sat", "diode")}
-PHOTOCURRENTS = (10e-12, 100e-12, 1e-9, 10e-9, 100e-9)
+WIDTHS        = (0.42, 0.55, 1.0, 3.0, 5.0)
+DRAIN_STEPS   = ekv.DRAIN_NODES                                      # V
+BODY_STEPS    = (0.0, 0.25, 0.5, 0.8, 1.2, 1.6)                      # V
+GATE_START    = -0.5                                                 # V
+GATE_STOP     = 1.98                                                 # V
+GATE_STEP     = 0.01                                                 # V
+OFF_DRAINS    = (1.0, 1.4, 1.98)                                     # V, off current table
+
+PHOTOCURRENTS  = (10e-12, 100e-12, 1e-9, 10e-9, 100e-9)
 DETECTOR_DRAIN = 0.4                      # V, a mid-range LOG level
-EARLY_STEP     = 0.5                      # V below VDD for the second drain sweep
 
-# Fit window per square, wide enough for five decades of weak inversion
-FIT_FLOOR_FRACTION = 1e-4
-FIT_CEILING_IC     = 10.0
-LEAKAGE_MARGIN     = 30.0
-FIT_ERROR_MAX      = 0.3
+# Fit window and regions
+LEAKAGE_MARGIN = 30.0                     # points kept above this many times the foot
+CURRENT_FLOOR  = 1e-14                    # A, below it gmin and junctions dominate
+INITIAL_CEILING = 3e-6                    # A per square, first EKV fit of each curve
+SHAPE_PENALTY  = 0.05                     # keeps the shape terms small, so IS stays EKV's
+ANCHOR_PENALTY = 0.05                     # holds IS and VT near the fits of each curve
+ANCHOR_SCALES  = (1.0, 10.0, 10.0)        # per unit of ln IS, n and VT
+FIT_ERROR_MAX  = 0.3                      # rms in ln I of an acceptable fit
+WEAK_IC        = 0.1
+STRONG_IC      = 10.0
+
+# Coefficients that make every drain node equal, with no body term
+CONSTANT       = np.r_[np.ones(len(ekv.DRAIN_NODES)), np.zeros(len(ekv.BODY_TERMS))]
+SHAPE_COUNT    = len(ekv.SHAPE_CENTRES) * len(ekv.SHAPE_SETS)
 
 
-def tag(kind, length, bias):
-    return f"{kind}_{length:g}_{bias}".replace(".", "p")
+def tag(kind, width, length):
+    return f"{kind}_w{width:g}_l{length:g}".replace(".", "p")
+
+
+def geometries():
+    return [(kind, width, length) for kind, lengths in LENGTHS.items()
+            for length in lengths for width in WIDTHS]
+
+
+def model_corners(corners):
+    """Distinct (process, temperature) pairs; supply does not change a model."""
+    seen = {}
+    for corner in corners:
+        seen.setdefault((corner.process, corner.temp), corner)
+    return list(seen.values())
 
 
 # ----------------------------------------------------------------------------
 # Decks
 # ----------------------------------------------------------------------------
 
-def sweep_deck(corner):
-    """Every kind and length, saturated at the corner's VDD and diode-connected."""
-    lines = [f"* dawnlog characterise {corner.name}", deck_header(corner),
-             "vsweep g 0 0",
+def sweep_deck(corner, devices):
+    """Gate sweeps of every device at each drain and body step, in one run."""
+    lines = [f"* dawnlog characterise {corner.process} {corner.temp:g} C", deck_header(corner),
+             "vgate g 0 0",
+             "vdrain d 0 1",
+             "vbody b 0 0",
              "egate gp 0 g 0 -1",
-             f"vdrain dn 0 {corner.vdd:g}",
-             f"vdrainp dp 0 {-corner.vdd:g}"]
+             "edrain dp 0 d 0 -1",
+             "ebody bp 0 b 0 -1"]
     vectors = []
-    for kind, lengths in LENGTHS.items():
+    for kind, width, length in devices:
+        name = tag(kind, width, length)
         negative = kind.startswith("pfet")
-        gate = "gp" if negative else "g"
-        drain = "dp" if negative else "dn"
-        for length in lengths:
-            for bias in BIASES.get(kind, ("sat",)):
-                name = tag(kind, length, bias)
-                node = f"n_{name}"
-                if bias == "sat":
-                    lines.append(f"vs_{name} {drain} {node} 0")
-                    lines.append(f"x_{name} {node} {gate} 0 0 {PREFIX}{kind} "
-                                 f"w={SWEEP_WIDTH:g} l={length:g}")
-                else:
-                    lines.append(f"vs_{name} {gate} {node} 0")
-                    lines.append(f"x_{name} {node} {node} 0 0 {PREFIX}{kind} "
-                                 f"w={SWEEP_WIDTH:g} l={length:g}")
-                vectors.append(f"i(vs_{name})")
-    low = corner.vdd - EARLY_STEP
-    lines += [".control",
-              f"dc vsweep {SWEEP_START:g} {corner.vdd:g} {SWEEP_STEP:g}",
-              "wrdata sweep.txt " + " ".join(vectors),
-              f"alter vdrain dc = {low:g}",
-              f"alter vdrainp dc = {-low:g}",
-              f"dc vsweep {SWEEP_START:g} {corner.vdd:g} {SWEEP_STEP:g}",
-              "wrdata sweep_low.txt " + " ".join(vectors),
-              ".endc", ".end"]
-    return "\n".join(lines) + "\n", vectors
+        drain, gate, body = ("dp", "gp", "bp") if negative else ("d", "g", "b")
+        lines.append(f"vs_{name} {drain} n_{name} 0")
+        lines.append(f"x_{name} n_{name} {gate} 0 {body} {PREFIX}{kind} w={width:g} l={length:g}")
+        vectors.append(f"i(vs_{name})")
+    lines.append(".control")
+    for drain_index, drain in enumerate(DRAIN_STEPS):
+        lines.append(f"alter vdrain dc = {drain:g}")
+        for body_index, body in enumerate(BODY_STEPS):
+            lines += [f"alter vbody dc = {-body:g}",
+                      f"dc vgate {GATE_START:g} {GATE_STOP:g} {GATE_STEP:g}",
+                      f"wrdata sweep_{drain_index}_{body_index}.txt " + " ".join(vectors),
+                      "destroy all"]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
 
 
 def detector_deck(corner, width, length):
@@ -93,12 +119,12 @@ def detector_deck(corner, width, length):
 
 
 # ----------------------------------------------------------------------------
-# Fits
+# Sweep data
 # ----------------------------------------------------------------------------
 
 def read_sweep(path, count):
     try:
-        table = np.loadtxt(path)
+        table = np.loadtxt(path, ndmin=2)
     except (OSError, ValueError) as error:
         raise KitError(f"sweep output {path} cannot be read: {error}") from None
     if table.ndim != 2 or table.shape[1] != 2 * count:
@@ -106,86 +132,150 @@ def read_sweep(path, count):
     return table[:, 0], np.abs(table[:, 1::2])
 
 
-def fit_window(voltage, current_square, is_square):
-    low = max(leakage_floor(current_square), FIT_FLOOR_FRACTION * is_square)
-    high = FIT_CEILING_IC * is_square
-    return (current_square > low) & (current_square < high)
+def read_sweeps(folder, count):
+    """Gate, drain and body voltages of every point, and the currents of each device."""
+    gates, drains, bodies, currents = [], [], [], []
+    for drain_index, drain in enumerate(DRAIN_STEPS):
+        for body_index, body in enumerate(BODY_STEPS):
+            gate, current = read_sweep(Path(folder) / f"sweep_{drain_index}_{body_index}.txt", count)
+            gates.append(gate)
+            drains.append(np.full(len(gate), drain))
+            bodies.append(np.full(len(gate), body))
+            currents.append(current)
+    return (np.concatenate(gates), np.concatenate(drains), np.concatenate(bodies),
+            np.concatenate(currents))
 
 
-def leakage_floor(current_square):
-    """Junction leakage and gmin flatten the sweep's foot; fit well above it.
+def above_leakage(gate, drain, body, current):
+    """Points of each curve above its foot, where the channel carries the current.
 
-    A device already on at zero gate voltage has no flat foot, so the floor
-    drops to just above the least current there."""
-    least = float(np.min(current_square))
-    floor = max(1e-12, LEAKAGE_MARGIN * least)
-    if np.count_nonzero(current_square > floor) < 20:
-        floor = max(1e-12, 1.5 * least)
-    return floor
-
-
-def fit_device(voltage, current, ratio, ut, drain=None):
-    """Fits (is_square, n, vt0); returns them with the rms error of ln I."""
-    current_square = current / ratio
-    # A diode reverses below zero; a saturated pfet shows drain leakage there
-    forward = voltage >= voltage[int(np.argmin(current_square))]
-    if drain is not None:
-        forward &= voltage > 0.02
-    window = (current_square > leakage_floor(current_square)) & (current_square < 3e-6) & forward
-    for _ in range(4):
-        if window.sum() < 8:
-            raise KitError("too few points in the fit window")
-        vds = None if drain is None else drain[window]
-        params = ekv.fit(voltage[window], current_square[window], ut, vds)
-        window = fit_window(voltage, current_square, params[0]) & forward
-    vds = None if drain is None else drain[window]
-    model = ekv.drain_current(voltage[window], *params, ut, vds=vds)
-    error = float(np.sqrt(np.mean(np.log(current_square[window] / model) ** 2)))
-    if not error < FIT_ERROR_MAX:
-        raise KitError(f"the fit misses the sweep by {error:.2f} rms in ln I")
-    return params, error
+    Below the foot a pfet shows drain leakage that rises as the gate turns
+    further off, so the points left of each curve's least current go too."""
+    keep = np.zeros(len(current), dtype=bool)
+    for drain_value in DRAIN_STEPS:
+        for body_value in BODY_STEPS:
+            index = np.flatnonzero((drain == drain_value) & (body == body_value))
+            if index.size == 0:
+                continue
+            curve = current[index]
+            foot = int(np.argmin(curve))
+            floor = max(LEAKAGE_MARGIN * curve[foot], CURRENT_FLOOR)
+            keep[index[(np.arange(index.size) > foot) & (curve > floor)]] = True
+    return keep
 
 
-def early_voltage(current, current_low, ratio, is_square):
-    """I / gds at an inversion coefficient of one, from two drain voltages."""
-    point = int(np.argmin(np.abs(np.log(current / ratio / is_square))))
-    step = math.log(current[point] / current_low[point])
-    if step <= 0:
-        raise KitError("drain current does not rise with drain voltage")
-    return EARLY_STEP / step
+# ----------------------------------------------------------------------------
+# Fits
+# ----------------------------------------------------------------------------
+
+def curve_fit(gate, current_square, drain, ut, start):
+    """ln IS, n and VT of one curve, bounded around the saturated curve's fit."""
+    def residual(values):
+        model = ekv.log_current_square(np.outer(values, np.ones(ekv.TERM_COUNT)) * CONSTANT,
+                                       np.zeros(SHAPE_COUNT), gate, drain, 0.0, ut)
+        return model - np.log(current_square)
+    low = start - np.array([3.0, start[1] - 1.0, 1.0])
+    high = start + np.array([3.0, 1.5, 1.0])
+    return least_squares(residual, start, bounds=(low, high), method="trf").x
 
 
-def characterise_corner(corner, folder, detector):
-    folder = Path(folder) / corner.name
-    deck, vectors = sweep_deck(corner)
-    run_ngspice(deck, folder, "sweep")
-    voltage, currents = read_sweep(folder / "sweep.txt", len(vectors))
-    _, currents_low = read_sweep(folder / "sweep_low.txt", len(vectors))
-    fits = []
-    index = 0
-    for kind, lengths in LENGTHS.items():
-        for length in lengths:
-            for bias in BIASES.get(kind, ("sat",)):
-                current = currents[:, index]
-                index += 1
-                ratio = SWEEP_WIDTH / length
-                drain = voltage if bias == "diode" else None
-                try:
-                    (is_square, slope, vt0), error = fit_device(voltage, current, ratio,
-                                                                corner.ut, drain)
-                except KitError as problem:
-                    raise KitError(f"{kind} l={length:g} {bias} at {corner.name}: {problem}") from None
-                fit = {"kind": kind, "length": length, "corner": corner.name,
-                       "bias": bias, "is_square": is_square, "n": slope, "vt0": vt0,
-                       "rms_error": error}
-                if bias == "sat":
-                    zero = int(np.argmin(np.abs(voltage)))
-                    fit["ioff_square"] = float(current[zero] / ratio)
-                    fit["early"] = early_voltage(current, currents_low[:, index - 1],
-                                                 ratio, is_square)
-                fits.append(fit)
+def fit_device(gate, drain, body, current, ratio, ut):
+    """Coefficients, shape weights and errors of one device at one model corner."""
+    keep = above_leakage(gate, drain, body, current)
+    square = current / ratio
+    top = DRAIN_STEPS[-1]
+    saturated = keep & (drain == top) & (body == 0.0) & (square < INITIAL_CEILING)
+    if saturated.sum() < 8:
+        raise KitError("too few points above leakage in the saturated curve")
+    is_square, slope, threshold = ekv.fit(gate[saturated], square[saturated], ut)
+    start = np.array([math.log(is_square), slope, threshold])
 
-    figures = run_ngspice(detector_deck(corner, *detector), folder, "detector")
+    # One EKV fit per curve, then the terms by linear least squares
+    rows, values = [], []
+    for drain_value in DRAIN_STEPS:
+        for body_value in BODY_STEPS:
+            curve = keep & (drain == drain_value) & (body == body_value) & (square < INITIAL_CEILING)
+            if curve.sum() < 8:
+                continue
+            values.append(curve_fit(gate[curve], square[curve], drain_value, ut, start))
+            rows.append(ekv.terms(drain_value, body_value))
+    if len(rows) < ekv.TERM_COUNT + 2:
+        raise KitError("too few curves above leakage to fit the bias terms")
+    coefficients = np.linalg.lstsq(np.array(rows), np.array(values), rcond=None)[0].T
+
+    # Whole fit over every other point kept, the shape terms held small
+    subset = keep.copy()
+    subset[1::2] = False
+    target = np.log(square[subset])
+
+    # IS and VT trade off in weak inversion, and the shape can take up the
+    # difference above it, so a weak pull toward the curve fits keeps them apart
+    anchor = coefficients.ravel()
+    scales = np.repeat(ANCHOR_SCALES, ekv.TERM_COUNT)
+
+    def residual(values):
+        model = ekv.log_current_square(values[:-SHAPE_COUNT].reshape(3, -1), values[-SHAPE_COUNT:],
+                                       gate[subset], drain[subset], body[subset], ut)
+        error = np.where(np.isfinite(model), model - target, 10.0)
+        return np.concatenate([error, SHAPE_PENALTY * values[-SHAPE_COUNT:],
+                               ANCHOR_PENALTY * scales * (values[:-SHAPE_COUNT] - anchor)])
+
+    start = np.concatenate([anchor, np.zeros(SHAPE_COUNT)])
+    found = least_squares(residual, start, method="lm", x_scale="jac")
+    coefficients = found.x[:-SHAPE_COUNT].reshape(3, -1)
+    weights = found.x[-SHAPE_COUNT:]
+
+    model = ekv.log_current_square(coefficients, weights, gate[keep], drain[keep], body[keep], ut)
+    error = model - np.log(square[keep])
+    rms = float(np.sqrt(np.mean(error ** 2)))
+    if not rms < FIT_ERROR_MAX:
+        raise KitError(f"the fit misses the sweeps by {rms:.2f} rms in ln I")
+    _, slopes, thresholds = ekv.bias_parameters(coefficients, drain[keep], body[keep])
+    level = ekv.interpolation((gate[keep] - thresholds) / (slopes * ut))
+    worst = {}
+    for region, inside in (("weak", level < WEAK_IC),
+                           ("moderate", (level >= WEAK_IC) & (level < STRONG_IC)),
+                           ("strong", level >= STRONG_IC)):
+        worst[region] = float(np.max(np.abs(np.expm1(error[inside])))) if inside.any() else 0.0
+    return coefficients, weights, rms, worst
+
+
+def off_currents(gate, drain, body, current):
+    """Current at zero gate voltage and zero body bias, at each off-current drain."""
+    values = []
+    for drain_value in OFF_DRAINS:
+        index = np.flatnonzero((drain == drain_value) & (body == 0.0))
+        values.append(float(current[index[np.argmin(np.abs(gate[index]))]]))
+    return values
+
+
+def fit_entry(job):
+    """One table row; a size that cannot be fitted keeps its reason instead."""
+    kind, width, length, process, temp, gate, drain, body, current = job
+    entry = {"kind": kind, "width": width, "length": length, "process": process, "temp": temp,
+             "off_current": off_currents(gate, drain, body, current)}
+    try:
+        coefficients, weights, rms, worst = fit_device(gate, drain, body, current,
+                                                       width / length, thermal_voltage(temp))
+    except KitError as problem:
+        entry["unfit"] = str(problem)
+        return entry
+    entry.update({"log_is": list(coefficients[0]), "slope": list(coefficients[1]),
+                  "threshold": list(coefficients[2]), "shape": list(weights),
+                  "rms_error": rms, "weak_error": worst["weak"],
+                  "moderate_error": worst["moderate"], "strong_error": worst["strong"]})
+    return entry
+
+
+def sweep_corner(corner, folder):
+    folder = Path(folder) / f"{corner.process}_{corner.temp:g}"
+    devices = geometries()
+    run_ngspice(sweep_deck(corner, devices), folder, "sweep")
+    return devices, read_sweeps(folder, len(devices))
+
+
+def detector_corner(corner, folder, detector):
+    figures = run_ngspice(detector_deck(corner, *detector), Path(folder) / corner.name, "detector")
     loads, wells = [], []
     for index in range(len(PHOTOCURRENTS)):
         try:
@@ -193,31 +283,52 @@ def characterise_corner(corner, folder, detector):
             wells.append(figures[f"well_{index}"])
         except KeyError:
             raise KitError(f"detector run at {corner.name} printed no figure {index}") from None
-    detector_fit = {"corner": corner.name, "width": detector[0], "length": detector[1],
-                    "photocurrent": list(PHOTOCURRENTS), "load_current": loads,
-                    "well_drop": wells}
-    return fits, detector_fit
+    return {"corner": corner.name, "width": detector[0], "length": detector[1],
+            "photocurrent": list(PHOTOCURRENTS), "load_current": loads, "well_drop": wells}
 
 
 # ----------------------------------------------------------------------------
 # Table
 # ----------------------------------------------------------------------------
 
-def write_table(path, fits, detectors, limits_name):
+def number_list(values):
+    return "[" + ", ".join(f"{value:.5g}" for value in values) + "]"
+
+
+def write_table(path, fits, detectors, sources):
     lines = ["# " + "=" * 76,
-             "# devices.toml  EKV and photodetector fits of the SKY130 models",
+             "# devices.toml  Device and photodetector fits of the SKY130 models",
              "# " + "=" * 76,
-             f"# Generated by `dawnlog characterise` from ngspice sweeps at the corners of",
-             f"# {limits_name}; do not edit. Currents per square in A, voltages in V.",
+             "# Generated by `dawnlog characterise` from ngspice sweeps at the model corners of",
+             f"# {', '.join(sources)}; do not edit. Currents in A, voltages in V, sizes in um.",
+             "",
+             "[model]",
+             f"body          = {ekv.BODY_POTENTIAL:g}",
+             f"drain_nodes   = {number_list(ekv.DRAIN_NODES)}",
+             f"shape_centres = {number_list(ekv.SHAPE_CENTRES)}",
+             f"shape_widths  = {number_list(ekv.SHAPE_WIDTHS)}",
+             f"gate_range    = {number_list((GATE_START, GATE_STOP))}",
+             f"drain_max     = {DRAIN_STEPS[-1]:g}",
+             f"body_max      = {BODY_STEPS[-1]:g}",
+             f"off_drains    = {number_list(OFF_DRAINS)}",
              ""]
     for fit in fits:
-        lines.append("[[fit]]")
-        for key in ("kind", "length", "corner", "bias", "is_square", "n", "vt0",
-                    "ioff_square", "early", "rms_error"):
+        lines += ["[[fit]]",
+                  f'kind           = "{fit["kind"]}"',
+                  f'width          = {fit["width"]:g}',
+                  f'length         = {fit["length"]:g}',
+                  f'process        = "{fit["process"]}"',
+                  f'temp           = {fit["temp"]:g}']
+        for key in ("log_is", "slope", "threshold", "shape", "off_current"):
             if key in fit:
-                value = fit[key]
-                text = f'"{value}"' if isinstance(value, str) else f"{value:.6g}"
-                lines.append(f"{key:<11} = {text}")
+                lines.append(f"{key:<14} = {number_list(fit[key])}")
+        for key in ("rms_error", "weak_error", "moderate_error", "strong_error"):
+            if key in fit:
+                lines.append(f"{key:<14} = {fit[key]:.3g}")
+        for key in ("unfit", "refused"):
+            if fit.get(key):
+                text = fit[key].replace("\\", "\\\\").replace('"', '\\"')
+                lines.append(f'{key:<14} = "{text}"')
         lines.append("")
     for detector in detectors:
         lines.append("[[detector]]")
@@ -225,20 +336,46 @@ def write_table(path, fits, detectors, limits_name):
         lines.append(f'width        = {detector["width"]:g}')
         lines.append(f'length       = {detector["length"]:g}')
         for key in ("photocurrent", "load_current", "well_drop"):
-            values = ", ".join(f"{value:.6g}" for value in detector[key])
-            lines.append(f"{key:<12} = [{values}]")
+            lines.append(f"{key:<12} = {number_list(detector[key])}")
         lines.append("")
     Path(path).write_text("\n".join(lines))
 
 
-def characterise(corners, detector, folder, table, limits_name, workers=2):
-    """One ngspice run at a time per worker, each corner in its own folder."""
+def characterise(device_corners, detector_corners, detector, folder, table, sources, workers=2):
+    """One ngspice run at a time per worker, each corner in its own folder; fits in processes."""
+    corners = model_corners(device_corners)
     with ThreadPoolExecutor(max_workers=workers) as pool:
-        results = list(pool.map(lambda corner: characterise_corner(corner, folder, detector),
-                                corners))
-    fits, detectors = [], []
-    for corner_fits, detector_fit in results:
-        fits += corner_fits
-        detectors.append(detector_fit)
-    write_table(table, fits, detectors, limits_name)
+        sweeps = list(pool.map(lambda corner: sweep_corner(corner, folder), corners))
+        detectors = list(pool.map(lambda corner: detector_corner(corner, folder, detector),
+                                  detector_corners))
+    jobs = []
+    for corner, (devices, (gate, drain, body, currents)) in zip(corners, sweeps):
+        for index, (kind, width, length) in enumerate(devices):
+            jobs.append((kind, width, length, corner.process, corner.temp,
+                         gate, drain, body, currents[:, index]))
+    with ProcessPoolExecutor(max_workers=workers) as pool:
+        fits = list(pool.map(fit_entry, jobs, chunksize=4))
+    mark_refused(fits, corners, folder, workers)
+    # A size that neither fits nor is refused by the screen is a fault of the fit
+    lost = [f"{fit['kind']} w={fit['width']:g} l={fit['length']:g} at {fit['process']} "
+            f"{fit['temp']:g} C: {fit['unfit']}" for fit in fits
+            if fit.get("unfit") and not fit.get("refused")]
+    if lost:
+        raise KitError("sizes that the screen passes could not be fitted:\n  " + "\n  ".join(lost))
+    write_table(table, fits, detectors, sources)
     return fits, detectors
+
+
+def mark_refused(fits, corners, folder, workers):
+    """The model bin screen's verdict on every fitted size, kept beside its fit."""
+    devices = [(tag(kind, width, length), kind, width, length, 1)
+               for kind, width, length in geometries()]
+    findings = screen.screen(devices, corners, Path(folder) / "screen", workers)
+    model_corner = {corner.name: (corner.process, corner.temp) for corner in corners}
+    reasons = {}
+    for finding in findings:
+        key = (finding.kind, finding.w, finding.l) + model_corner[finding.corner]
+        reasons[key] = finding.reason
+    for fit in fits:
+        fit["refused"] = reasons.get((fit["kind"], fit["width"], fit["length"],
+                                      fit["process"], fit["temp"]), "")

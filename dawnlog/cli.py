@@ -8,7 +8,7 @@ from pathlib import Path
 
 from . import characterise as characterise_module
 from . import design as design_module
-from . import kit, models, netlist, pixel, report
+from . import heldout, kit, models, netlist, pixel, report, screen, topology
 
 TABLE = Path(__file__).parent / "data" / "devices.toml"
 
@@ -20,11 +20,27 @@ TABLE = Path(__file__).parent / "data" / "devices.toml"
 def command_characterise(arguments):
     design = design_module.load(arguments.design)
     corners = kit.read_corners(design.limits)
+    limits = [design.limits] + [Path(path) for path in arguments.limits]
+    device_corners = [corner for path in limits for corner in kit.read_corners(path)]
     detector = pixel.detector_geometry(design)
-    characterise_module.characterise(corners, detector, Path("build") / "characterise",
-                                     arguments.table, design.limits.name,
-                                     workers=arguments.jobs)
+    characterise_module.characterise(device_corners, corners, detector,
+                                     Path("build") / "characterise", arguments.table,
+                                     [path.name for path in limits], workers=arguments.jobs)
     print(f"wrote {arguments.table}")
+
+
+def screen_sizes(result, design, corners, folder, workers):
+    """Stops on a sized device that the model bin screen refuses."""
+    devices = [(name, topology.DEVICES[name].kind, size["w"] * size["nf"], size["l"], size["nf"])
+               for name, size in result.sizes.items()]
+    findings = screen.screen(devices, corners, folder, workers)
+    errors, warnings = screen.classify(findings, set(design.fixed))
+    for warning in warnings:
+        print(f"warning: {warning}", file=sys.stderr)
+    if errors:
+        raise screen.ScreenError("the model bin screen refuses the sizes below. A size fixed "
+                                 "in the design file is built as given, with a warning.\n  "
+                                 + "\n  ".join(errors))
 
 
 def command_size(arguments):
@@ -34,6 +50,7 @@ def command_size(arguments):
     result = pixel.size(design, corners, table)
     for warning in result.warnings:
         print(f"warning: {warning}", file=sys.stderr)
+    screen_sizes(result, design, corners, Path(arguments.folder) / "screen", arguments.jobs)
     folder = Path(arguments.folder) / design.block
     folder.mkdir(parents=True, exist_ok=True)
     report.write(result, folder)
@@ -64,19 +81,29 @@ def main(argv=None):
         sub.add_argument("--table", default=TABLE)
         sub.add_argument("--cells", default="build/cells")
         sub.add_argument("--folder", default="build")
+        sub.add_argument("--jobs", type=int, default=2)
         sub.set_defaults(function=function)
 
     sub = commands.add_parser("characterise", help="fit the device table to ngspice sweeps")
     sub.add_argument("design")
     sub.add_argument("--table", default=TABLE)
+    sub.add_argument("--limits", action="append", default=[],
+                     help="another limits file whose process corners the fits cover")
     sub.add_argument("--jobs", type=int, default=2)
     sub.set_defaults(function=command_characterise)
+
+    # The held-out test keeps its own options, so its words pass through whole
+    commands.add_parser("heldout", add_help=False,
+                        help="test the device table at unfitted points against ngspice")
+    argv = sys.argv[1:] if argv is None else list(argv)
+    if argv[:1] == ["heldout"]:
+        return heldout.main(argv[1:])
 
     arguments = parser.parse_args(argv)
     try:
         arguments.function(arguments)
     except (design_module.DesignError, kit.KitError, models.ModelError,
-            pixel.SizingError) as error:
+            pixel.SizingError, screen.ScreenError) as error:
         print(f"dawnlog: {error}", file=sys.stderr)
         return 1
     return 0

@@ -21,33 +21,103 @@ def drain_current(vgs, is_square, slope, vt0, ut, ratio=1.0, vds=None):
     return is_square * ratio * (forward - interpolation((pinch - np.asarray(vds)) / ut))
 
 
-def gate_voltage(current, is_square, slope, vt0, ut, ratio=1.0):
-    """Inverse of drain_current: the gate-source voltage for a current."""
-    ic = current / (is_square * ratio)
-    return vt0 + slope * ut * 2.0 * math.log(math.expm1(math.sqrt(ic)))
+def level_from_efficiency(efficiency):
+    """Inversion coefficient from gm n UT / I, which is 2 / (1 + sqrt(1 + 4 IC))."""
+    efficiency = min(efficiency, 1.0)
+    return ((2.0 / efficiency - 1.0) ** 2 - 1.0) / 4.0
 
 
-def inversion_coefficient(current, is_square, ratio):
-    return current / (is_square * ratio)
-
-
-def transconductance(current, is_square, slope, ut, ratio):
-    """gm from the EKV relation gm n UT / I = 2 / (1 + sqrt(1 + 4 IC))."""
-    ic = inversion_coefficient(current, is_square, ratio)
-    return current / (slope * ut) * 2.0 / (1.0 + math.sqrt(1.0 + 4.0 * ic))
-
-
-def saturation_voltage(current, is_square, ut, ratio):
+def saturation_voltage(ic, ut):
     """Drain-source voltage for saturation, 2 UT sqrt(IC + 1/4) + 3 UT."""
-    ic = inversion_coefficient(current, is_square, ratio)
     return 2.0 * ut * math.sqrt(ic + 0.25) + 3.0 * ut
 
 
-def inversion_charge(current, is_square, slope, ut, ratio, cox_area):
+def inversion_charge(ic, slope, ut, cox_area):
     """Saturated channel charge magnitude, two thirds of n Cox UT q_i at the source."""
-    ic = inversion_coefficient(current, is_square, ratio)
     qi = math.sqrt(1.0 + 4.0 * ic) - 1.0
     return 2.0 / 3.0 * slope * ut * cox_area * qi
+
+
+# ----------------------------------------------------------------------------
+# Bias-dependent model
+# ----------------------------------------------------------------------------
+#
+# The specific current per square, the slope factor and the threshold each
+# take a value at every drain node, joined linearly, plus a body term, its
+# square and its product with the drain voltage. A sum of steps in the forward
+# overdrive, itself moving with drain and body bias, corrects the EKV shape in
+# moderate and strong inversion, where the kit's BSIM4 bins leave it.
+
+BODY_POTENTIAL = 0.8                     # V, inside the square root of the body term
+DRAIN_NODES    = (0.02, 0.05, 0.1, 0.2, 0.4, 0.7, 1.0, 1.4, 1.98)            # V
+BODY_TERMS     = ("body", "body_squared", "body_drain")
+SHAPE_CENTRES  = (-2.0, 1.0, 4.0, 8.0, 13.0, 19.0, 27.0, 37.0, 50.0)
+SHAPE_WIDTHS   = (1.5, 1.5, 2.0, 2.5, 3.0, 4.0, 5.0, 6.0, 8.0)
+SHAPE_SETS     = ("shape", "shape_drain", "shape_body")
+TERM_COUNT     = len(DRAIN_NODES) + len(BODY_TERMS)
+
+
+def body_term(vsb):
+    return np.sqrt(BODY_POTENTIAL + np.asarray(vsb, dtype=float)) - math.sqrt(BODY_POTENTIAL)
+
+
+def terms(vds, vsb):
+    """The model's terms at drain-source and source-body voltages, one row each."""
+    vds, vsb = np.broadcast_arrays(np.asarray(vds, dtype=float), np.asarray(vsb, dtype=float))
+    nodes = np.asarray(DRAIN_NODES)
+    rows = np.zeros((TERM_COUNT,) + vds.shape)
+    # One hat per drain node, flat beyond the first and last
+    for index in range(len(nodes)):
+        rows[index] = np.interp(vds, nodes, np.eye(len(nodes))[index])
+    body = body_term(vsb)
+    rows[len(nodes)] = body
+    rows[len(nodes) + 1] = body * body
+    rows[len(nodes) + 2] = body * vds
+    return rows
+
+
+def log_interpolation(x):
+    """ln F(x), exact far into weak inversion where F underflows."""
+    half = np.asarray(x, dtype=float) / 2.0
+    with np.errstate(divide="ignore"):
+        return 2.0 * np.where(half < -30.0, half, np.log(np.logaddexp(0.0, np.maximum(half, -30.0))))
+
+
+def steps(overdrive):
+    overdrive = np.asarray(overdrive, dtype=float)
+    return 0.5 * (1.0 + np.tanh((overdrive[..., None] - np.asarray(SHAPE_CENTRES))
+                                / (2.0 * np.asarray(SHAPE_WIDTHS))))
+
+
+def shape(weights, overdrive, vds, vsb):
+    """Log correction of the EKV curve; weights hold one row per shape set."""
+    weights = np.asarray(weights, dtype=float).reshape(len(SHAPE_SETS), -1)
+    levels = steps(overdrive) @ weights.T
+    return (levels[..., 0] + levels[..., 1] * np.asarray(vds, dtype=float)
+            + levels[..., 2] * body_term(vsb))
+
+
+def bias_parameters(coefficients, vds, vsb):
+    """ln(specific current per square), slope factor and threshold at a bias."""
+    rows = terms(vds, vsb)
+    coefficients = np.asarray(coefficients, dtype=float)
+    values = np.tensordot(coefficients, rows, axes=(1, 0))
+    return values[0], values[1], values[2]
+
+
+def log_current_square(coefficients, weights, vgs, vds, vsb, ut):
+    """ln of the drain current per square for vds >= 0, magnitudes for a pfet."""
+    vgs, vds, vsb = np.broadcast_arrays(np.asarray(vgs, dtype=float),
+                                        np.asarray(vds, dtype=float),
+                                        np.asarray(vsb, dtype=float))
+    log_is, slope, threshold = bias_parameters(coefficients, vds, vsb)
+    forward = (vgs - threshold) / (slope * ut)
+    log_forward = log_interpolation(forward)
+    log_reverse = log_interpolation(forward - vds / ut)
+    # ln(F(xf) - F(xr)), kept finite as vds falls to zero
+    with np.errstate(divide="ignore"):
+        difference = log_forward + np.log(-np.expm1(np.minimum(log_reverse - log_forward, 0.0)))
+    return log_is + shape(weights, forward, vds, vsb) + difference
 
 
 # ----------------------------------------------------------------------------

@@ -106,24 +106,47 @@ def deck_header(corner):
 
 FIGURE_LINE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+0-9.eE]+)\s*$")
 
+# Start-up file of every run, as sign-off loads the kit
+START_UP = ("set ngbehavior=hsa", "set num_threads=1")
+NO_MODEL_CHECKS = "set ng_nomodcheck"
 
-def run_ngspice(deck_text, folder, name="run"):
-    """Runs one deck in batch in its own folder; returns its 'name = value' lines."""
+
+def start_up(model_checks=False):
+    lines = list(START_UP)
+    if not model_checks:
+        lines.append(NO_MODEL_CHECKS)
+    return "\n".join(lines) + "\n"
+
+
+def launch(deck_text, folder, name="run", model_checks=False):
+    """Runs one deck in batch in its own folder; returns its exit status and output.
+
+    The kit's parameter checks stay off, as in sign-off, unless model_checks
+    is set; with them on, a bin whose parameters fall out of range stops the run."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     deck = folder / f"{name}.sp"
     deck.write_text(deck_text)
-    env = dict(os.environ, OMP_NUM_THREADS="1")
+    (folder / ".spiceinit").write_text(start_up(model_checks))
+    env = {key: value for key, value in os.environ.items() if key != "SPICE_USERINIT_DIR"}
+    env["OMP_NUM_THREADS"] = "1"
     try:
         done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, env=env,
                               capture_output=True, text=True)
     except FileNotFoundError:
         raise KitError("ngspice is not on PATH") from None
-    (folder / f"{name}.out").write_text(done.stdout + done.stderr)
-    if done.returncode != 0 or re.search(r"^\s*Error", done.stdout + done.stderr, re.M):
-        raise KitError(f"ngspice failed on {deck} (see {name}.out)")
+    output = done.stdout + done.stderr
+    (folder / f"{name}.out").write_text(output)
+    return done.returncode, output
+
+
+def run_ngspice(deck_text, folder, name="run"):
+    """Runs one deck in batch in its own folder; returns its 'name = value' lines."""
+    status, output = launch(deck_text, folder, name)
+    if status != 0 or re.search(r"^\s*(Error|Fatal)", output, re.M):
+        raise KitError(f"ngspice failed on {Path(folder) / (name + '.sp')} (see {name}.out)")
     figures = {}
-    for line in done.stdout.splitlines():
+    for line in output.splitlines():
         match = FIGURE_LINE.match(line)
         if match:
             figures[match.group(1)] = float(match.group(2))

@@ -23,6 +23,15 @@ READ_PHASES  = 3
 REFERENCE_DUTY = 2.0 / 3.0                       # MODE low in reference and output phases
 SEGMENTS     = topology.PIXELS_PER_COLUMN
 STRONG_OVERDRIVE = 0.1                           # V a switch side needs to conduct
+BUFFER_INPUT = 0.3                               # V on X for the buffer's operating point
+SWITCH_DRAIN = 0.05                              # V across a conducting switch
+REFERENCE_DRAIN = 1.0                            # V across a reference segment or mirror
+KICK_REFERENCE = 1e-9                            # A, weak-inversion anchor of the kick
+LOAD_PASSES  = 12
+REFERENCE_PASSES = 6
+REFERENCE_LEVEL  = 4.0                           # IC of a reference segment at tt
+FOLLOWER_START = 0.9                             # V across a follower, first guess
+LOAD_GROWTH  = 1.002                             # over the width the last pass asked for
 
 
 class SizingError(Exception):
@@ -77,14 +86,6 @@ def mim_side(capacitance):
     return max(2.0, math.ceil(side * 10 - 1e-6) / 10)
 
 
-def body_current(fit, ut, ratio_wl, vgb, vsb, vdb):
-    """EKV current with terminals referred to the body (magnitudes for a pfet)."""
-    pinch = (vgb - fit.vt0) / fit.n
-    forward = ekv.interpolation((pinch - vsb) / ut)
-    reverse = ekv.interpolation((pinch - vdb) / ut)
-    return float(fit.is_square * ratio_wl * (forward - reverse))
-
-
 def solve(function, low, high, target, steps=80):
     """Bisection of a rising function for function(x) = target."""
     if function(high) < target:
@@ -119,15 +120,30 @@ class PixelSizer:
             if required not in self.corners:
                 raise SizingError(f"the limits file has no corner {required!r}")
 
-    def device_fit(self, device, length, corner, bias="sat"):
-        """Fit of the device's kind from the topology, at a length."""
+    def model(self, device, corner, size=None):
+        """The device's kind from the topology, at a size and a corner."""
+        size = size or self.sizes[device]
         try:
-            return self.table.fit(topology.DEVICES[device].kind, length, corner, bias)
+            return self.table.device(topology.DEVICES[device].kind, size["w"], size["l"],
+                                     self.corners[corner], size.get("nf", 1))
         except ModelError as error:
-            raise SizingError(str(error)) from None
+            raise SizingError(f"{device}: {error}") from None
 
-    def fit(self, device, corner, bias="sat"):
-        return self.device_fit(device, self.sizes[device]["l"], corner, bias)
+    def gate_voltage(self, device, corner, current, vds=None, vsb=0.0, size=None):
+        try:
+            return self.model(device, corner, size).gate_voltage(current, vds, vsb)
+        except ModelError as error:
+            raise SizingError(f"{device}: {error}") from None
+
+    def diode_slope(self, device, corner, current, size=None):
+        """Slope factor of a diode-connected device at a current."""
+        level = self.gate_voltage(device, corner, current, None, 0.0, size)
+        return self.model(device, corner, size).parameters(level, 0.0)[1]
+
+    def inversion_level(self, device, corner, current, vds=None, vsb=0.0, size=None):
+        """IC from gm/ID at a current; vds None is a diode."""
+        vgs = self.gate_voltage(device, corner, current, vds, vsb, size)
+        return self.model(device, corner, size).inversion_level(vgs, vgs if vds is None else vds, vsb)
 
     def place(self, device, size):
         """Takes the fixed size where the design file gives one."""
@@ -164,28 +180,51 @@ class PixelSizer:
         self.largest_load = max(detector.load(peak) for detector in self.load_currents.values())
 
     def size_load(self):
+        """Widest corner need for IC at the limit; narrow-width effects take a few passes."""
         length = self.choices["load_length"]
-        needed = 0.0
-        for name in self.corners:
-            fit = self.device_fit("MN2", length, name, "diode")
-            needed = max(needed, self.largest_load / (self.targets["load_ic_max"] * fit.is_square))
-        self.place("MN2", dict(fingers(needed * length), l=length))
+        limit = self.targets["load_ic_max"]
+        size = dict(fingers(FINGER_MAX), l=length)
+        for _ in range(LOAD_PASSES):
+            worst = max(self.load_ic(name, size) for name in self.corners)
+            if worst <= limit and size["w"] * size["nf"] > FINGER_MAX:
+                break
+            size = dict(fingers(total_width(size) * worst / limit * LOAD_GROWTH), l=length)
+        self.place("MN2", size)
+
+    def load_ic(self, corner, size=None):
+        return self.inversion_level("MN2", corner, self.largest_load, size=size)
 
     def size_reference(self):
         self.reference_total = self.targets["reference_ratio"] * self.largest_load
         segment = self.reference_total / SEGMENTS
         length = self.choices["reference_length"]
-        fit = self.device_fit("MP1", length, "tt")
         # Inversion coefficient of four at tt, for matching of the segments
-        width = max(0.42, segment / (4.0 * fit.is_square) * length)
-        size = self.place("MP1", dict(fingers(width), l=length))
+        size = dict(fingers(1.0), l=length)
+        for _ in range(REFERENCE_PASSES):
+            level = self.inversion_level("MP1", "tt", segment, REFERENCE_DRAIN, size=size)
+            size = dict(fingers(max(0.42, total_width(size) * level / REFERENCE_LEVEL)), l=length)
+        size = self.place("MP1", size)
         self.place("MREF", dict(size))
         self.reference_segment = segment
 
     def switch_leakage(self, device, corner, size=None):
-        """Off current at zero gate voltage and VDD across, at ff_hot the worst."""
-        size = size or self.sizes[device]
-        return self.device_fit(device, size["l"], corner).ioff_square * ratio(size)
+        """Off current at zero gate voltage and VDD across, junctions included."""
+        try:
+            return self.model(device, corner, size).off_current(self.corners[corner].vdd)
+        except ModelError as error:
+            raise SizingError(f"{device}: {error}") from None
+
+    def refused(self, device, size):
+        """Screen refusals, at any corner of the block, of the fits behind a size.
+
+        A size next to a fit that could not be made counts as refused too."""
+        reasons = []
+        for name in self.corners:
+            try:
+                reasons += self.model(device, name, size).refusals
+            except SizingError as error:
+                reasons.append(str(error))
+        return reasons
 
     def size_switches(self):
         hot = "ff_hot"
@@ -195,6 +234,9 @@ class PixelSizer:
                 continue
             # Shortest length within half the budget, else the least leaky one
             trials = [{"w": 0.42, "l": length, "nf": 1} for length in LEAK_LENGTHS]
+            trials = [size for size in trials if not self.refused(device, size)]
+            if not trials:
+                raise SizingError(f"the model bin screen refuses every length tried for {device}")
             leaks = [self.switch_leakage(device, hot, size) for size in trials]
             within = [size for size, leak in zip(trials, leaks)
                       if leak <= self.targets["leakage_max"] / 2]
@@ -208,15 +250,13 @@ class PixelSizer:
                            "l": self.choices["follower_length"], "nf": 1})
 
     def select_drop(self, corner, width):
-        """Drop across MP4 at the column current, body on VDD."""
-        corner_data = self.corners[corner]
+        """Drop across MP4 at the column current, gate at VSS and body on VDD."""
         size = {"w": width, "l": self.choices["select_length"], "nf": 1}
-        fit = self.device_fit("MP4", size["l"], corner)
+        device = self.model("MP4", corner, size)
         current = self.choices["column_current"]
         source = self.follower_source(corner, self.log_reference(corner))
-        vdd = corner_data.vdd
-        vsb = vdd - source
-        function = lambda drop: body_current(fit, corner_data.ut, ratio(size), vdd, vsb, vsb + drop)
+        body = self.corners[corner].vdd - source
+        function = lambda drop: device.current(source, drop, body)
         return solve(function, 0.0, source, current)
 
     def size_select(self):
@@ -277,45 +317,48 @@ class PixelSizer:
         return self.load_currents[corner].load(photocurrent)
 
     def log_level(self, corner, current):
-        fit = self.fit("MN2", corner, "diode")
-        ut = self.corners[corner].ut
-        return ekv.gate_voltage(current, fit.is_square, fit.n, fit.vt0, ut, ratio(self.sizes["MN2"]))
+        return self.gate_voltage("MN2", corner, current)
 
     def log_reference(self, corner):
         return self.log_level(corner, self.reference_total)
 
-    def follower_vsg(self, corner, current=None):
-        fit = self.fit("MP3", corner)
+    def source_follower_vsg(self, follower, corner, current, gate):
+        """Source-gate voltage of a follower in its own well, drain at VSS."""
+        vsg = self.gate_voltage(follower, corner, current, FOLLOWER_START)
+        return self.gate_voltage(follower, corner, current, gate + vsg)
+
+    def follower_vsg(self, corner, current=None, log=None):
         current = current if current is not None else self.choices["column_current"]
-        return ekv.gate_voltage(current, fit.is_square, fit.n, fit.vt0,
-                                self.corners[corner].ut, ratio(self.sizes["MP3"]))
+        log = log if log is not None else self.log_reference(corner)
+        return self.source_follower_vsg("MP3", corner, current, log)
 
     def follower_source(self, corner, log):
-        return log + self.follower_vsg(corner)
+        return log + self.follower_vsg(corner, log=log)
 
-    def output_conductance(self, device, corner, current):
-        fit = self.fit(device, corner)
-        return current / fit.early if fit.early > 0 else 0.0
-
-    def source_follower_gain(self, follower, load, current, corner):
+    def source_follower_gain(self, follower, load, current, corner, gate):
         """Well tied to the source, so only the two output conductances load gm."""
-        fit = self.fit(follower, corner)
-        gm = ekv.transconductance(current, fit.is_square, fit.n, self.corners[corner].ut,
-                                  ratio(self.sizes[follower]))
-        conductance = (self.output_conductance(follower, corner, current)
-                       + self.output_conductance(load, corner, current))
+        vsg = self.source_follower_vsg(follower, corner, current, gate)
+        source = gate + vsg
+        device = self.model(follower, corner)
+        gm = device.transconductance(vsg, source)
+        conductance = device.output_conductance(vsg, source)
+        supply = self.corners[corner].vdd
+        mirror = self.model(load, corner)
+        mirror_vsg = mirror.gate_voltage(current, supply - source)
+        conductance += mirror.output_conductance(mirror_vsg, supply - source)
         return gm / (gm + conductance)
 
     def follower_gain(self, corner):
-        return self.source_follower_gain("MP3", "MLOAD", self.choices["column_current"], corner)
+        return self.source_follower_gain("MP3", "MLOAD", self.choices["column_current"], corner,
+                                         self.log_reference(corner))
 
     def buffer_gain(self, corner):
-        return self.source_follower_gain("MBUF", "MSRC", self.choices["buffer_current"], corner)
+        return self.source_follower_gain("MBUF", "MSRC", self.choices["buffer_current"], corner,
+                                         BUFFER_INPUT)
 
     def buffer_vsg(self, corner):
-        fit = self.fit("MBUF", corner)
-        return ekv.gate_voltage(self.choices["buffer_current"], fit.is_square, fit.n, fit.vt0,
-                                self.corners[corner].ut, ratio(self.sizes["MBUF"]))
+        return self.source_follower_vsg("MBUF", corner, self.choices["buffer_current"],
+                                        BUFFER_INPUT)
 
     def x_capacitance(self, corner):
         """Cx: bootstrapped buffer gate, its drain overlap, SW1 junctions and wiring."""
@@ -349,14 +392,20 @@ class PixelSizer:
     def kick_charge(self, corner):
         """Charge moved on LOG when the row is selected and MP3's channel forms."""
         size = self.sizes["MP3"]
-        fit = self.fit("MP3", corner)
         ut = self.corners[corner].ut
         current = self.choices["column_current"]
-        channel = ekv.inversion_charge(current, fit.is_square, fit.n, ut, ratio(size),
+        vsg = self.follower_vsg(corner)
+        follower = self.model("MP3", corner)
+        drain = self.log_reference(corner) + vsg
+        slope = follower.parameters(drain)[1]
+        channel = ekv.inversion_charge(follower.inversion_level(vsg, drain), slope, ut,
                                        OXIDE_CAP["p"] * total_width(size) * size["l"])
-        # Unselected, SF floats down until MP3 carries only the select switch's leakage
+        # Unselected, SF floats down until MP3 carries only the select switch's
+        # leakage, which lies below the swept gate range, so the last stretch
+        # follows the weak-inversion slope from an anchor inside it
         leak = max(self.switch_leakage("MP4", corner), 1e-15)
-        rise = self.follower_vsg(corner) - self.follower_vsg(corner, leak)
+        anchor = self.follower_vsg(corner, KICK_REFERENCE)
+        rise = vsg - anchor + slope * ut * math.log(KICK_REFERENCE / min(leak, KICK_REFERENCE))
         return channel + OVERLAP_CAP["p"] * total_width(size) * rise
 
     # ----------------------------------------------------------------------------
@@ -379,8 +428,7 @@ class PixelSizer:
             figures["log_reference_v"] = self.log_reference(name)
             figures["load_current_max_a"] = self.load_current(name, high)
 
-            fit = self.fit("MN2", name, "diode")
-            ic = ekv.inversion_coefficient(self.largest_load, fit.is_square, ratio(self.sizes["MN2"]))
+            ic = self.load_ic(name)
             self.add("load_ic", name, ic, self.targets["load_ic_max"], "max", "",
                      "load inversion coefficient at the largest load current")
 
@@ -402,9 +450,9 @@ class PixelSizer:
             drop = self.select_drop(name, self.sizes["MP4"]["w"])
             if drop is None:
                 drop = float("inf")
-            load_fit = self.fit("MLOAD", name)
-            saturation = ekv.saturation_voltage(self.choices["column_current"], load_fit.is_square,
-                                                corner.ut, ratio(self.sizes["MLOAD"]))
+            load_level = self.inversion_level("MLOAD", name, self.choices["column_current"],
+                                              REFERENCE_DRAIN)
+            saturation = ekv.saturation_voltage(load_level, corner.ut)
             column_top = figures["log_reference_v"] + self.follower_vsg(name) + drop + saturation
             figures["column_reference_v"] = column_top - saturation
             if name == "ss_cold":
@@ -429,11 +477,11 @@ class PixelSizer:
     def evaluate_recovery(self, name, figures):
         """Residual on COL one frame after a read left LOG at the reference level."""
         corner = self.corners[name]
-        fit = self.fit("MN2", name, "diode")
         current = self.load_current(name, self.targets["photocurrent_min"])
-        tau = self.log_capacitance() * fit.n * corner.ut / current
+        slope = self.diode_slope("MN2", name, current)
+        tau = self.log_capacitance() * slope * corner.ut / current
         frame = self.targets["frame_rows"] * READ_PHASES * self.targets["phase_time"]
-        residual = -fit.n * corner.ut * math.log1p(-math.exp(-frame / tau))
+        residual = -slope * corner.ut * math.log1p(-math.exp(-frame / tau))
         figures["recovery_tau_s"] = tau
         residual *= figures["follower_gain"]
         figures["recovery_v"] = residual
@@ -453,9 +501,9 @@ class PixelSizer:
         figures = self.figures[name]
         span = (figures["hold_gain"] * figures["follower_gain"]
                 * (figures["log_reference_v"] - figures["log_levels_v"][0]))
-        source_fit = self.fit("MSRC", name)
-        saturation = ekv.saturation_voltage(self.choices["buffer_current"], source_fit.is_square,
-                                            corner.ut, ratio(self.sizes["MSRC"]))
+        source_level = self.inversion_level("MSRC", name, self.choices["buffer_current"],
+                                            REFERENCE_DRAIN)
+        saturation = ekv.saturation_voltage(source_level, corner.ut)
         high = corner.vdd - saturation - self.buffer_vsg(name) - span
         low = 0.0
         figures["x_span_v"] = span
@@ -475,12 +523,12 @@ class PixelSizer:
             self.check_switch_passes(name, chosen)
 
     def check_switch_passes(self, name, voltage):
-        """One side of SW1 conducts at VCLAMP."""
+        """One side of SW1 conducts at VCLAMP, each with its body effect."""
         corner = self.corners[name]
-        n_fit = self.fit("MCLN", name)
-        p_fit = self.fit("MCLP", name)
-        n_overdrive = corner.vdd - voltage - n_fit.vt0 - (n_fit.n - 1) * voltage
-        p_overdrive = voltage - p_fit.vt0 - (p_fit.n - 1) * (corner.vdd - voltage)
+        n_threshold = self.model("MCLN", name).parameters(SWITCH_DRAIN, voltage)[2]
+        p_threshold = self.model("MCLP", name).parameters(SWITCH_DRAIN, corner.vdd - voltage)[2]
+        n_overdrive = corner.vdd - voltage - n_threshold
+        p_overdrive = voltage - p_threshold
         self.figures[name]["clamp_overdrive_v"] = max(n_overdrive, p_overdrive)
         self.add("clamp_switch", name, max(n_overdrive, p_overdrive), STRONG_OVERDRIVE, "min", "V",
                  "SW1 overdrive at VCLAMP")

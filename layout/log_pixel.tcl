@@ -181,8 +181,11 @@ line m1 $wire_width $log_x $clog_gate_y [field CLOG x] $clog_gate_y
 via1 $log_x $clog_gate_y
 line m2 $bus_width $log_x $row_y $log_x $clog_gate_y
 
+# Supply tap row runs out to MP4, so no p-diffusion of the well is out of
+# latch-up reach when the load row makes the pixel wider than CLOG
 set vdd_y [on_grid [expr {[top CLOG] + $poly_tap + $tap_half}]]
-tap_row ntap [diff_left CLOG] [diff_right CLOG] $vdd_y
+set tap_right [expr {max([diff_right CLOG], [diff_right MP4])}]
+tap_row ntap [diff_left CLOG] $tap_right $vdd_y
 foreach x [concat [drains CLOG] [sources CLOG]] {
     line m1 $wire_width $x [diff_top CLOG] $x $vdd_y
 }
@@ -208,7 +211,7 @@ set well_left  [expr {min([left CLOG], [left MP1], $vdd_x - $tap_half - 0.18)}]
 set well_right [expr {max([right CLOG], [right MP4])}]
 rect nwell $well_left $well_y $well_right $well_top
 
-mcon_bar [expr {[diff_left CLOG] + 0.3}] [expr {[diff_right CLOG] - 0.3}] $vdd_y
+mcon_bar [expr {[diff_left CLOG] + 0.3}] [expr {$tap_right - 0.3}] $vdd_y
 rect m1 $margin [expr {$vdd_y - 0.15}] [expr {$width - $margin}] [expr {$vdd_y + 0.15}]
 
 tap_row ptap $margin [expr {$width - $margin}] $vss_y

@@ -8,7 +8,9 @@ from pathlib import Path
 
 import pytest
 
-from dawnlog import design, kit, models, pixel
+import numpy as np
+
+from dawnlog import design, ekv, kit, models, pixel
 
 ROOT   = Path(__file__).resolve().parents[1]
 CASES  = ROOT / "tests" / "cases"
@@ -58,3 +60,42 @@ def ngspice():
     if shutil.which("ngspice") is None:
         pytest.fail("ngspice is not on PATH; the hand comparison cannot run")
     return "ngspice"
+
+
+# ----------------------------------------------------------------------------
+# Synthetic device tables
+# ----------------------------------------------------------------------------
+
+PROCESSES = {"tt": ("tt", 27.0), "ss_cold": ("ss", -40.0), "ff_hot": ("ff", 85.0),
+             "sf": ("sf", 27.0), "fs": ("fs", 27.0)}
+SYNTHETIC_KINDS   = ("nfet_01v8", "pfet_01v8", "pfet_01v8_lvt", "pfet_01v8_hvt")
+SYNTHETIC_LENGTHS = (0.15, 1.0, 8.0)
+SYNTHETIC_WIDTHS  = (0.42, 5.0)
+
+
+def constant_fit(kind, width, length, process, temp, specific, slope, threshold, off=1e-15):
+    """A fit whose IS, n and VT hold at every bias, with no shape correction."""
+    coefficients = np.zeros((3, ekv.TERM_COUNT))
+    nodes = len(ekv.DRAIN_NODES)
+    coefficients[0, :nodes] = np.log(specific)
+    coefficients[1, :nodes] = slope
+    coefficients[2, :nodes] = threshold
+    weights = np.zeros(len(ekv.SHAPE_SETS) * len(ekv.SHAPE_CENTRES))
+    return models.Fit(kind, width, length, process, temp, coefficients, weights,
+                      (off * width,) * 3)
+
+
+def synthetic_table(specific=5e-7, slope=1.4, threshold=0.5, corner_scale=None, detectors=None):
+    """Equal fits of every kind; corner_scale divides IS at the corners it names."""
+    corner_scale = corner_scale or {}
+    fits = []
+    for name, (process, temp) in PROCESSES.items():
+        for kind in SYNTHETIC_KINDS:
+            for length in SYNTHETIC_LENGTHS:
+                for width in SYNTHETIC_WIDTHS:
+                    fits.append(constant_fit(kind, width, length, process, temp,
+                                             specific / corner_scale.get(name, 1.0),
+                                             slope, threshold))
+    model = models.Model(gate_range=(-0.5, 1.98), drain_max=1.98, body_max=1.6,
+                         off_drains=(1.0, 1.4, 1.98))
+    return models.Table(fits=fits, detectors=detectors or {}, model=model)

@@ -1,6 +1,8 @@
 # ============================================================================
-# test_characterise.py  EKV fit recovery and sweep reading
+# test_characterise.py  Device fit recovery and sweep reading
 # ============================================================================
+
+import math
 
 import numpy as np
 import pytest
@@ -8,39 +10,95 @@ import pytest
 from dawnlog import characterise, ekv
 from dawnlog.kit import KitError, thermal_voltage
 
-UT = thermal_voltage(27)
+UT    = thermal_voltage(27)
+RATIO = 2.0
 
 
-def test_fit_recovers_known_parameters():
-    voltage = np.arange(-0.2, 1.8, 0.005)
-    current = ekv.drain_current(voltage, 7e-7, 1.42, 0.6, UT, ratio=2.0) + 1e-15
-    (is_square, slope, vt0), error = characterise.fit_device(voltage, current, 2.0, UT)
-    assert is_square == pytest.approx(7e-7, rel=0.02)
-    assert slope == pytest.approx(1.42, abs=0.005)
-    assert vt0 == pytest.approx(0.6, abs=0.003)
-    assert error < 0.01
+def sweep_points():
+    gate = np.arange(characterise.GATE_START, characterise.GATE_STOP + 1e-9, characterise.GATE_STEP)
+    grids = np.meshgrid(characterise.DRAIN_STEPS, characterise.BODY_STEPS, gate, indexing="ij")
+    drain, body, gate = (grid.ravel() for grid in grids)
+    return gate, drain, body
 
 
-def test_diode_fit_keeps_the_reverse_term():
-    voltage = np.arange(0.0, 1.8, 0.005)
-    current = ekv.drain_current(voltage, 7e-7, 1.40, 0.6, UT, ratio=5.0, vds=voltage) + 1e-15
-    (_, slope, vt0), _ = characterise.fit_device(voltage, current, 5.0, UT, drain=voltage)
-    assert slope == pytest.approx(1.40, abs=0.005)
-    assert vt0 == pytest.approx(0.6, abs=0.003)
+def known_coefficients():
+    """Threshold 0.55 V with 40 mV/V of DIBL and a body term, n 1.35, IS 600 nA."""
+    coefficients = np.zeros((3, ekv.TERM_COUNT))
+    nodes = np.asarray(ekv.DRAIN_NODES)
+    body = len(ekv.DRAIN_NODES)
+    coefficients[0, :body] = math.log(6e-7) + 0.05 * nodes
+    coefficients[1, :body] = 1.35
+    coefficients[1, body] = -0.1
+    coefficients[2, :body] = 0.55 - 0.04 * nodes
+    coefficients[2, body] = 0.45
+    return coefficients
+
+
+def synthetic_current(coefficients, weights, gate, drain, body, leakage=1e-15):
+    return RATIO * np.exp(ekv.log_current_square(coefficients, weights, gate, drain, body, UT)) + leakage
+
+
+# ----------------------------------------------------------------------------
+# Fit
+# ----------------------------------------------------------------------------
+
+def test_fit_recovers_a_known_device():
+    gate, drain, body = sweep_points()
+    coefficients = known_coefficients()
+    weights = np.zeros(characterise.SHAPE_COUNT)
+    current = synthetic_current(coefficients, weights, gate, drain, body)
+    found, found_weights, rms, worst = characterise.fit_device(gate, drain, body, current, RATIO, UT)
+    assert rms < 0.01
+    assert max(worst.values()) < 0.03
+    for vds, vsb in ((1.98, 0.0), (0.1, 0.8)):
+        slope = ekv.bias_parameters(found, vds, vsb)[1]
+        assert slope == pytest.approx(float(ekv.bias_parameters(coefficients, vds, vsb)[1]), abs=0.02)
+    # Threshold and specific current trade off, so only the saturated pair is held
+    threshold = ekv.bias_parameters(found, 1.98, 0.0)[2]
+    assert threshold == pytest.approx(float(ekv.bias_parameters(coefficients, 1.98, 0.0)[2]), abs=0.01)
+
+
+def test_fit_follows_a_bent_curve():
+    """A moderate-inversion bend, as the kit's pfet_01v8 shows, lands in the shape terms."""
+    gate, drain, body = sweep_points()
+    coefficients = known_coefficients()
+    weights = np.zeros(characterise.SHAPE_COUNT)
+    weights[3] = -0.6
+    current = synthetic_current(coefficients, weights, gate, drain, body)
+    _, _, rms, worst = characterise.fit_device(gate, drain, body, current, RATIO, UT)
+    assert rms < 0.02
+    assert worst["weak"] < 0.05 and worst["moderate"] < 0.05
 
 
 def test_fit_that_misses_fails():
-    voltage = np.arange(0.0, 1.8, 0.005)
-    current = 1e-9 * (1.0 + np.sin(40 * voltage) ** 2) * np.exp(voltage)
+    gate, drain, body = sweep_points()
+    current = 1e-9 * (1.0 + np.sin(40 * gate) ** 2) * np.exp(gate) * (1 + drain)
     with pytest.raises(KitError):
-        characterise.fit_device(voltage, current, 1.0, UT)
+        characterise.fit_device(gate, drain, body, current, RATIO, UT)
 
 
 def test_flat_sweep_fails():
-    voltage = np.arange(0.0, 1.8, 0.005)
+    gate, drain, body = sweep_points()
     with pytest.raises(KitError, match="too few points"):
-        characterise.fit_device(voltage, np.full_like(voltage, 1e-15), 1.0, UT)
+        characterise.fit_device(gate, drain, body, np.full_like(gate, 1e-15), RATIO, UT)
 
+
+def test_foot_and_left_of_it_are_dropped():
+    gate, drain, body = sweep_points()
+    current = synthetic_current(known_coefficients(), np.zeros(characterise.SHAPE_COUNT),
+                                gate, drain, body)
+    # Drain leakage rising as the gate turns off, as a pfet shows
+    current = current + 1e-12 * np.exp(-4 * gate)
+    keep = characterise.above_leakage(gate, drain, body, current)
+    curve = (drain == 1.98) & (body == 0.0)
+    foot = gate[curve][np.argmin(current[curve])]
+    assert not np.any(keep & curve & (gate <= foot))
+    assert np.all(current[keep & curve] > characterise.LEAKAGE_MARGIN * current[curve].min())
+
+
+# ----------------------------------------------------------------------------
+# Sweep files
+# ----------------------------------------------------------------------------
 
 def test_garbled_sweep_fails(tmp_path):
     path = tmp_path / "sweep.txt"
@@ -59,3 +117,11 @@ def test_sweep_with_wrong_columns_fails(tmp_path):
 def test_missing_sweep_fails(tmp_path):
     with pytest.raises(KitError):
         characterise.read_sweep(tmp_path / "absent.txt", 1)
+
+
+def test_model_corners_merge_supplies():
+    from dawnlog.kit import Corner
+    corners = [Corner("tt", "tt", 1.8, 27), Corner("tt", "tt", 1.2, 27),
+               Corner("ss_cold", "ss", 1.62, -40), Corner("ss_hot", "ss", 1.2, 85)]
+    merged = characterise.model_corners(corners)
+    assert [(corner.process, corner.temp) for corner in merged] == [("tt", 27), ("ss", -40), ("ss", 85)]

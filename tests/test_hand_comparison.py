@@ -40,11 +40,55 @@ def test_load_slope_against_ngspice(tmp_path, sized, corners, ngspice):
     predicted_slopes = [b - a for a, b in zip(predicted, predicted[1:])]
 
     # Hand figure for the weak-inversion decades, n UT ln 10
-    fit = sizer.fit("MN2", "tt", "diode")
-    hand = fit.n * corner.ut * math.log(10)
+    slope = sizer.diode_slope("MN2", "tt", CURRENTS[1])
+    hand = slope * corner.ut * math.log(10)
     assert 0.07 < hand < 0.10
 
     for low_decade, (model, spice) in enumerate(zip(predicted_slopes, simulated_slopes)):
         assert model == pytest.approx(spice, rel=0.10), f"decade {low_decade}"
     for spice in simulated_slopes[:3]:
         assert spice == pytest.approx(hand, rel=0.10)
+
+
+# ----------------------------------------------------------------------------
+# Load inversion coefficient from gm/ID, against ngspice
+# ----------------------------------------------------------------------------
+
+STEP = 1e-3                               # V of gate step for d ln I / dV
+
+
+def log_slopes(corner, size, currents, folder):
+    """d ln I / d VGS of the saturated load at the diode level of each current."""
+    device = f"{PREFIX}nfet_01v8 w={size['w'] * size['nf']:g} l={size['l']:g} nf={size['nf']}"
+    lines = ["* load gm/ID comparison", deck_header(corner)]
+    for index, current in enumerate(currents):
+        lines += [f"i{index} 0 log{index} {current:g}",
+                  f"xdiode{index} log{index} log{index} 0 0 {device}",
+                  f"edrain{index} d{index} 0 log{index} 0 1",
+                  f"egate{index} g{index} 0 log{index} 0 1",
+                  f"vstep{index} gh{index} g{index} {STEP:g}",
+                  f"vlow{index} d{index} dl{index} 0",
+                  f"vhigh{index} d{index} dh{index} 0",
+                  f"xlow{index} dl{index} g{index} 0 0 {device}",
+                  f"xhigh{index} dh{index} gh{index} 0 0 {device}"]
+    lines.append(".control\nop")
+    for index in range(len(currents)):
+        lines += [f"let slope_{index} = ln(i(vhigh{index}) / i(vlow{index})) / {STEP:g}",
+                  f"echo slope_{index} = $&slope_{index}"]
+    lines += [".endc", ".end"]
+    figures = run_ngspice("\n".join(lines) + "\n", folder, "gmid")
+    return [figures[f"slope_{index}"] for index in range(len(currents))]
+
+
+def test_load_inversion_level_against_ngspice(tmp_path, sized, corners, ngspice):
+    """IC = ((2 / (gm n UT / I) - 1)^2 - 1) / 4, with n from the slope four decades down."""
+    from dawnlog import ekv
+    from conftest import budget
+    result = sized()
+    corner = next(corner for corner in corners if corner.name == "ss_cold")
+    current = result.biases["largest_load_a"]
+    top, weak = log_slopes(corner, result.sizes["MN2"], (current, current * 1e-4), tmp_path)
+    slope_factor = 1.0 / (weak * corner.ut)
+    simulated = ekv.level_from_efficiency(top * slope_factor * corner.ut)
+    assert 1.3 < slope_factor < 1.6
+    assert budget(result, "load_ic", "ss_cold").value == pytest.approx(simulated, rel=0.1)

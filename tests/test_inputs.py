@@ -58,12 +58,6 @@ def test_bad_table_fails(case, message):
         models.load(CASES / case)
 
 
-def test_table_without_corner_fails():
-    table = models.load(CASES / "table_tt_only.toml")
-    with pytest.raises(models.ModelError, match="no sat fit"):
-        table.fit("nfet_01v8", 1.0, "ss_cold")
-
-
 def test_good_design_builds(tmp_path):
     cells = tmp_path / "cells"
     status = cli.main(["build", str(write_design(tmp_path)), "--cells", str(cells),

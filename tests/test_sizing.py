@@ -3,11 +3,12 @@
 # ============================================================================
 
 import pytest
+from scipy.optimize import brentq
 
-from dawnlog import pixel
-from dawnlog.models import Detector, Fit, Table
+from dawnlog import design, pixel
+from dawnlog.models import Detector
 
-from conftest import budget
+from conftest import budget, synthetic_table, write_design
 
 CORNERS = ("tt", "ss_cold", "ff_hot", "sf", "fs")
 
@@ -20,13 +21,24 @@ def fixed(device, width, length, fingers=1):
 # Load inversion coefficient, limit 0.1
 # ----------------------------------------------------------------------------
 
+def load_size(total, length):
+    count = pixel.fingers(total)["nf"]
+    return {"w": total / count, "l": length, "nf": count}
+
+
 @pytest.mark.parametrize("ic, met", [(0.0995, True), (0.1005, False)])
-def test_load_ic_edge(sized, table, ic, met):
+def test_load_ic_edge(sized, tmp_path, corners, table, ic, met):
     first = sized()
     length = first.sizes["MN2"]["l"]
-    least = min(table.fit("nfet_01v8", length, corner, "diode").is_square for corner in CORNERS)
-    width = first.biases["largest_load_a"] * length / (ic * least)
-    result = sized(fixed("MN2", width, length))
+    sizer = pixel.PixelSizer(design.load(write_design(tmp_path)), corners, table)
+    sizer.size_detector()
+
+    def worst_ic(total):
+        return max(sizer.load_ic(corner, load_size(total, length)) for corner in CORNERS)
+
+    total = brentq(lambda total: worst_ic(total) - ic, 2.0, 200.0, xtol=1e-9)
+    size = load_size(total, length)
+    result = sized(fixed("MN2", size["w"], length, size["nf"]))
     worst = max((budget(result, "load_ic", corner) for corner in CORNERS), key=lambda b: b.value)
     assert worst.value == pytest.approx(ic, rel=1e-4)
     assert worst.met is met
@@ -74,26 +86,20 @@ def test_hold_ratio_edge(sized, ratio, met):
 # Worst corner picks, in both orders
 # ----------------------------------------------------------------------------
 
-def synthetic_table(strong_corner):
+def strong_corner_table(strong_corner):
     """Equal fits at every corner, one corner's detector and load stronger."""
-    fits, detectors = [], {}
     currents = (10e-12, 100e-12, 1e-9, 10e-9, 100e-9)
+    detectors = {}
     for corner in CORNERS:
         scale = 2.0 if corner == strong_corner else 1.0
-        for kind in ("nfet_01v8", "pfet_01v8", "pfet_01v8_lvt", "pfet_01v8_hvt"):
-            for bias in ("sat", "diode"):
-                fits.append(Fit(kind, 1.0, corner, bias, 5e-7 / scale, 1.4, 0.5, 1e-15, 10.0))
         detectors[corner] = Detector(corner, 4.0, 4.0, currents,
-                                     tuple(scale * current for current in currents),
-                                     (0.3,) * 5)
-    return Table(fits=fits, detectors=detectors)
+                                     tuple(scale * current for current in currents), (0.3,) * 5)
+    return synthetic_table(corner_scale={strong_corner: 2.0}, detectors=detectors)
 
 
 @pytest.mark.parametrize("strong", ["tt", "ss_cold"])
 def test_largest_load_in_both_orders(tmp_path, corners, strong):
-    from dawnlog import design
-    from conftest import write_design
-    result = pixel.size(design.load(write_design(tmp_path)), corners, synthetic_table(strong))
+    result = pixel.size(design.load(write_design(tmp_path)), corners, strong_corner_table(strong))
     assert result.biases["largest_load_a"] == pytest.approx(200e-9)
     ic = {corner: budget(result, "load_ic", corner).value for corner in CORNERS}
     assert max(ic, key=ic.get) == strong
@@ -121,7 +127,8 @@ def test_detector_mismatch_with_table_fails(sized):
 
 OPEN_BUDGETS = {
     "recovery": "dark pixel recovery within a frame needs a kick fix that leaves CLOG small",
-    "leakage":  "MN1 off current at ff_hot alone exceeds the budget at every tried length",
+    "leakage":  "MN1 and MP2 at 0.42/4 um leak 3.4 pA into LOG at ff_hot, MP2's 1.9 pA through "
+                "its drain junction, which no length removes, and MN1's 1.5 pA through its channel",
 }
 
 

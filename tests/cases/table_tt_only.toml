@@ -1,12 +1,61 @@
 # ============================================================================
-# table_tt_only.toml  Device table with one tt fit
+# table_tt_only.toml  Device table with nfet_01v8 fits at tt only
 # ============================================================================
 
+[model]
+body          = 0.8
+drain_nodes   = [0.02, 0.05, 0.1, 0.2, 0.4, 0.7, 1, 1.4, 1.98]
+shape_centres = [-2, 1, 4, 8, 13, 19, 27, 37, 50]
+shape_widths  = [1.5, 1.5, 2, 2.5, 3, 4, 5, 6, 8]
+gate_range    = [-0.5, 1.98]
+drain_max     = 1.98
+body_max      = 1.6
+off_drains    = [1, 1.4, 1.98]
+
 [[fit]]
-kind      = "nfet_01v8"
-length    = 1.0
-corner    = "tt"
-bias      = "sat"
-is_square = 7e-7
-n         = 1.4
-vt0       = 0.6
+kind        = "nfet_01v8"
+width       = 0.42
+length      = 1
+process     = "tt"
+temp        = 27
+log_is      = [-14.5, -14.5, -14.5, -14.5, -14.5, -14.5, -14.5, -14.5, -14.5, 0, 0, 0]
+slope       = [1.4, 1.4, 1.4, 1.4, 1.4, 1.4, 1.4, 1.4, 1.4, 0, 0, 0]
+threshold   = [0.6, 0.6, 0.6, 0.6, 0.6, 0.6, 0.6, 0.6, 0.6, 0, 0, 0]
+shape       = [0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0]
+off_current = [1e-15, 1.2e-15, 1.5e-15]
+
+[[fit]]
+kind        = "nfet_01v8"
+width       = 5
+length      = 1
+process     = "tt"
+temp        = 27
+log_is      = [-14.5, -14.5, -14.5, -14.5, -14.5, -14.5, -14.5, -14.5, -14.5, 0, 0, 0]
+slope       = [1.4, 1.4, 1.4, 1.4, 1.4, 1.4, 1.4, 1.4, 1.4, 0, 0, 0]
+threshold   = [0.6, 0.6, 0.6, 0.6, 0.6, 0.6, 0.6, 0.6, 0.6, 0, 0, 0]
+shape       = [0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0]
+off_current = [1e-15, 1.2e-15, 1.5e-15]
+
+[[fit]]
+kind        = "nfet_01v8"
+width       = 0.42
+length      = 2
+process     = "tt"
+temp        = 27
+log_is      = [-14.5, -14.5, -14.5, -14.5, -14.5, -14.5, -14.5, -14.5, -14.5, 0, 0, 0]
+slope       = [1.4, 1.4, 1.4, 1.4, 1.4, 1.4, 1.4, 1.4, 1.4, 0, 0, 0]
+threshold   = [0.6, 0.6, 0.6, 0.6, 0.6, 0.6, 0.6, 0.6, 0.6, 0, 0, 0]
+shape       = [0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0]
+off_current = [1e-15, 1.2e-15, 1.5e-15]
+
+[[fit]]
+kind        = "nfet_01v8"
+width       = 5
+length      = 2
+process     = "tt"
+temp        = 27
+log_is      = [-14.5, -14.5, -14.5, -14.5, -14.5, -14.5, -14.5, -14.5, -14.5, 0, 0, 0]
+slope       = [1.4, 1.4, 1.4, 1.4, 1.4, 1.4, 1.4, 1.4, 1.4, 0, 0, 0]
+threshold   = [0.6, 0.6, 0.6, 0.6, 0.6, 0.6, 0.6, 0.6, 0.6, 0, 0, 0]
+shape       = [0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0]
+off_current = [1e-15, 1.2e-15, 1.5e-15]
