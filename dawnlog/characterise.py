@@ -3,7 +3,6 @@
 # ============================================================================
 
 import math
-import os
 from concurrent.futures import ProcessPoolExecutor, ThreadPoolExecutor
 from pathlib import Path
 
@@ -41,7 +40,7 @@ DETECTOR_DRAIN = 0.4                      # V, a mid-range LOG level
 LEAKAGE_MARGIN = 30.0                     # points kept above this many times the foot
 CURRENT_FLOOR  = 1e-14                    # A, below it gmin and junctions dominate
 INITIAL_CEILING = 3e-6                    # A per square, first EKV fit of each curve
-SHAPE_PENALTY  = 0.05                     # keeps the shape terms small, so IS stays EKV's
+SHAPE_PENALTY  = 0.05                     # keeps the shape terms small
 ANCHOR_PENALTY = 0.05                     # holds IS and VT near the fits of each curve
 ANCHOR_SCALES  = (1.0, 10.0, 10.0)        # per unit of ln IS, n and VT
 FIT_ERROR_MAX  = 0.3                      # rms in ln I of an acceptable fit

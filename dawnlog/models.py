@@ -16,7 +16,7 @@ class ModelError(Exception):
     pass
 
 
-GATE_TOLERANCE = 1e-6                    # V past the swept gate range still read
+SWEEP_TOLERANCE = 1e-6                   # V past the swept ranges still read
 BODY_FORWARD   = 0.05                    # V of forward body bias still read
 DERIVATIVE_STEP = 1e-3                   # V, for gm and gds
 
@@ -145,8 +145,8 @@ class Device:
         unfit = [fit for fit, _ in self.parts if fit.unfit]
         if unfit:
             raise ModelError(f"{kind} {width:g}/{length:g} um at {corner.name} leans on the "
-                             f"{unfit[0].width:g}/{unfit[0].length:g} um fit, which could not be "
-                             f"made ({unfit[0].unfit}); {unfit[0].refused or 'not refused'}")
+                             f"{unfit[0].width:g}/{unfit[0].length:g} um size, which could not be "
+                             f"fitted ({unfit[0].unfit})")
         self.kind = kind
         self.width = width
         self.length = length
@@ -167,13 +167,13 @@ class Device:
 
     def check_bias(self, vgs, vds, vsb):
         low, high = self.model.gate_range
-        if np.any(np.asarray(vgs) < low - GATE_TOLERANCE) or np.any(np.asarray(vgs) > high + GATE_TOLERANCE):
+        if np.any((vgs < low - SWEEP_TOLERANCE) | (vgs > high + SWEEP_TOLERANCE)):
             raise ModelError(f"{self.kind} gate voltage {vgs} V is outside the swept "
                              f"{low:g} to {high:g} V")
-        if np.any(np.abs(vds) > self.model.drain_max + GATE_TOLERANCE):
+        if np.any(np.abs(vds) > self.model.drain_max + SWEEP_TOLERANCE):
             raise ModelError(f"{self.kind} drain voltage {vds} V is beyond the swept "
                              f"{self.model.drain_max:g} V")
-        if np.any(np.asarray(vsb) < -BODY_FORWARD) or np.any(np.asarray(vsb) > self.model.body_max + GATE_TOLERANCE):
+        if np.any((vsb < -BODY_FORWARD) | (vsb > self.model.body_max + SWEEP_TOLERANCE)):
             raise ModelError(f"{self.kind} source-body voltage {vsb} V is outside the swept "
                              f"0 to {self.model.body_max:g} V")
 

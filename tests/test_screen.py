@@ -1,5 +1,5 @@
 # ============================================================================
-# test_screen.py  Model bin screen, by hand and against ngspice
+# test_screen.py  Model bin screen on canned output and in ngspice
 # ============================================================================
 
 import pytest
