@@ -10,7 +10,7 @@ import numpy as np
 from scipy.optimize import least_squares
 
 from . import ekv, screen
-from .kit import PREFIX, KitError, deck_header, run_ngspice, thermal_voltage
+from .kit import PREFIX, KitError, deck_header, model_corners, run_ngspice, thermal_voltage
 
 # ----------------------------------------------------------------------------
 # Grid
@@ -44,8 +44,6 @@ SHAPE_PENALTY  = 0.05                     # keeps the shape terms small
 ANCHOR_PENALTY = 0.05                     # holds IS and VT near the fits of each curve
 ANCHOR_SCALES  = (1.0, 10.0, 10.0)        # per unit of ln IS, n and VT
 FIT_ERROR_MAX  = 0.3                      # rms in ln I of an acceptable fit
-WEAK_IC        = 0.1
-STRONG_IC      = 10.0
 
 # Coefficients that make every drain node equal, with no body term
 CONSTANT       = np.r_[np.ones(len(ekv.DRAIN_NODES)), np.zeros(len(ekv.BODY_TERMS))]
@@ -59,14 +57,6 @@ def tag(kind, width, length):
 def geometries():
     return [(kind, width, length) for kind, lengths in LENGTHS.items()
             for length in lengths for width in WIDTHS]
-
-
-def model_corners(corners):
-    """Distinct (process, temperature) pairs; supply does not change a model."""
-    seen = {}
-    for corner in corners:
-        seen.setdefault((corner.process, corner.temp), corner)
-    return list(seen.values())
 
 
 # ----------------------------------------------------------------------------
@@ -231,10 +221,10 @@ def fit_device(gate, drain, body, current, ratio, ut):
         raise KitError(f"the fit misses the sweeps by {rms:.2f} rms in ln I")
     _, slopes, thresholds = ekv.bias_parameters(coefficients, drain[keep], body[keep])
     level = ekv.interpolation((gate[keep] - thresholds) / (slopes * ut))
+    regions = ekv.region(level)
     worst = {}
-    for region, inside in (("weak", level < WEAK_IC),
-                           ("moderate", (level >= WEAK_IC) & (level < STRONG_IC)),
-                           ("strong", level >= STRONG_IC)):
+    for region in ekv.REGIONS:
+        inside = regions == region
         worst[region] = float(np.max(np.abs(np.expm1(error[inside])))) if inside.any() else 0.0
     return coefficients, weights, rms, worst
 

@@ -21,6 +21,18 @@ def drain_current(vgs, is_square, slope, vt0, ut, ratio=1.0, vds=None):
     return is_square * ratio * (forward - interpolation((pinch - np.asarray(vds)) / ut))
 
 
+REGIONS      = ("weak", "moderate", "strong")
+WEAK_LEVEL   = 0.1                       # IC below which inversion is weak
+STRONG_LEVEL = 10.0                      # IC above which inversion is strong
+
+
+def region(level):
+    """Region name of an inversion coefficient, or of each in an array."""
+    names = np.where(np.asarray(level) < WEAK_LEVEL, REGIONS[0],
+                     np.where(np.asarray(level) <= STRONG_LEVEL, REGIONS[1], REGIONS[2]))
+    return str(names) if names.ndim == 0 else names
+
+
 def level_from_efficiency(efficiency):
     """Inversion coefficient from gm n UT / I, which is 2 / (1 + sqrt(1 + 4 IC))."""
     efficiency = min(efficiency, 1.0)

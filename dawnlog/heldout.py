@@ -26,10 +26,7 @@ CORNERS = (
 KINDS      = ("nfet_01v8", "pfet_01v8", "pfet_01v8_lvt", "pfet_01v8_hvt")
 NUMBERS    = ("width", "length", "nf", "vgs", "vds", "vsb")
 SLOPE_STEP = 0.02                        # V of gate step for the local slope
-WEAK_IC    = 0.1
-STRONG_IC  = 10.0
 TOLERANCE  = 0.15                        # of the simulated current
-REGIONS    = ("weak", "moderate", "strong")
 
 
 class HeldoutError(Exception):
@@ -188,14 +185,6 @@ def predict(table, corner, point):
     return Prediction(current=current, step=step, inversion=inversion)
 
 
-def region(inversion):
-    if inversion < WEAK_IC:
-        return "weak"
-    if inversion <= STRONG_IC:
-        return "moderate"
-    return "strong"
-
-
 def slope(low, high):
     """Gate swing per decade in mV over the gate step."""
     decades = math.log10(high / low)
@@ -216,7 +205,7 @@ class Row:
 
     @property
     def region(self):
-        return region(self.predicted.inversion)
+        return ekv.region(self.predicted.inversion)
 
     @property
     def ratio(self):
@@ -269,7 +258,7 @@ def report(rows):
              f"{'corner':<9} {'region':<9} {'points':>6}  {'worst ratio':>11}  {'point':<5}  "
              f"{'worst slope error':>17}  point"]
     for corner in corners:
-        for name in REGIONS:
+        for name in ekv.REGIONS:
             inside = [row for row in rows if row.corner == corner and row.region == name]
             if not inside:
                 lines.append(f"{corner:<9} {name:<9} {0:>6}  {'none':>11}")

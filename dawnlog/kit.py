@@ -84,6 +84,14 @@ def read_corners(limits_path):
     return corners
 
 
+def model_corners(corners):
+    """One corner for each process and temperature; supply does not change a model."""
+    seen = {}
+    for corner in corners:
+        seen.setdefault((corner.process, corner.temp), corner)
+    return list(seen.values())
+
+
 # ----------------------------------------------------------------------------
 # ngspice
 # ----------------------------------------------------------------------------

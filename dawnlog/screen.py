@@ -269,15 +269,13 @@ def screen(devices, corners, folder, workers=2):
         raise ScreenError("the model bin screen has no transistor to run")
 
     # One run folder per process and temperature
-    model_corners = {}
-    for corner in corners:
-        model_corners.setdefault((corner.process, corner.temp), corner)
+    runs = kit.model_corners(corners)
     folder = Path(folder)
     pool = ThreadPoolExecutor(max_workers=workers)
     try:
-        outcomes = dict(zip(model_corners, pool.map(
+        outcomes = dict(zip(((corner.process, corner.temp) for corner in runs), pool.map(
             lambda corner: screen_model_corner(sizes, corner, folder / model_folder(corner)),
-            model_corners.values())))
+            runs)))
     finally:
         pool.shutdown(cancel_futures=True)
 

@@ -7,7 +7,7 @@ import math
 import numpy as np
 import pytest
 
-from dawnlog import characterise, ekv
+from dawnlog import characterise, ekv, kit
 from dawnlog.kit import KitError, thermal_voltage
 
 UT    = thermal_voltage(27)
@@ -123,5 +123,5 @@ def test_model_corners_merge_supplies():
     from dawnlog.kit import Corner
     corners = [Corner("tt", "tt", 1.8, 27), Corner("tt", "tt", 1.2, 27),
                Corner("ss_cold", "ss", 1.62, -40), Corner("ss_hot", "ss", 1.2, 85)]
-    merged = characterise.model_corners(corners)
+    merged = kit.model_corners(corners)
     assert [(corner.process, corner.temp) for corner in merged] == [("tt", 27), ("ss", -40), ("ss", 85)]

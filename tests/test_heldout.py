@@ -84,7 +84,7 @@ def test_heldout_point(heldout_rows, case):
 def test_every_corner_has_every_region(heldout_rows):
     report = heldout.report(heldout_rows)
     for corner in heldout.CORNERS:
-        for region in heldout.REGIONS:
+        for region in ekv.REGIONS:
             count = sum(1 for row in heldout_rows
                         if row.corner == corner.name and row.region == region)
             assert count > 0, f"no held-out point is {region} at {corner.name}"
@@ -294,8 +294,8 @@ def test_report_lists_points_outside_tolerance(monkeypatch, tmp_path):
 
 
 def test_region_bounds():
-    assert heldout.region(0.099) == "weak"
-    assert heldout.region(0.1) == "moderate"
-    assert heldout.region(10.0) == "moderate"
-    assert heldout.region(10.01) == "strong"
-    assert heldout.region(float(ekv.interpolation(-20.0))) == "weak"
+    assert ekv.region(0.099) == "weak"
+    assert ekv.region(0.1) == "moderate"
+    assert ekv.region(10.0) == "moderate"
+    assert ekv.region(10.01) == "strong"
+    assert ekv.region(float(ekv.interpolation(-20.0))) == "weak"
