@@ -4,7 +4,7 @@
 
 from dataclasses import dataclass
 
-SCALES = {"V": (1e3, "mV"), "A": (1e12, "pA"), "": (1.0, "")}
+SCALES = {"V": (1e3, "mV"), "A": (1e12, "pA"), "s": (1e6, "us"), "": (1.0, "")}
 
 
 @dataclass(frozen=True)

@@ -24,7 +24,6 @@ PIXEL_TARGETS = {
     "headroom_min":        0.1,        # V below VDD at ss_cold
     "chain_swing_min":     0.216,      # V at OUT over four decades, ss_cold
     "hold_ratio_min":      20.0,       # CH over Cx
-    "kick_max":            0.5e-3,     # V left on COL after the settling time
     "leakage_max":         0.5e-12,    # A into LOG at ff_hot
     "column_current_max":  10e-6,      # A at 1.8 V
     "settle_time":         2e-6,       # s
@@ -36,7 +35,7 @@ PIXEL_TARGETS = {
     "detector_area":       16.0,       # um2 of gate
     "buffer_area_min":     10.0,       # um2 of gate
     "frame_rows":          480,
-    "switch_drop_max":     0.05,       # V across the row select
+    "select_drop_max":     0.02,       # V across the row select
     "clamp_margin":        0.05,       # V inside the clamp window
 }
 
@@ -45,9 +44,10 @@ PIXEL_CHOICES = {
     "load_length":       1.0,
     "switch_length":     1.0,
     "reference_length":  2.0,
-    "follower_width":    1.0,
+    "follower_width":    0.42,
     "follower_length":   0.35,
-    "select_length":     0.35,
+    "select_length":     0.35,     # um, MP4
+    "select_n_length":   0.15,     # um, MN4
     "mirror_length":     2.0,
     "mirror_width":      2.0,
     "buffer_length":     2.5,

@@ -6,8 +6,9 @@ import json
 
 from .pixel import total_width, worst_budgets
 
-BUDGET_ORDER = ("load_ic", "headroom", "chain_swing", "hold_ratio", "clamp_window",
-                "clamp_switch", "kick", "leakage", "recovery", "column_current")
+BUDGET_ORDER = ("load_ic", "select_drop", "headroom", "chain_swing", "hold_ratio",
+                "clamp_window", "clamp_switch", "recovery", "leakage", "column_current",
+                "settling")
 
 
 def text(result):

@@ -19,7 +19,7 @@ class Device:
 # log_pixel
 # ----------------------------------------------------------------------------
 
-PIXEL_PORTS = ("VPD", "VDD", "VSS", "PDW", "PDD", "MODE", "RSB", "VBREF", "REF", "COL")
+PIXEL_PORTS = ("VPD", "VDD", "VSS", "PDW", "PDD", "MODE", "RS", "RSB", "VBREF", "REF", "COL")
 
 PIXEL_DEVICES = (
     Device("PD",   "pfet_01v8",     ("PDD", "PDW",   "VPD", "PDW"), "photodetector, gate and well tied"),
@@ -28,7 +28,10 @@ PIXEL_DEVICES = (
     Device("MP1",  "pfet_01v8",     ("REF", "VBREF", "VDD", "VDD"), "reference segment"),
     Device("MN2",  "nfet_01v8",     ("LOG", "LOG",   "VSS", "VSS"), "subthreshold load"),
     Device("MP3",  "pfet_01v8_lvt", ("VSS", "LOG",   "SF",  "SF"),  "source follower, well tied to source"),
-    Device("MP4",  "pfet_01v8_lvt", ("COL", "RSB",   "SF",  "VDD"), "row select"),
+    Device("MP4",  "pfet_01v8_lvt", ("COL", "RSB",   "SF",  "VDD"), "row select p side"),
+    Device("MN4",  "nfet_01v8",     ("COL", "RS",    "SF",  "VSS"), "row select n side"),
+    Device("MN5",  "nfet_01v8",     ("RSB", "LOG",   "RSB", "VSS"), "kick compensation on RSB"),
+    Device("MN6",  "nfet_01v8",     ("RS",  "LOG",   "RS",  "VSS"), "kick compensation on RS"),
     Device("CLOG", "pfet_01v8",     ("VDD", "LOG",   "VDD", "VDD"), "MOS capacitor on LOG"),
 )
 
@@ -59,7 +62,7 @@ COLUMN_DEVICES = (
 # pixel_column
 # ----------------------------------------------------------------------------
 
-PER_PIXEL_PORTS = ("PDW", "PDD", "MODE", "RSB")
+PER_PIXEL_PORTS = ("PDW", "PDD", "MODE", "RS", "RSB")
 
 COLUMN_TOP_PORTS = ("VPD", "VDD", "VSS", "IBIAS", "IREF", "VCLAMP", "CLAMP", "SEL", "OUT", "COL")
 

@@ -36,11 +36,11 @@ def test_load_slope_against_ngspice(tmp_path, sized, corners, ngspice):
     from conftest import TABLE, write_design
     sizer = pixel.PixelSizer(design.load(write_design(tmp_path)), corners, models.load(TABLE))
     sizer.sizes["MN2"] = size
-    predicted = [sizer.log_level("tt", current) for current in CURRENTS]
+    predicted = [sizer.block.gate_voltage("MN2", "tt", current) for current in CURRENTS]
     predicted_slopes = [b - a for a, b in zip(predicted, predicted[1:])]
 
     # Hand figure for the weak-inversion decades, n UT ln 10
-    slope = sizer.diode_slope("MN2", "tt", CURRENTS[1])
+    slope = sizer.block.diode_slope("MN2", "tt", CURRENTS[1])
     hand = slope * corner.ut * math.log(10)
     assert 0.07 < hand < 0.10
 

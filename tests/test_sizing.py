@@ -5,7 +5,7 @@
 import pytest
 from scipy.optimize import brentq
 
-from dawnlog import design, pixel
+from dawnlog import block, design, pixel
 from dawnlog.models import Detector
 
 from conftest import budget, synthetic_table, write_design
@@ -31,10 +31,10 @@ def test_load_ic_edge(sized, tmp_path, corners, table, ic, met):
     first = sized()
     length = first.sizes["MN2"]["l"]
     sizer = pixel.PixelSizer(design.load(write_design(tmp_path)), corners, table)
-    sizer.size_detector()
+    sizer.front.size_detector()
 
     def worst_ic(total):
-        return max(sizer.load_ic(corner, load_size(total, length)) for corner in CORNERS)
+        return max(sizer.front.load_ic(corner, load_size(total, length)) for corner in CORNERS)
 
     total = brentq(lambda total: worst_ic(total) - ic, 2.0, 200.0, xtol=1e-9)
     size = load_size(total, length)
@@ -73,9 +73,9 @@ def test_checked_budget_edges(sized, name, target, offset, met):
 def test_hold_ratio_edge(sized, ratio, met):
     first = sized()
     cx = max(first.figures[corner]["x_capacitance_f"] for corner in CORNERS)
-    edge = pixel.MIM_EDGE_CAP * 4
-    side = ((-edge + (edge ** 2 + 4 * pixel.MIM_AREA_CAP * ratio * cx) ** 0.5)
-            / (2 * pixel.MIM_AREA_CAP))
+    edge = block.MIM_EDGE_CAP * 4
+    side = ((-edge + (edge ** 2 + 4 * block.MIM_AREA_CAP * ratio * cx) ** 0.5)
+            / (2 * block.MIM_AREA_CAP))
     result = sized(fixed("CH", side, side))
     worst = min((budget(result, "hold_ratio", corner) for corner in CORNERS), key=lambda b: b.value)
     assert worst.value == pytest.approx(ratio, rel=0.01)
@@ -126,15 +126,14 @@ def test_detector_mismatch_with_table_fails(sized):
 # ----------------------------------------------------------------------------
 
 OPEN_BUDGETS = {
-    "recovery": "dark pixel recovery within a frame needs a kick fix that leaves CLOG small",
     "leakage":  "MN1 and MP2 at 0.42/4 um leak 3.4 pA into LOG at ff_hot, MP2's 1.9 pA through "
                 "its drain junction, which no length removes, and MN1's 1.5 pA through its channel",
 }
 
 
-@pytest.mark.parametrize("name", ["load_ic", "headroom", "chain_swing", "hold_ratio",
-                                  "clamp_window", "clamp_switch", "kick", "leakage",
-                                  "recovery", "column_current"])
+@pytest.mark.parametrize("name", ["load_ic", "select_drop", "headroom", "chain_swing",
+                                  "hold_ratio", "clamp_window", "clamp_switch", "recovery",
+                                  "leakage", "column_current", "settling"])
 def test_design_budget(sized, name, request):
     if name in OPEN_BUDGETS:
         request.applymarker(pytest.mark.xfail(strict=True, reason=OPEN_BUDGETS[name]))
