@@ -38,9 +38,10 @@ build: $(SIZES)
 $(SIZES): designs/logpixel.toml dawnlog/*.py dawnlog/data/devices.toml $(VENV)/stamp
 	$(DAWNLOG) build designs/logpixel.toml
 
-# Committed schematics, held equal to the built ones by sign-off
+# Committed schematics and benches, held equal to the built ones by sign-off
 cells: $(SIZES)
 	cp build/cells/*.spice cells/
+	cp build/benches/*.sp benches/
 
 characterise: $(VENV)/stamp
 	OPENBLAS_NUM_THREADS=1 $(DAWNLOG) characterise designs/logpixel.toml \
@@ -56,7 +57,7 @@ build/gds/log_pixel.gds: layout/log_pixel.tcl layout/common.tcl $(SIZES)
 	mkdir -p build/magic build/gds
 	cd build/magic && SIZES=../logpixel/sizes.tcl $(MAGIC) ../../layout/log_pixel.tcl
 
-build/gds/scds_column.gds: layout/scds_column.tcl $(SIZES)
+build/gds/scds_column.gds: layout/scds_column.tcl layout/common.tcl $(SIZES)
 	mkdir -p build/magic build/gds
 	cd build/magic && SIZES=../logpixel/sizes.tcl $(MAGIC) ../../layout/scds_column.tcl
 

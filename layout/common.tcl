@@ -20,7 +20,13 @@ namespace eval dawnlog {
         nfet_poly_contact    0.275
         pfet_poly_contact    0.32
         diff_poly_space      0.075
+        gate_extension       0.13
+        min_all_contacts     0.26
     }
+
+    # Sides of the channel that carry a poly contact row, by device
+    variable contacts
+    array set contacts {}
 }
 
 # ----------------------------------------------------------------------------
@@ -82,16 +88,18 @@ proc dawnlog::rect {layer x1 y1 x2 y2} {
 # Wires and vias
 # ----------------------------------------------------------------------------
 
-# Straight wire of given width between two points on one axis, its ends
-# grown by half the width so that wires meeting at a corner overlap.
-proc dawnlog::line {layer width x1 y1 x2 y2} {
+# Straight wire of given width between two points on one axis.  Its ends
+# are grown by half the width, so that wires meeting at a corner overlap,
+# unless they are asked to end flush with the points.
+proc dawnlog::line {layer width x1 y1 x2 y2 {ends grown}} {
     set half [expr {$width / 2.0}]
+    set grow [expr {$ends eq "flush" ? 0 : $half}]
     if {$x1 == $x2} {
-        rect $layer [expr {$x1 - $half}] [expr {min($y1, $y2) - $half}] \
-                    [expr {$x1 + $half}] [expr {max($y1, $y2) + $half}]
+        rect $layer [expr {$x1 - $half}] [expr {min($y1, $y2) - $grow}] \
+                    [expr {$x1 + $half}] [expr {max($y1, $y2) + $grow}]
     } elseif {$y1 == $y2} {
-        rect $layer [expr {min($x1, $x2) - $half}] [expr {$y1 - $half}] \
-                    [expr {max($x1, $x2) + $half}] [expr {$y1 + $half}]
+        rect $layer [expr {min($x1, $x2) - $grow}] [expr {$y1 - $half}] \
+                    [expr {max($x1, $x2) + $grow}] [expr {$y1 + $half}]
     } else {
         error "line $layer from ($x1, $y1) to ($x2, $y2) is not straight"
     }
@@ -125,13 +133,56 @@ proc dawnlog::mcon_bar {x1 x2 y} {
             [expr {$x2 + 0.06}] [expr {$y + $h + 0.03}]
 }
 
-# Metal 1 to metal 2 via centred at a point, metal 2 grown along y and
-# metal 1 along x as the kit's via procedure does
-proc dawnlog::via1 {x y} {
+# Metal 1 to metal 2 via centred at a point, metal 1 grown along the given
+# axis and metal 2 across it, as the kit's via procedure does for axis x
+proc dawnlog::via1 {x y {axis x}} {
     set h 0.13
+    set along [expr {$h + 0.05}]
     rect via1 [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
-    rect m2 [expr {$x - $h}] [expr {$y - $h - 0.05}] [expr {$x + $h}] [expr {$y + $h + 0.05}]
-    rect m1 [expr {$x - $h - 0.05}] [expr {$y - $h}] [expr {$x + $h + 0.05}] [expr {$y + $h}]
+    if {$axis eq "x"} {
+        rect m1 [expr {$x - $along}] [expr {$y - $h}] [expr {$x + $along}] [expr {$y + $h}]
+        rect m2 [expr {$x - $h}] [expr {$y - $along}] [expr {$x + $h}] [expr {$y + $along}]
+    } else {
+        rect m1 [expr {$x - $h}] [expr {$y - $along}] [expr {$x + $h}] [expr {$y + $along}]
+        rect m2 [expr {$x - $along}] [expr {$y - $h}] [expr {$x + $along}] [expr {$y + $h}]
+    }
+}
+
+# Metal 1 to metal 2 via with one pad size on both metals.  A pad 0.26
+# wide lets two vias sit on strips 0.44 apart.
+proc dawnlog::via1_pad {x y {width 0.32} {height 0.32}} {
+    set h 0.13
+    set half_width  [expr {$width / 2.0}]
+    set half_height [expr {$height / 2.0}]
+    rect via1 [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+    foreach layer {m1 m2} {
+        rect $layer [expr {$x - $half_width}] [expr {$y - $half_height}] \
+                    [expr {$x + $half_width}] [expr {$y + $half_height}]
+    }
+}
+
+# Metal 2 to metal 3 via centred at a point, both pads square
+proc dawnlog::via2 {x y} {
+    set h 0.14
+    set pad 0.185
+    rect via2 [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+    rect m2 [expr {$x - $pad}] [expr {$y - $pad}] [expr {$x + $pad}] [expr {$y + $pad}]
+    rect m3 [expr {$x - $pad}] [expr {$y - $pad}] [expr {$x + $pad}] [expr {$y + $pad}]
+}
+
+# Metal 3 to metal 4 via centred at a point, both pads square
+proc dawnlog::via3 {x y} {
+    set h 0.16
+    set pad 0.22
+    rect via3 [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+    rect m3 [expr {$x - $pad}] [expr {$y - $pad}] [expr {$x + $pad}] [expr {$y + $pad}]
+    rect m4 [expr {$x - $pad}] [expr {$y - $pad}] [expr {$x + $pad}] [expr {$y + $pad}]
+}
+
+# Local interconnect up to metal 2 at one point
+proc dawnlog::li_to_m2 {x y} {
+    mcon $x $y
+    via1 $x $y
 }
 
 # ----------------------------------------------------------------------------
@@ -166,8 +217,23 @@ proc dawnlog::tap_column {kind x y1 y2} {
 # Devices
 # ----------------------------------------------------------------------------
 
-# Place one kit transistor named as in the sizes file, centred at (x, y).
-# Mirror 1 flips it left to right so that its drain is on the right.
+# Choose the poly contact rows of a device, top, bottom, both or none,
+# before it is placed.  A contact row left out saves its height.
+proc dawnlog::gate_contacts {name sides} {
+    variable contacts
+    set contacts($name) $sides
+}
+
+proc dawnlog::contact_flags {name} {
+    variable contacts
+    set sides both
+    if {[info exists contacts($name)]} {set sides $contacts($name)}
+    return [list [expr {$sides in {top both}}] [expr {$sides in {bottom both}}]]
+}
+
+# Place one kit transistor named as in the sizes file, with the centre of
+# its diffusion at (x, y).  Mirror 1 flips it left to right so that its
+# drain is on the right.
 proc dawnlog::place_device {name x y {mirror 0} args} {
     variable device
     set size  [size $name]
@@ -176,10 +242,11 @@ proc dawnlog::place_device {name x y {mirror 0} args} {
     set l     [dict get $size l]
     set nf    [dict get $size nf]
     set shape [shape $name]
+    lassign [contact_flags $name] topc botc
 
     box values 0 0 0 0
     magic::gencell sky130::sky130_fd_pr__$kind $name w $w l $l nf $nf \
-        guard 0 topc 1 botc 1 viagate 0 viasrc 100 viadrn 100 {*}$args
+        guard 0 topc $topc botc $botc viagate 0 viasrc 100 viadrn 100 {*}$args
     select cell $name
     if {$mirror} {sideways}
     lassign [box_um] x1 y1 x2 y2
@@ -187,12 +254,12 @@ proc dawnlog::place_device {name x y {mirror 0} args} {
     set width  [expr {$x2 - $x1}]
     set height [expr {$y2 - $y1}]
     if {abs($width - 2 * [dict get $shape half_width]) > 0.006 ||
-        abs($height - 2 * [dict get $shape half_height]) > 0.006} {
+        abs($height - [dict get $shape high] - [dict get $shape low]) > 0.006} {
         error "$name: generated size $width x $height differs from the expected shape"
     }
 
     set dx [on_grid [expr {$x - ($x1 + $x2) / 2.0}]]
-    set dy [on_grid [expr {$y - ($y1 + $y2) / 2.0}]]
+    set dy [on_grid [expr {$y - $y1 - [dict get $shape low]}]]
     if {$dx >= 0} {move e ${dx}um} else {move w [expr {-$dx}]um}
     if {$dy >= 0} {move n ${dy}um} else {move s [expr {-$dy}]um}
     select clear
@@ -202,11 +269,18 @@ proc dawnlog::place_device {name x y {mirror 0} args} {
     return $device($name)
 }
 
-# Outline of a generated transistor about its centre.  Poly contacts sit
-# above and below the channel, so the shape is symmetric on both axes.
-proc dawnlog::device_shape {kind w l nf} {
+# Outline of a generated transistor about the centre of its diffusion, as
+# high and low reaches above and below it and a half width.  Fingers too
+# short for a full contact row get alternate rows, both drawn.
+proc dawnlog::device_shape {kind w l nf {topc 1} {botc 1}} {
     variable rule
     set pfet [string match pfet* $kind]
+    set alternate [expr {$nf > 1 && $l < $rule(min_all_contacts)}]
+    if {$alternate} {
+        set topc 1
+        set botc 1
+    }
+
     set gate_length $l
     if {$nf > 1 && $l < $rule(min_effective_length)} {
         set gate_length $rule(min_effective_length)
@@ -222,24 +296,30 @@ proc dawnlog::device_shape {kind w l nf} {
         set to_contact [expr {$to_contact + $grow}]
     }
     set contact_y [expr {$w / 2.0 + $to_contact}]
-    set half_height [expr {$contact_y + $rule(contact) / 2.0 + $rule(poly_surround)}]
 
     # The generator grows the well from the gate poly, contacts included
     set half_width $diff_half
     if {$pfet} {
-        set half_width  [expr {$diff_half + $rule(well_surround)}]
-        set half_height [expr {$contact_y + $rule(well_surround)}]
+        set half_width [expr {$diff_half + $rule(well_surround)}]
+        set with_contact [expr {$contact_y + $rule(well_surround)}]
+        set bare [expr {$w / 2.0 + $rule(gate_extension) + $rule(well_surround)}]
+    } else {
+        set with_contact [expr {$contact_y + $rule(contact) / 2.0 + $rule(poly_surround)}]
+        set bare [expr {$w / 2.0 + $rule(gate_extension)}]
     }
     set cut [expr {max($l - 2 * $rule(poly_surround), $rule(contact))}]
     return [dict create pfet $pfet pitch $pitch diff_half $diff_half \
-        contact_y $contact_y half_width $half_width half_height $half_height \
+        contact_y $contact_y half_width $half_width \
+        high [expr {$topc ? $with_contact : $bare}] \
+        low  [expr {$botc ? $with_contact : $bare}] \
+        topc $topc botc $botc alternate $alternate \
         gate_li_half [expr {$cut / 2.0 + $rule(li_surround)}]]
 }
 
 proc dawnlog::shape {name} {
     set size [size $name]
     return [device_shape [dict get $size kind] [dict get $size w] \
-        [dict get $size l] [dict get $size nf]]
+        [dict get $size l] [dict get $size nf] {*}[contact_flags $name]]
 }
 
 # One dimension of a device before it is placed
@@ -293,11 +373,11 @@ proc dawnlog::y_gate {name side} {
 }
 
 proc dawnlog::top {name} {
-    return [on_grid [expr {[field $name y] + [field $name half_height]}]]
+    return [on_grid [expr {[field $name y] + [field $name high]}]]
 }
 
 proc dawnlog::bottom {name} {
-    return [on_grid [expr {[field $name y] - [field $name half_height]}]]
+    return [on_grid [expr {[field $name y] - [field $name low]}]]
 }
 
 proc dawnlog::left {name} {
@@ -344,10 +424,14 @@ proc dawnlog::gate_bar {name side {span gates}} {
 
 proc dawnlog::require_single_finger {args} {
     foreach name $args {
-        set nf [dict get [size $name] nf]
-        if {$nf != 1} {
-            error "$name has $nf fingers; this floorplan draws it with one"
-        }
+        require_fingers $name 1
+    }
+}
+
+proc dawnlog::require_fingers {name most} {
+    set nf [dict get [size $name] nf]
+    if {$nf > $most} {
+        error "$name has $nf fingers; this floorplan draws it with at most $most"
     }
 }
 
@@ -355,8 +439,9 @@ proc dawnlog::require_single_finger {args} {
 # Labels and output
 # ----------------------------------------------------------------------------
 
+# Port label on a shape of the cell itself, which is painted if missing
 proc dawnlog::pin {name index layer x1 y1 x2 y2} {
-    set_box $x1 $y1 $x2 $y2
+    rect $layer $x1 $y1 $x2 $y2
     label $name c $layer
     port make $index
 }

@@ -5,249 +5,554 @@
 source [file join [file dirname [info script]] common.tcl]
 namespace import dawnlog::*
 read_sizes
-require_single_finger PD MN1 MP1 MP2 MP3 MP4
+require_single_finger PD MN1 MP1 MP2 MP3 MN4 MN5 MN6
+require_fingers MP4 2
 
-set cell        log_pixel
-set margin      0.3
-set bus_width   0.3
-set wire_width  0.26
-set track_pitch 0.45
-set well_space  1.27
-set well_ndiff  0.34
-set poly_tap    0.2
-set tap_half    0.145
+set cell          log_pixel
+set margin        0.3
+set well_margin   0.635
+set wire_width    0.26
+set bus_width     0.3
+set line_width    0.3
+set line_pitch    0.9
+set well_space    1.27
+set well_ndiff    0.34
+set well_surround 0.18
+set diff_space    0.27
+set poly_space    0.21
+set gate_ext      0.13
+set contact_half  0.165
+set row_pitch     0.54
+set tap_half      0.145
+set tap_poly      0.2
+set li_half       0.085
+set li_space      0.17
+set li_overhang   0.02
+set m1_space      0.14
+set m1_wide_space 0.28
+set m1_clear      0.4
+set m2_clear      0.6
+set guard_offset  0.34
+set fence_half    0.07
+set drop_offset   0.6
+set trunk_offset  0.5
+set clog_lift     0.3
+set follower_gap  0.2
+
+# Each gate row goes on the side of its net, which keeps LOG low in the
+# band and the row selects high, away from it.
+foreach {name sides} {
+    MN2  top     PD   top     MN1  top     MP2  bottom  MP1  top
+    CLOG bottom  MN6  bottom  MN4  top     MP4  top     MN5  bottom
+    MP3  none
+} {
+    gate_contacts $name $sides
+}
+
+proc width_of {name} {
+    return [dict get [size $name] w]
+}
+
+proc li_stub {x y1 y2} {
+    rect li [expr {$x - 0.085}] $y1 [expr {$x + 0.085}] $y2
+}
+
+proc li_bar {x1 x2 y} {
+    rect li [expr {min($x1, $x2) - 0.085}] [expr {$y - 0.085}] \
+            [expr {max($x1, $x2) + 0.085}] [expr {$y + 0.085}]
+}
+
+# Contact cut alone, for local interconnect under a metal 1 plate
+proc mcon_cut {x y} {
+    rect mcon [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+}
 
 open_cell $cell
 
 # ----------------------------------------------------------------------------
-# Bottom row: photodetector, MN1, MN2 and the source follower MP3
+# Load row
 # ----------------------------------------------------------------------------
 
-set low 0
-foreach name {PD MN1 MN2 MP3} {
-    set low [expr {max($low, [extent $name half_height])}]
-}
+# VSS takes the even stripes of MN2, the outer ones, and LOG the odd ones,
+# which keeps the LOG junction small and inside the device.  The LOG
+# stripes stay on local interconnect so that metal 1 above the load is
+# free for the shield.
 set vss_y [on_grid [expr {$margin + $tap_half}]]
-set row_y [on_grid [expr {$vss_y + $tap_half + $poly_tap + $low}]]
+set mn2_y [on_grid [expr {$vss_y + $tap_half + $diff_space + [width_of MN2] / 2.0}]]
+place_device MN2 [expr {$margin + [extent MN2 diff_half]}] $mn2_y 0 viasrc 0
+set log_y [y_gate MN2 1]
 
-set vpd_x 0.6
-place_device PD  [expr {$vpd_x + 0.45 + [extent PD half_width]}] $row_y 1
-place_device MN1 [expr {[right PD] + $well_ndiff + [extent MN1 diff_half]}] $row_y
-set log_x [on_grid [expr {[x_source MN1] + 0.5}]]
-place_device MN2 [expr {$log_x + 0.5 + [extent MN2 diff_half]}] $row_y
-place_device MP3 [expr {[diff_right MN2] + $well_ndiff + [extent MP3 half_width]}] $row_y
-
-# Body tap of MP3 on its source side
-set sf_x      [on_grid [expr {[diff_right MP3] + 0.27 + $tap_half}]]
-set sf_half   [expr {max([field MP3 w] / 2.0, 0.25)}]
-set mp3_low   [expr {min([diff_bottom MP3], $row_y - $sf_half) - 0.18}]
-set mp3_high  [expr {max([diff_top MP3], $row_y + $sf_half) + 0.18}]
-set mp3_right [on_grid [expr {$sf_x + $tap_half + 0.18}]]
-tap_column ntap $sf_x [expr {$row_y - $sf_half}] [expr {$row_y + $sf_half}]
-rect nwell [left MP3] $mp3_low $mp3_right $mp3_high
-rect li [x_source MP3] [expr {$row_y - 0.085}] $sf_x [expr {$row_y + 0.085}]
-mcon $sf_x $row_y y
-
-# Well tap of the photodetector above its gate, joined to the gate
-set pdw_y     [on_grid [expr {[top PD] + $poly_tap + $tap_half}]]
-set pd_high   [on_grid [expr {$pdw_y + $tap_half + 0.18}]]
-tap_row ntap [diff_left PD] [diff_right PD] $pdw_y
-rect nwell [left PD] [expr {[diff_bottom PD] - 0.18}] [right PD] $pd_high
-set half [field PD gate_li_half]
-rect li [expr {[field PD x] - $half}] [y_gate PD 1] [expr {[field PD x] + $half}] $pdw_y
-
-# ----------------------------------------------------------------------------
-# Bottom row wiring
-# ----------------------------------------------------------------------------
-
-foreach x [sources MN2] {
+gate_bar MN2 1 stripes
+foreach x [drains MN2] {
     line m1 $wire_width $x [diff_bottom MN2] $x $vss_y
 }
-line m1 $wire_width [x_drain MP3] [diff_bottom MP3] [x_drain MP3] $vss_y
-
-# MN2 drains tie to its gates over the top contact row
-gate_bar MN2 1 stripes
-set mn2_gate_y [y_gate MN2 1]
-foreach x [drains MN2] {
-    line m1 $wire_width $x [diff_top MN2] $x $mn2_gate_y
-    mcon $x $mn2_gate_y y
+foreach x [sources MN2] {
+    li_stub $x [diff_top MN2] $log_y
 }
-set last_drain [lindex [drains MN2] end]
-line_xy m1 $wire_width $last_drain $mn2_gate_y [x_gate MP3 0] [y_gate MP3 1]
-mcon [x_gate MP3 0] [y_gate MP3 1]
 
-line m1 $wire_width [x_source MN1] $row_y [lindex [drains MN2] 0] $row_y
-via1 $log_x $row_y
-line m1 $wire_width [x_drain PD] $row_y [x_drain MN1] $row_y
-line m1 $wire_width [x_source PD] $row_y $vpd_x $row_y
-via1 $vpd_x $row_y
+# Guard line over the LOG bar, its metal 1 shield top, and the lowest rows
+# of the band above them
+set guard_y      [on_grid [expr {$log_y + $guard_offset}]]
+set shield_top   [on_grid [expr {$guard_y + $li_half + 0.03}]]
+set m1_floor     [on_grid [expr {$shield_top + $m1_wide_space}]]
+set contact_row  [on_grid [expr {$log_y + $row_pitch}]]
+set bare_bottom  [on_grid [expr {$guard_y + $li_half + $li_space + $li_overhang}]]
+
+# VSS poly line under the detector and MN1, whose long gate ends would
+# otherwise see the MN2 gate heads
+set poly_guard_y [on_grid [expr {$log_y + $contact_half + $poly_space + 0.075}]]
+set band_bottom  [on_grid [expr {$poly_guard_y + 0.075 + $poly_space + $gate_ext}]]
 
 # ----------------------------------------------------------------------------
-# Channel tracks to the left edge
+# Photodetector
 # ----------------------------------------------------------------------------
 
-set pdd_y  [on_grid [expr {$pdw_y + $track_pitch}]]
-set mode_y [on_grid [expr {$pdd_y + $track_pitch}]]
+# The gate row is at the top, so that PDW keeps clear of the LOG bar.  The
+# drain and source metal runs the height of the device and so keeps a wide
+# metal space above the shield.
+set pdw_x [on_grid [expr {$well_margin + $well_surround + $tap_half}]]
+set pd_x  [expr {$pdw_x + $tap_half + $diff_space + [extent PD diff_half]}]
+set pd_bottom [on_grid [expr {max($band_bottom, $m1_floor)}]]
+place_device PD $pd_x [expr {$pd_bottom + [width_of PD] / 2.0}] 1
+set pd_right [right PD]
 
-set edge [expr {$wire_width / 2.0}]
-proc edge_track {x y} {
-    rect m1 0 [expr {$y - $::edge}] $x [expr {$y + $::edge}]
-}
+# Detector well tap
+set pdw_gate_y [y_gate PD 1]
+set pdw_low    [diff_bottom PD]
+set pdw_high   [expr {$pdw_gate_y + 0.125}]
+tap_column ntap $pdw_x $pdw_low $pdw_high
+rect nwell $well_margin [expr {min([bottom PD], $pdw_low - $well_surround)}] \
+    $pd_right [expr {max([top PD], $pdw_high + $well_surround)}]
+li_bar $pdw_x [x_gate PD 0] $pdw_gate_y
+set pdw_y [on_grid [expr {$pdw_low + 0.3}]]
+li_to_m2 $pdw_x $pdw_y
 
-set pdw_contact [expr {[diff_left PD] + 0.3}]
-mcon $pdw_contact $pdw_y
-edge_track $pdw_contact $pdw_y
-
-line m1 $wire_width [x_drain PD] [diff_top PD] [x_drain PD] $pdd_y
-edge_track [x_drain PD] $pdd_y
-
-mcon [x_gate MN1 0] [y_gate MN1 1]
-edge_track [x_gate MN1 0] $mode_y
+set vpd_x [on_grid [expr {$pdw_x - $m2_clear}]]
+set vpd_y [on_grid [expr {[diff_top PD] - 0.3}]]
+line m1 $wire_width [x_source PD] $vpd_y $vpd_x $vpd_y
+via1 $vpd_x $vpd_y
 
 # ----------------------------------------------------------------------------
-# Middle row in the supply well: MP1, MP2 and the row switch MP4
+# Signal switch, reference switch and reference segment
 # ----------------------------------------------------------------------------
 
-set well_y [expr {max($pd_high, $mp3_high) + $well_space}]
-foreach name {MN1 MN2} {
-    set well_y [expr {max($well_y, [diff_top $name] + $well_ndiff)}]
-}
-set well_y [on_grid $well_y]
+place_device MN1 [expr {$pd_right + $well_ndiff + [extent MN1 diff_half]}] \
+    [expr {$band_bottom + [width_of MN1] / 2.0}] 0 viasrc 0 viadrn 0
+set mn1_y [field MN1 y]
 
-set middle_y 0
-foreach name {MP1 MP2 MP4} {
-    set middle_y [expr {max($middle_y, $well_y + [extent $name half_height],
-        $mode_y + 0.3 + [dict get [size $name] w] / 2.0)}]
-}
-set middle_y [on_grid $middle_y]
+set supply_left [on_grid [expr {$pd_right + $well_space}]]
+set mp2_contact [expr {max([y_gate MN1 1] + $row_pitch,
+    [diff_top MN1] + $well_ndiff + $well_surround)}]
+place_device MP2 [expr {$supply_left + [extent MP2 half_width]}] \
+    [expr {$mp2_contact + [extent MP2 contact_y]}] 1
+set log_x   [x_drain MP2]
+set trunk_x [on_grid [expr {$log_x + $trunk_offset}]]
+set ref_x   [x_source MP2]
 
-place_device MP2 [x_gate MN1 0] $middle_y 1
-place_device MP1 [expr {[diff_left MP2] - 0.35 - [extent MP1 diff_half]}] $middle_y 1
-place_device MP4 [expr {$sf_x - [extent MP4 pitch] / 2.0}] $middle_y
-if {[diff_left MP4] < [diff_right MP2] + 1.0} {
-    error "MP4 overlaps MP2; widen the bottom row"
-}
-
-# MODE joins the gates of MN1 and MP2
-line m1 $wire_width [x_gate MN1 0] [y_gate MN1 1] [x_gate MP2 0] [y_gate MP2 -1]
-mcon [x_gate MP2 0] [y_gate MP2 -1]
-
-# Source follower output climbs from the MP3 tap to the MP4 source
-line m1 $wire_width $sf_x $row_y $sf_x [diff_bottom MP4]
-
-set ref_x [on_grid [expr {([x_drain MP1] + [x_source MP2]) / 2.0}]]
-line m1 $wire_width [x_drain MP1] $middle_y [x_source MP2] $middle_y
-via1 $ref_x $middle_y
-
-# Supply well tap under the VDD drop keeps the middle row within latch-up reach
-set vdd_x [on_grid [expr {[x_source MP1] - 0.6}]]
-set vdd_half [expr {max([field MP1 w] / 2.0, 0.25)}]
-tap_column ntap $vdd_x [expr {$middle_y - $vdd_half}] [expr {$middle_y + $vdd_half}]
-mcon $vdd_x $middle_y y
-line m1 $wire_width $vdd_x $middle_y [x_source MP1] $middle_y
-via1 $vdd_x $middle_y
-
+set mp1_bottom [expr {[diff_top MP2] + max($diff_space, 2 * $gate_ext + $poly_space)}]
+place_device MP1 [expr {$ref_x + [extent MP1 pitch] / 2.0}] \
+    [expr {$mp1_bottom + [width_of MP1] / 2.0}]
 set vbref_x [x_gate MP1 0]
-mcon $vbref_x [y_gate MP1 1]
-via1 $vbref_x [y_gate MP1 1]
 
-line m1 $wire_width [x_drain MP2] $middle_y $log_x $middle_y
-via1 $log_x $middle_y
+# PDD from the detector drain to the MN1 drain, clear of the shield
+set pdd_y [on_grid [expr {min(max($mn1_y, $m1_floor + $wire_width / 2.0),
+    [diff_top MN1] + $li_overhang - 0.085)}]]
+line m1 $wire_width [x_drain PD] $pdd_y [x_drain MN1] $pdd_y
+mcon [x_drain MN1] $pdd_y
+set pdd_x [on_grid [expr {([x_drain PD] + [x_drain MN1]) / 2.0}]]
+via1 $pdd_x $pdd_y
 
-set col_x [on_grid [expr {[x_drain MP4] - 0.55}]]
-line m1 $wire_width $col_x $middle_y [x_drain MP4] $middle_y
-via1 $col_x $middle_y
-
-mcon [x_gate MP4 0] [y_gate MP4 1]
-
-# ----------------------------------------------------------------------------
-# Log capacitor and supply rail
-# ----------------------------------------------------------------------------
-
-set middle_top 0
-foreach name {MP1 MP2 MP4} {
-    set middle_top [expr {max($middle_top, [y_gate $name 1])}]
+# MODE drop between MN1 and MP2, as far from the MN1 source as the column
+# buses allow
+set gate_low  [expr {max([x_gate MN1 0] - [field MN1 l] / 2.0,
+                         [x_gate MP2 0] - [field MP2 l] / 2.0) + 0.2}]
+set gate_high [expr {min([x_gate MN1 0] + [field MN1 l] / 2.0,
+                         [x_gate MP2 0] + [field MP2 l] / 2.0) - 0.2}]
+set mode_x {}
+for {set x [on_grid $gate_low]} {$x <= $gate_high} {set x [on_grid [expr {$x + 0.05}]]} {
+    if {abs($x - $vbref_x) >= $m2_clear - 0.001 && abs($x - $ref_x) >= $m2_clear - 0.001} {
+        set mode_x $x
+        break
+    }
 }
-set clog_y [on_grid [expr {$middle_top + 0.55 + [extent CLOG contact_y]}]]
-place_device CLOG [expr {$margin + [extent CLOG half_width]}] $clog_y
+if {$mode_x eq {}} {
+    error "no place for the MODE drop between the MN1 and MP2 gates"
+}
+set mode_y [on_grid [expr {([y_gate MN1 1] + [y_gate MP2 -1]) / 2.0}]]
+li_stub $mode_x [y_gate MN1 1] [y_gate MP2 -1]
+li_to_m2 $mode_x $mode_y
+
+# REF between MP2 and MP1
+line m1 $wire_width $ref_x [field MP2 y] $ref_x [field MP1 y]
+via1 $ref_x [on_grid [expr {([diff_top MP2] + [diff_bottom MP1]) / 2.0}]]
+
+li_to_m2 $vbref_x [y_gate MP1 1]
+
+# MN1 source straight down to the LOG bar
+li_stub [x_source MN1] $log_y [diff_bottom MN1]
+
+# Poly guard, tied down to the guard line between the MN1 source and the
+# trunk
+set tie_x [on_grid [expr {([x_source MN1] + $trunk_x) / 2.0}]]
+set tie_y [expr {$poly_guard_y + 0.06}]
+rect poly [diff_left PD] [expr {$poly_guard_y - 0.075}] [expr {$tie_x + 0.165}] [expr {$poly_guard_y + 0.075}]
+rect poly [expr {$tie_x - 0.165}] [expr {$tie_y - 0.135}] [expr {$tie_x + 0.165}] [expr {$tie_y + 0.135}]
+rect polycont [expr {$tie_x - 0.085}] [expr {$tie_y - 0.085}] [expr {$tie_x + 0.085}] [expr {$tie_y + 0.085}]
+li_stub $tie_x $guard_y [expr {$tie_y + 0.165}]
+
+# ----------------------------------------------------------------------------
+# Log capacitor slot
+# ----------------------------------------------------------------------------
+
+# CLOG sits beside MP1 with its gate row over MP2, lifted clear of the MP2
+# gate on MODE.  A wide one reaches past the LOG trunk, and the select
+# devices move right to make room.
+set clog_left  [expr {[diff_right MP1] + $diff_space}]
+set clog_x     [expr {$clog_left + [extent CLOG diff_half]}]
+set clog_right [expr {$clog_left + 2 * [extent CLOG diff_half]}]
+
+set clog_contact [expr {[diff_top MP2] + $gate_ext + $poly_space + $contact_half + $clog_lift}]
+place_device CLOG $clog_x [expr {$clog_contact + [extent CLOG contact_y]}]
+set clog_gate_y [y_gate CLOG -1]
+
+# VDD roof on metal 1 over the CLOG gate, clear of the trunk contact
+set roof_bottom [on_grid [expr {max([diff_bottom CLOG], $clog_gate_y + 0.115 + $m1_wide_space)}]]
+
+# ----------------------------------------------------------------------------
+# LOG trunk and fence
+# ----------------------------------------------------------------------------
+
+# The trunk leaves the bar on local interconnect and turns to metal 1 above
+# the shield, up beside the MP2 drain to the CLOG gate row.  It keeps off
+# the drain itself so that its edge does not face the MODE gate of MP2.
+set trunk_y [on_grid [expr {$m1_floor + $wire_width / 2.0}]]
+li_stub $trunk_x $log_y $trunk_y
+mcon $trunk_x $trunk_y
+line m1 $wire_width $trunk_x $trunk_y $trunk_x $clog_gate_y
+mcon $trunk_x $clog_gate_y
+line m1 $wire_width $log_x [field MP2 y] $trunk_x [field MP2 y]
+
+# A VSS fence on local interconnect and metal 1 stands between the trunk
+# and the select devices.  Each layer couples only to the nearest shape
+# beside it, so the fence hides the trunk from RS, RSB, SF and COL.
+set fence_x [on_grid [expr {$trunk_x + $wire_width / 2.0 + $m1_wide_space + $fence_half}]]
+
+# ----------------------------------------------------------------------------
+# Row select transmission gate and kick compensation
+# ----------------------------------------------------------------------------
+
+# MN4 and MP4 stand beside the fence, clear of MP2's well and of CLOG
+set mn4_left [on_grid [expr {max($fence_x + $li_half + $li_space - 0.06,
+                                 [right MP2] + $well_ndiff,
+                                 $clog_right + 0.35)}]]
+place_device MN4 [expr {$mn4_left + [extent MN4 diff_half]}] \
+    [expr {$bare_bottom + [width_of MN4] / 2.0}] 0 viasrc 0 viadrn 0
+set col_x [x_drain MN4]
+set sf_x  [x_source MN4]
+
+# MN6 and MN5 are a mirror pair about one axis, their gate rows on one
+# line over the LOG bar and their drops at one distance either side.
+# The RS drop clears the SF riser from MN4.
+set rs_x [on_grid [expr {max($col_x + $m2_clear,
+                             $sf_x + $wire_width / 2.0 + $m1_space + 0.18,
+                             [diff_right MN4] + $diff_space + [extent MN6 diff_half] - $drop_offset)}]]
+set pair_pitch [expr {[extent MN6 diff_half] + [extent MN5 diff_half] + $diff_space}]
+set pair_y     [expr {$contact_row + [extent MN6 contact_y] - [width_of MN6] / 2.0}]
+place_device MN6 [expr {$rs_x + $drop_offset}] [expr {$pair_y + [width_of MN6] / 2.0}] \
+    0 viasrc 0 viadrn 0
+place_device MN5 [expr {$rs_x + $drop_offset + $pair_pitch}] \
+    [expr {$pair_y + [width_of MN5] / 2.0}] 1 viasrc 0 viadrn 0
+set rsb_x [on_grid [expr {[x_gate MN5 0] + $drop_offset}]]
+if {[y_gate MN6 -1] != [y_gate MN5 -1]} {
+    error "MN5 and MN6 gate rows differ: [y_gate MN5 -1] and [y_gate MN6 -1]"
+}
+
+set n_top    [expr {max([diff_top MN6], [diff_top MN5], [diff_top MN4])}]
+set select_y [on_grid [expr {max([y_gate MN4 1], $n_top + $li_overhang + $li_space + $li_half)}]]
+
+# MP4 COL stripe over that of MN4
+set mp4_nf     [dict get [size MP4] nf]
+set mp4_pitch  [extent MP4 pitch]
+set mp4_x      [expr {$col_x - ($mp4_nf - 1 - $mp4_nf / 2.0) * $mp4_pitch}]
+set mp4_bottom [expr {max($n_top + $well_ndiff + $gate_ext + $well_surround,
+    [y_gate MN4 1] + $contact_half + $poly_space + $gate_ext,
+    $select_y + $m1_clear)}]
+place_device MP4 $mp4_x [expr {$mp4_bottom + [width_of MP4] / 2.0}]
+set mp4_y  [field MP4 y]
+set sf_top [x_stripe MP4 $mp4_nf]
+
+# Compensation gates onto the LOG bar
+foreach name {MN6 MN5} {
+    li_stub [x_gate $name 0] $log_y [y_gate $name -1]
+}
+
+# VSS poly on the outer side of each compensation gate, tied down to the
+# guard line.  Poly couples to the nearest poly beside it, and without
+# these the MN6 gate would see the RS gate of MN4 where MN5 sees nothing.
+set poly_top [expr {max([diff_top MN6], [diff_top MN5]) + $gate_ext}]
+foreach x [list [expr {[diff_left MN6] - 0.15}] [expr {[diff_right MN5] + 0.15}]] {
+    set x [on_grid $x]
+    rect poly [expr {$x - 0.075}] [expr {$contact_row - 0.165}] [expr {$x + 0.075}] $poly_top
+    rect poly [expr {$x - 0.135}] [expr {$contact_row - 0.165}] [expr {$x + 0.135}] [expr {$contact_row + 0.165}]
+    rect polycont [expr {$x - 0.085}] [expr {$contact_row - 0.085}] [expr {$x + 0.085}] [expr {$contact_row + 0.085}]
+    rect li [expr {$x - 0.165}] $guard_y [expr {$x + 0.165}] [expr {$contact_row + 0.085}]
+}
+
+# RS bar from MN6 to the MN4 gate, and its drop
+foreach x [list [x_drain MN6] [x_source MN6]] {
+    li_stub $x [diff_top MN6] $select_y
+}
+li_stub [x_gate MN4 0] [y_gate MN4 1] $select_y
+li_bar [x_gate MN4 0] [x_source MN6] $select_y
+li_to_m2 $rs_x $select_y
+
+# RSB bar from MN5, the mirror of the RS bar, and its drop on to the MP4
+# gate row
+foreach x [list [x_drain MN5] [x_source MN5]] {
+    li_stub $x [diff_top MN5] $select_y
+}
+li_bar [x_source MN5] $rsb_x $select_y
+li_to_m2 $rsb_x $select_y
+gate_bar MP4 1
+li_bar [x_gate MP4 0] $rsb_x [y_gate MP4 1]
+li_to_m2 $rsb_x [y_gate MP4 1]
+
+# COL from MN4 to MP4
+set riser_y [on_grid [expr {[diff_top MN4] + $li_overhang - 0.115}]]
+mcon $col_x $riser_y y
+line m1 $wire_width $col_x $riser_y $col_x $mp4_y
+via1 $col_x $mp4_y y
+
+# SF from MN4 to MP4.  With two fingers SF takes both outer stripes of
+# MP4, strapped over its gate row.
+set jog_y [diff_bottom MP4]
+mcon $sf_x $riser_y y
+line m1 $wire_width $sf_x $riser_y $sf_x $jog_y
+line m1 $wire_width $sf_x $jog_y $sf_top $jog_y
+line m1 $wire_width $sf_top $jog_y $sf_top $mp4_y
+if {$mp4_nf == 2} {
+    set strap_y [y_gate MP4 1]
+    foreach j {0 2} {
+        line m1 $wire_width [x_stripe MP4 $j] $mp4_y [x_stripe MP4 $j] $strap_y
+    }
+    line m1 $wire_width [x_stripe MP4 0] $strap_y [x_stripe MP4 2] $strap_y
+}
+
+# ----------------------------------------------------------------------------
+# Log capacitor
+# ----------------------------------------------------------------------------
 
 gate_bar CLOG -1
-set clog_gate_y [y_gate CLOG -1]
-set inset [expr {[field CLOG gate_li_half] - 0.08 - 0.085}]
-set first [x_gate CLOG 0]
-set last  [x_gate CLOG [expr {[field CLOG nf] - 1}]]
-mcon_bar [expr {min($first, $last) - $inset}] [expr {max($first, $last) + $inset}] $clog_gate_y
-line m1 $wire_width $log_x $clog_gate_y [field CLOG x] $clog_gate_y
-via1 $log_x $clog_gate_y
-line m2 $bus_width $log_x $row_y $log_x $clog_gate_y
+li_bar [x_gate CLOG 0] $trunk_x $clog_gate_y
 
-# Supply tap row runs out to MP4, so no p-diffusion of the well is out of
-# latch-up reach when the load row makes the pixel wider than CLOG
-set vdd_y [on_grid [expr {[top CLOG] + $poly_tap + $tap_half}]]
-set tap_right [expr {max([diff_right CLOG], [diff_right MP4])}]
-tap_row ntap [diff_left CLOG] $tap_right $vdd_y
-foreach x [concat [drains CLOG] [sources CLOG]] {
-    line m1 $wire_width $x [diff_top CLOG] $x $vdd_y
+# Short fingers get gate rows on alternate sides, joined by a bar on the
+# right.
+set clog_poly_top [expr {[diff_top CLOG] + $gate_ext}]
+if {[field CLOG alternate]} {
+    gate_bar CLOG 1
+    set join_x [expr {[diff_right CLOG] + 0.25}]
+    li_bar [x_gate CLOG 0] $join_x [y_gate CLOG 1]
+    li_bar [x_gate CLOG 0] $join_x $clog_gate_y
+    li_stub $join_x $clog_gate_y [y_gate CLOG 1]
+    set clog_poly_top [expr {[y_gate CLOG 1] + $contact_half}]
 }
 
 # ----------------------------------------------------------------------------
-# Outline, supply well and rails
+# Supply tap row and supply well
 # ----------------------------------------------------------------------------
 
-set vss_x [on_grid [expr {$mp3_right + 0.5}]]
+set vdd_y [on_grid [expr {max([y_gate MP1 1] + $contact_half, [y_gate MP4 1] + $contact_half,
+    $clog_poly_top) + $tap_poly + $tap_half}]]
+set tap_left  [diff_left MP2]
+set tap_right [expr {max([diff_right MP4], [diff_right CLOG])}]
+tap_row ntap $tap_left $tap_right $vdd_y
+mcon_bar [expr {$tap_left + 0.3}] [expr {$tap_right - 0.3}] $vdd_y
+
+line m1 $wire_width [x_source MP1] [field MP1 y] [x_source MP1] $vdd_y
+foreach x [concat [drains CLOG] [sources CLOG]] {
+    line m1 $wire_width $x [field CLOG y] $x $vdd_y
+}
+
+rect m1 [diff_left CLOG] $roof_bottom [diff_right CLOG] $vdd_y
+
+set supply_top   [on_grid [expr {$vdd_y + $tap_half + $well_surround}]]
+set supply_right [expr {max([right MP4], [right CLOG], $tap_right + $well_surround)}]
+rect nwell $supply_left [bottom MP2] [expr {max([right MP2], [right MP1])}] $supply_top
+rect nwell $log_x [bottom MP4] $supply_right $supply_top
+rect nwell [left CLOG] [bottom CLOG] [right CLOG] $supply_top
+
+# ----------------------------------------------------------------------------
+# Source follower in its own well
+# ----------------------------------------------------------------------------
+
+# MP3 drain and the VSS bus face the pair, SF and the VDD bus take the
+# outer side.  The MP3 gate is drawn bare and its poly carried down out of
+# the SF well to a contact of its own, which keeps LOG off the well.
+set vss_x  [on_grid [expr {max($rsb_x + $m2_clear,
+    $supply_right + $well_space + $well_surround + $tap_half,
+    [diff_right MN5] + $well_ndiff + $well_surround + $tap_half)}]]
+set follower_gate_y $contact_row
+set follower_bottom [expr {$follower_gate_y + $contact_half + $follower_gap + $well_surround + $gate_ext}]
+place_device MP3 [expr {$vss_x + [extent MP3 pitch] / 2.0}] \
+    [expr {$follower_bottom + [width_of MP3] / 2.0}] 0 viasrc 0
+set follower_x [x_source MP3]
+set vdd_x      [on_grid [expr {$follower_x + $m2_clear}]]
+
+set gate_x    [x_gate MP3 0]
+set gate_half [expr {[field MP3 l] / 2.0}]
+rect poly [expr {$gate_x - $gate_half}] [expr {$follower_gate_y - $contact_half}] \
+          [expr {$gate_x + $gate_half}] [expr {[diff_bottom MP3] - $gate_ext}]
+rect polycont [expr {$gate_x - 0.085}] [expr {$follower_gate_y - 0.085}] \
+              [expr {$gate_x + 0.085}] [expr {$follower_gate_y + 0.085}]
+
+# Well tap over the SF stripe only, clear of the gate end
+set sf_tap_y     [on_grid [expr {[diff_top MP3] + $diff_space + $tap_half}]]
+set sf_tap_left  [expr {$follower_x - $tap_half}]
+set sf_tap_right [expr {$follower_x + $tap_half + 0.12}]
+tap_row ntap $sf_tap_left $sf_tap_right $sf_tap_y
+rect nwell [left MP3] [bottom MP3] [expr {max([right MP3], $sf_tap_right + $well_surround)}] \
+    [expr {$sf_tap_y + $tap_half + $well_surround}]
+li_stub $follower_x [diff_top MP3] $sf_tap_y
+li_stub $gate_x $log_y [expr {$follower_gate_y + $contact_half}]
+via1 $vss_x [field MP3 y]
+
+# SF over the pair to the follower well tap
+line m1 $wire_width $sf_top $mp4_y $follower_x $mp4_y
+line m1 $wire_width $follower_x $mp4_y $follower_x $sf_tap_y
+mcon $follower_x $sf_tap_y
+
+rect m1 $tap_left [expr {$vdd_y - $bus_width / 2.0}] $vdd_x [expr {$vdd_y + $bus_width / 2.0}]
+via1 $vdd_x $vdd_y
+
+# LOG bar out to the follower gate
+set bar_end [expr {[x_stripe MN2 [field MN2 nf]] + 0.085}]
+if {[x_gate MP3 0] > $bar_end} {
+    rect li $bar_end [expr {$log_y - 0.085}] [expr {[x_gate MP3 0] + 0.085}] [expr {$log_y + 0.085}]
+}
+
+# ----------------------------------------------------------------------------
+# Outline and ground rail
+# ----------------------------------------------------------------------------
+
 set width 0
-foreach x [list [right CLOG] $mp3_right [right MP4] [expr {$vss_x + $bus_width}]] {
+foreach x [list [expr {[diff_right MN2] + $margin}] [expr {[right MP3] + $well_margin}]] {
     set width [expr {max($width, $x)}]
 }
-set width [on_grid [expr {$width + $margin}]]
+set width [on_grid $width]
 
-# Stacked pixels put this supply well above the next pixel's lowest well
-set well_top  [on_grid [expr {$vdd_y + $tap_half + 0.18}]]
-set low_well  [expr {min([bottom PD], $mp3_low)}]
-set top_space [expr {max($margin, $well_space - $low_well)}]
-set height    [on_grid [expr {$well_top + $top_space}]]
-
-set well_left  [expr {min([left CLOG], [left MP1], $vdd_x - $tap_half - 0.18)}]
-set well_right [expr {max([right CLOG], [right MP4])}]
-rect nwell $well_left $well_y $well_right $well_top
-
-mcon_bar [expr {[diff_left CLOG] + 0.3}] [expr {$tap_right - 0.3}] $vdd_y
-rect m1 $margin [expr {$vdd_y - 0.15}] [expr {$width - $margin}] [expr {$vdd_y + 0.15}]
+set height 0
+foreach y [list [expr {[top PD] + 0.1}] [expr {$supply_top + 0.1}]] {
+    set height [expr {max($height, $y)}]
+}
+set height [on_grid $height]
 
 tap_row ptap $margin [expr {$width - $margin}] $vss_y
 mcon_bar [expr {$margin + 0.3}] [expr {$width - $margin - 0.3}] $vss_y
-rect m1 $margin [expr {$vss_y - 0.15}] [expr {$width - $margin}] [expr {$vss_y + 0.15}]
-
-via1 $vdd_x $vdd_y
+rect m1 $margin [expr {$vss_y - $bus_width / 2.0}] [expr {$width - $margin}] [expr {$vss_y + $bus_width / 2.0}]
 via1 $vss_x $vss_y
 
-# Row select leaves on the right edge
-set rsb_y [y_gate MP4 1]
-rect m1 [x_gate MP4 0] [expr {$rsb_y - $edge}] $width [expr {$rsb_y + $edge}]
+# ----------------------------------------------------------------------------
+# LOG shield
+# ----------------------------------------------------------------------------
+
+# A VSS plate on metal 1 covers the load and the LOG bar, so that no row
+# line or column bus above sees the MN2 gate.  Over the bar runs a VSS
+# guard line on local interconnect, broken only where LOG rises, which
+# hides the bar from the rows of devices above it.
+set shield_left  $margin
+set shield_right [expr {$width - $margin}]
+rect m1 $shield_left $vss_y $shield_right $shield_top
+
+set risers [list [x_source MN1] $li_half  $trunk_x $li_half \
+                 [x_gate MN6 0] [field MN6 gate_li_half] \
+                 [x_gate MN5 0] [field MN5 gate_li_half] \
+                 $gate_x $li_half]
+set gaps {}
+foreach {x half} $risers {
+    lappend gaps [list [expr {$x - $half - $li_space}] [expr {$x + $half + $li_space}]]
+}
+set gaps [lsort -real -index 0 $gaps]
+set start [expr {$shield_left + 0.06}]
+set pieces {}
+foreach gap [concat $gaps [list [list [expr {$shield_right - 0.06}] $shield_right]]] {
+    lassign $gap low high
+    if {$low - $start >= 0.33} {
+        lappend pieces [list $start $low]
+    }
+    set start [expr {max($start, $high)}]
+}
+foreach piece $pieces {
+    lassign $piece low high
+    rect li $low [expr {$guard_y - $li_half}] $high [expr {$guard_y + $li_half}]
+    set count [expr {max(1, int(($high - $low) / 2.0))}]
+    for {set i 0} {$i < $count} {incr i} {
+        mcon_cut [on_grid [expr {$low + ($high - $low) * ($i + 0.5) / $count}]] $guard_y
+    }
+}
+
+# Fence from the guard up to the supply tap row, or to the CLOG gate row
+# where a wide CLOG reaches over it
+set fence_top [expr {$vdd_y - $tap_half - $li_space}]
+if {[diff_right CLOG] + 0.2 > $fence_x - $fence_half} {
+    set fence_top [expr {min($fence_top, $clog_gate_y - $contact_half - $li_space)}]
+}
+rect li [expr {$fence_x - $li_half}] $guard_y [expr {$fence_x + $li_half}] $fence_top
+rect m1 [expr {$fence_x - $fence_half}] $shield_top [expr {$fence_x + $fence_half}] \
+    [expr {$fence_top - 0.03}]
 
 # ----------------------------------------------------------------------------
-# Buses and ports
+# Row lines and column buses
 # ----------------------------------------------------------------------------
+
+# Row lines run edge to edge on metal 3 over the shield, RS and RSB side
+# by side at the bottom, furthest from the band.
+set half_line [expr {$line_width / 2.0}]
+set lines [dict create]
+set drops [list PDW $pdw_x $pdw_y  PDD $pdd_x $pdd_y  MODE $mode_x $mode_y \
+                RSB  $rsb_x [y_gate MP4 1]  RS $rs_x $select_y]
+set y [expr {[diff_top MN2] - 0.5}]
+foreach {name x foot} $drops {
+    set y [on_grid $y]
+    dict set lines $name $y
+    line m2 $bus_width $x $foot $x $y
+    via2 $x $y
+    set y [expr {$y - $line_pitch}]
+}
+dict for {name y} $lines {
+    rect m3 0 [expr {$y - $half_line}] $width [expr {$y + $half_line}]
+}
 
 set half_bus [expr {$bus_width / 2.0}]
-foreach x [list $vpd_x $vdd_x $vss_x $vbref_x $ref_x $col_x] {
+set buses [dict create VPD $vpd_x VDD $vdd_x VSS $vss_x VBREF $vbref_x REF $ref_x COL $col_x]
+dict for {name x} $buses {
     rect m2 [expr {$x - $half_bus}] 0 [expr {$x + $half_bus}] $height
 }
 
+# Metal 2 track check
+set verticals [dict values $buses]
+foreach {name x foot} $drops {lappend verticals $x}
+foreach a $verticals {
+    foreach b $verticals {
+        if {$a != $b && abs($a - $b) < $m2_clear - 0.001} {
+            error "metal 2 verticals at $a and $b are closer than $m2_clear"
+        }
+    }
+}
+
+# ----------------------------------------------------------------------------
+# Ports
+# ----------------------------------------------------------------------------
+
 set port_y [expr {$height - 0.4}]
 set index  1
-foreach {name layer x1 y1 x2 y2} [list \
-    VPD   metal2 [expr {$vpd_x - $half_bus}]   $port_y [expr {$vpd_x + $half_bus}]   $height \
-    VDD   metal2 [expr {$vdd_x - $half_bus}]   $port_y [expr {$vdd_x + $half_bus}]   $height \
-    VSS   metal2 [expr {$vss_x - $half_bus}]   $port_y [expr {$vss_x + $half_bus}]   $height \
-    PDW   metal1 0 [expr {$pdw_y - $edge}]  0.2 [expr {$pdw_y + $edge}] \
-    PDD   metal1 0 [expr {$pdd_y - $edge}]  0.2 [expr {$pdd_y + $edge}] \
-    MODE  metal1 0 [expr {$mode_y - $edge}] 0.2 [expr {$mode_y + $edge}] \
-    RSB   metal1 [expr {$width - 0.2}] [expr {$rsb_y - $edge}] $width [expr {$rsb_y + $edge}] \
-    VBREF metal2 [expr {$vbref_x - $half_bus}] $port_y [expr {$vbref_x + $half_bus}] $height \
-    REF   metal2 [expr {$ref_x - $half_bus}]   $port_y [expr {$ref_x + $half_bus}]   $height \
-    COL   metal2 [expr {$col_x - $half_bus}]   $port_y [expr {$col_x + $half_bus}]   $height] {
-    pin $name $index $layer $x1 $y1 $x2 $y2
+foreach name {VPD VDD VSS PDW PDD MODE RS RSB VBREF REF COL} {
+    if {[dict exists $buses $name]} {
+        set x [dict get $buses $name]
+        pin $name $index metal2 [expr {$x - $half_bus}] $port_y [expr {$x + $half_bus}] $height
+    } else {
+        set y [dict get $lines $name]
+        pin $name $index metal3 0 [expr {$y - $half_line}] 0.3 [expr {$y + $half_line}]
+    }
     incr index
 }
 

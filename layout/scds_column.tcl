@@ -2,70 +2,13 @@
 # scds_column.tcl  Layout of the SCDS column cell
 # ============================================================================
 
-# ----------------------------------------------------------------------------
-# Drawing helpers
-# ----------------------------------------------------------------------------
+source [file join [file dirname [info script]] common.tcl]
+namespace import dawnlog::*
+read_sizes
 
 # Distance from a MOS gencell's bounding box to the centre line of its guard
 # ring (well surround of the tap plus half a contact)
 set ring_inset 0.265
-
-proc on_grid {value} {
-    return [format %.3f [expr {round($value * 200.0) / 200.0}]]
-}
-
-proc paint_box {layer x1 y1 x2 y2} {
-    box values [on_grid $x1]um [on_grid $y1]um [on_grid $x2]um [on_grid $y2]um
-    paint $layer
-}
-
-proc paint_centered {layer x y width height} {
-    paint_box $layer [expr {$x - $width / 2.0}] [expr {$y - $height / 2.0}] \
-        [expr {$x + $width / 2.0}] [expr {$y + $height / 2.0}]
-}
-
-proc hwire {layer x1 x2 y width} {
-    if {$x1 > $x2} {lassign [list $x2 $x1] x1 x2}
-    paint_box $layer $x1 [expr {$y - $width / 2.0}] $x2 [expr {$y + $width / 2.0}]
-}
-
-proc vwire {layer x y1 y2 width} {
-    if {$y1 > $y2} {lassign [list $y2 $y1] y1 y2}
-    paint_box $layer [expr {$x - $width / 2.0}] $y1 [expr {$x + $width / 2.0}] $y2
-}
-
-proc mcon_at {x y} {
-    paint_centered locali $x $y 0.17 0.17
-    paint_centered metal1 $x $y 0.29 0.29
-    paint_centered mcon   $x $y 0.17 0.17
-}
-
-# Narrow patches (0.26 wide) let two vias sit on strips 0.44 apart
-proc via1_at {x y {width 0.32} {height 0.32}} {
-    paint_centered metal1 $x $y $width $height
-    paint_centered metal2 $x $y $width $height
-    paint_centered via1   $x $y 0.26 0.26
-}
-
-proc via2_at {x y} {
-    paint_centered metal2 $x $y 0.37 0.37
-    paint_centered metal3 $x $y 0.37 0.37
-    paint_centered via2   $x $y 0.28 0.28
-}
-
-proc via3_at {x y} {
-    paint_centered metal3 $x $y 0.44 0.44
-    paint_centered metal4 $x $y 0.44 0.44
-    paint_centered via3   $x $y 0.32 0.32
-}
-
-# Ports are numbered in the schematic's order
-proc pin {name layer x1 y1 x2 y2} {
-    set order {VDD VSS COL IBIAS IREF VCLAMP CLAMP SEL OUT}
-    paint_box $layer $x1 $y1 $x2 $y2
-    label $name c $layer
-    port make [expr {[lsearch $order $name] + 1}]
-}
 
 # ----------------------------------------------------------------------------
 # Device generation and geometry
@@ -75,8 +18,8 @@ proc pin {name layer x1 y1 x2 y2} {
 # exactly on top of another
 set spare_x 200
 proc make_device {name key {fingers {}} {options {}}} {
-    global device geometry spare_x
-    set size $device($key)
+    global geometry spare_x
+    set size [size $key]
     set kind [dict get $size kind]
     set w    [dict get $size w]
     set l    [dict get $size l]
@@ -214,7 +157,7 @@ proc tie_strip_to_ring {name k side} {
     set x [strip_x $name $k]
     lassign [ring_box $name] x1 y1 x2 y2
     if {$side eq "right"} {set ring $x2} else {set ring $x1}
-    hwire locali $x $ring [center_y $name] 0.17
+    line locali 0.17 $x [center_y $name] $ring [center_y $name] flush
 }
 
 proc bridge_strip_to_gate {name k side} {
@@ -222,24 +165,19 @@ proc bridge_strip_to_gate {name k side} {
     if {$k == 0} {set gate 0} else {set gate [expr {$k - 1}]}
     if {$side eq "top"} {
         set bar [gate_bar_y $name top]
-        vwire metal1 $x [expr {[strip_top $name] - 0.1}] $bar 0.23
+        line metal1 0.23 $x [expr {[strip_top $name] - 0.1}] $x $bar flush
     } else {
         set bar [gate_bar_y $name bottom]
-        vwire metal1 $x [expr {[strip_bottom $name] + 0.1}] $bar 0.23
+        line metal1 0.23 $x [expr {[strip_bottom $name] + 0.1}] $x $bar flush
     }
-    hwire metal1 $x [gate_x $name $gate] $bar 0.23
+    line metal1 0.23 $x $bar [gate_x $name $gate] $bar flush
 }
 
 # ----------------------------------------------------------------------------
-# Cell and sizes
+# Cell
 # ----------------------------------------------------------------------------
 
-source $env(SIZES)
-
-# Start from an empty cell, as load would read a .mag left by an earlier run
-foreach stale [glob -nocomplain scds_column.mag] {file delete $stale}
-cellname rename (UNNAMED) scds_column
-load scds_column
+open_cell scds_column
 units microns
 snap internal
 
@@ -248,8 +186,8 @@ snap internal
 # ----------------------------------------------------------------------------
 
 # Fold MLOAD into rows as wide as MSRC when its finger count divides evenly
-set row_fingers  [dict get $device(MSRC) nf]
-set load_fingers [dict get $device(MLOAD) nf]
+set row_fingers  [dict get [size MSRC] nf]
+set load_fingers [dict get [size MLOAD] nf]
 set load_rows    1
 for {set fold $row_fingers} {$fold >= 1} {incr fold -1} {
     if {$load_fingers % $fold == 0} {
@@ -360,7 +298,7 @@ place_ring MREF $mirror_split [expr {$mirror_top - [ring_height MREF]}]
 set cell_top [expr {$mirror_top + $ring_inset}]
 
 # One well over the whole mirror block
-paint_box nwell 0 [expr {$mirror_bottom - $ring_inset}] $cell_right $cell_top
+rect nwell 0 [expr {$mirror_bottom - $ring_inset}] $cell_right $cell_top
 
 # ----------------------------------------------------------------------------
 # Mirror block
@@ -374,60 +312,60 @@ foreach name [concat $load_names MSRC] {
     set nf [dict get $geometry($name) nf]
     for {set k 0} {$k <= $nf} {incr k} {
         if {$k % 2 == 0} {
-            via1_at [strip_x $name $k] [drain_strap_y $name]
+            via1_pad [strip_x $name $k] [drain_strap_y $name]
         } else {
-            via1_at [strip_x $name $k] [source_strap_y $name]
+            via1_pad [strip_x $name $k] [source_strap_y $name]
         }
     }
-    hwire metal2 [strip_x $name 0] [strip_x $name $nf] [drain_strap_y $name] $strap_width
-    hwire metal2 [strip_x $name 0] $source_reach [source_strap_y $name] $strap_width
-    via2_at $trunk_vdd [source_strap_y $name]
-    mcon_at $mirror_split [source_strap_y $name]
-    via1_at $mirror_split [source_strap_y $name]
+    line metal2 $strap_width [strip_x $name 0] [drain_strap_y $name] [strip_x $name $nf] [drain_strap_y $name] flush
+    line metal2 $strap_width [strip_x $name 0] [source_strap_y $name] $source_reach [source_strap_y $name] flush
+    via2 $trunk_vdd [source_strap_y $name]
+    mcon $mirror_split [source_strap_y $name]
+    via1_pad $mirror_split [source_strap_y $name]
 }
 
 # Gate bars joined along the left ring into IBIAS
 set ibias_rows [concat $load_names MSRC]
 foreach name $ibias_rows {
     set bar_y [gate_bar_y $name top]
-    hwire metal1 $mirror_left [gate_right $name] $bar_y 0.23
+    line metal1 0.23 $mirror_left $bar_y [gate_right $name] $bar_y flush
 }
-vwire metal1 $mirror_left [gate_bar_y MSRC top] [gate_bar_y [lindex $load_names 0] top] 0.3
+line metal1 0.3 $mirror_left [gate_bar_y MSRC top] $mirror_left [gate_bar_y [lindex $load_names 0] top] flush
 
 # MBIAS diode beside MSRC
-via1_at [strip_x MBIAS 1] [source_strap_y MSRC]
-hwire metal1 [gate_right MSRC] [gate_right MBIAS] [gate_bar_y MBIAS top] 0.23
+via1_pad [strip_x MBIAS 1] [source_strap_y MSRC]
+line metal1 0.23 [gate_right MSRC] [gate_bar_y MBIAS top] [gate_right MBIAS] [gate_bar_y MBIAS top] flush
 bridge_strip_to_gate MBIAS 0 top
 
 # MREF diode, source dropped to the top MLOAD strap
 set top_load [lindex $load_names 0]
-via1_at [strip_x MREF 1] [center_y MREF]
-vwire metal2 [strip_x MREF 1] [center_y MREF] [source_strap_y $top_load] $strap_width
+via1_pad [strip_x MREF 1] [center_y MREF]
+line metal2 $strap_width [strip_x MREF 1] [center_y MREF] [strip_x MREF 1] [source_strap_y $top_load] flush
 bridge_strip_to_gate MREF 0 top
 
 # COL and BUF drain straps
 set trunk_col [expr {($mirror_left + $mirror_split) / 2.0}]
 foreach name $load_names {
-    via2_at $trunk_col [drain_strap_y $name]
+    via2 $trunk_col [drain_strap_y $name]
 }
-hwire metal2 [strip_x MSRC 0] $trunk_buf [drain_strap_y MSRC] $strap_width
-via2_at $trunk_buf [drain_strap_y MSRC]
+line metal2 $strap_width [strip_x MSRC 0] [drain_strap_y MSRC] $trunk_buf [drain_strap_y MSRC] flush
+via2 $trunk_buf [drain_strap_y MSRC]
 
 # ----------------------------------------------------------------------------
 # Source follower and hold capacitor
 # ----------------------------------------------------------------------------
 
 set mbuf_y [center_y MBUF]
-via1_at [strip_x MBUF 0] $mbuf_y
-via2_at [strip_x MBUF 0] $mbuf_y
-via1_at [strip_x MBUF 1] $mbuf_y
-via2_at [strip_x MBUF 1] $mbuf_y
+via1_pad [strip_x MBUF 0] $mbuf_y
+via2 [strip_x MBUF 0] $mbuf_y
+via1_pad [strip_x MBUF 1] $mbuf_y
+via2 [strip_x MBUF 1] $mbuf_y
 tie_strip_to_ring MBUF 1 right
 
 # X leaves the top plate downwards to a metal3 island below the bottom plate,
 # on the drop to MCLN or well clear of it to leave no metal2 notch
 lassign [instance_box CH] cap_x1 cap_y1 cap_x2 cap_y2
-set cap_w       [dict get $device(CH) w]
+set cap_w       [dict get [size CH] w]
 set plate_left  [expr {$cap_x1 + 0.395}]
 set plate_right [expr {$cap_x1 + 0.2 + $cap_w - 0.195}]
 set x_strip     [strip_x MCLN 0]
@@ -436,14 +374,15 @@ set offset      [expr {$island_x - $x_strip}]
 if {$offset != 0 && abs($offset) < 0.6} {
     set island_x [expr {$offset > 0 ? $x_strip + 0.6 : $x_strip - 0.6}]
 }
-vwire metal4 $island_x [expr {$cap_y1 + 1.0}] $x_wire_y 0.5
-paint_centered metal3 $island_x $x_wire_y 0.6 0.6
-via3_at $island_x $x_wire_y
-via2_at $island_x $x_wire_y
+line metal4 0.5 $island_x [expr {$cap_y1 + 1.0}] $island_x $x_wire_y flush
+rect metal3 [expr {$island_x - 0.3}] [expr {$x_wire_y - 0.3}] \
+            [expr {$island_x + 0.3}] [expr {$x_wire_y + 0.3}]
+via3 $island_x $x_wire_y
+via2 $island_x $x_wire_y
 
 set mbuf_gate_y [gate_bar_y MBUF bottom]
-via1_at $mbuf_x $mbuf_gate_y
-vwire metal2 $mbuf_x $mbuf_gate_y $x_wire_y 0.3
+via1_pad $mbuf_x $mbuf_gate_y
+line metal2 0.3 $mbuf_x $mbuf_gate_y $mbuf_x $x_wire_y flush
 
 # ----------------------------------------------------------------------------
 # Switches and inverters
@@ -452,62 +391,62 @@ vwire metal2 $mbuf_x $mbuf_gate_y $x_wire_y 0.3
 # Gate bars of minimum devices fall short of the metal1 minimum area
 set narrow 0.26
 foreach name [concat $nfet_row $pfet_row] {
-    hwire metal1 [expr {[gate_x $name 0] - 0.2}] [expr {[gate_x $name 0] + 0.2}] [gate_bar_y $name top] 0.23
-    hwire metal1 [expr {[gate_x $name 0] - 0.2}] [expr {[gate_x $name 0] + 0.2}] [gate_bar_y $name bottom] 0.23
+    line metal1 0.23 [expr {[gate_x $name 0] - 0.2}] [gate_bar_y $name top] [expr {[gate_x $name 0] + 0.2}] [gate_bar_y $name top] flush
+    line metal1 0.23 [expr {[gate_x $name 0] - 0.2}] [gate_bar_y $name bottom] [expr {[gate_x $name 0] + 0.2}] [gate_bar_y $name bottom] flush
 }
 foreach name [concat $nfet_row $pfet_row] {
-    via1_at [strip_x $name 0] [center_y $name] $narrow 0.32
+    via1_pad [strip_x $name 0] [center_y $name] $narrow 0.32
 }
 foreach name {MCLN MSLN MCLP MSLP} {
-    via1_at [strip_x $name 1] [center_y $name] $narrow 0.32
+    via1_pad [strip_x $name 1] [center_y $name] $narrow 0.32
 }
 foreach name {MCIN MSIN MCIP MSIP} {
     tie_strip_to_ring $name 1 right
 }
 
 # X to the transmission gate
-hwire metal2 $x_strip $mbuf_x $x_wire_y 0.3
-vwire metal2 $x_strip $x_wire_y [center_y MCLP] $narrow
+line metal2 0.3 $x_strip $x_wire_y $mbuf_x $x_wire_y flush
+line metal2 $narrow $x_strip $x_wire_y $x_strip [center_y MCLP] flush
 
 # Drain and source columns between the rows
 foreach nfet {MCIN MSIN MSLN} pfet {MCIP MSIP MSLP} {
-    vwire metal2 [strip_x $nfet 0] [center_y $nfet] [center_y $pfet] $narrow
+    line metal2 $narrow [strip_x $nfet 0] [center_y $nfet] [strip_x $nfet 0] [center_y $pfet] flush
 }
-vwire metal2 [strip_x MSLN 1] [center_y MSLN] [center_y MSLP] $narrow
+line metal2 $narrow [strip_x MSLN 1] [center_y MSLN] [strip_x MSLN 1] [center_y MSLP] flush
 
 # CLAMP and SEL gates
-hwire metal1 0 [gate_x MCIN 0] [gate_bar_y MCLN top] 0.23
-hwire metal1 [gate_x MSIN 0] $cell_right [gate_bar_y MSLN top] 0.23
+line metal1 0.23 0 [gate_bar_y MCLN top] [gate_x MCIN 0] [gate_bar_y MCLN top] flush
+line metal1 0.23 [gate_x MSIN 0] [gate_bar_y MSLN top] $cell_right [gate_bar_y MSLN top] flush
 foreach nfet {MCIN MSIN} pfet {MCIP MSIP} {
-    vwire metal1 [gate_x $nfet 0] [gate_bar_y $nfet bottom] [gate_bar_y $pfet top] 0.23
+    line metal1 0.23 [gate_x $nfet 0] [gate_bar_y $nfet bottom] [gate_x $nfet 0] [gate_bar_y $pfet top] flush
 }
 
 # CLAMPB and SELB under the pfet row
 foreach inverter {MCIP MSIP} switch {MCLP MSLP} {
     set drain [strip_x $inverter 0]
-    vwire metal2 $drain [center_y $inverter] $invert_wire_y $narrow
-    via1_at $drain $invert_wire_y $narrow 0.32
-    hwire metal1 $drain [gate_x $switch 0] $invert_wire_y 0.26
-    vwire metal1 [gate_x $switch 0] $invert_wire_y [gate_bar_y $switch bottom] 0.23
+    line metal2 $narrow $drain [center_y $inverter] $drain $invert_wire_y flush
+    via1_pad $drain $invert_wire_y $narrow 0.32
+    line metal1 0.26 $drain $invert_wire_y [gate_x $switch 0] $invert_wire_y flush
+    line metal1 0.23 [gate_x $switch 0] $invert_wire_y [gate_x $switch 0] [gate_bar_y $switch bottom] flush
 }
 
 # Ring ties and BUF
 lassign [ring_box MSLN] nx1 ny1 nx2 ny2
 set vss_tie_y [expr {[center_y MSLN] - 0.6}]
-mcon_at $nx2 $vss_tie_y
-via1_at $nx2 $vss_tie_y
-hwire metal2 $nx2 $trunk_vss $vss_tie_y 0.3
-via2_at $trunk_vss $vss_tie_y
+mcon $nx2 $vss_tie_y
+via1_pad $nx2 $vss_tie_y
+line metal2 0.3 $nx2 $vss_tie_y $trunk_vss $vss_tie_y flush
+via2 $trunk_vss $vss_tie_y
 
 set vdd_tie_y [center_y MSLP]
-mcon_at $nx2 $vdd_tie_y
-via1_at $nx2 $vdd_tie_y
-hwire metal2 $nx2 $trunk_vdd $vdd_tie_y 0.3
-via2_at $trunk_vdd $vdd_tie_y
+mcon $nx2 $vdd_tie_y
+via1_pad $nx2 $vdd_tie_y
+line metal2 0.3 $nx2 $vdd_tie_y $trunk_vdd $vdd_tie_y flush
+via2 $trunk_vdd $vdd_tie_y
 
 set buf_y [center_y MSLN]
-hwire metal2 [strip_x MSLN 1] $trunk_buf $buf_y 0.3
-via2_at $trunk_buf $buf_y
+line metal2 0.3 [strip_x MSLN 1] $buf_y $trunk_buf $buf_y flush
+via2 $trunk_buf $buf_y
 
 # ----------------------------------------------------------------------------
 # Trunks
@@ -515,12 +454,12 @@ via2_at $trunk_buf $buf_y
 
 set pin_depth 0.6
 set pin_y     [expr {$cell_top - $pin_depth / 2.0}]
-vwire metal3 $trunk_vss $vss_tie_y $pin_y $trunk_width
-vwire metal3 $trunk_vdd $vdd_tie_y [source_strap_y $top_load] $trunk_width
-vwire metal3 $trunk_buf $buf_y [drain_strap_y MSRC] $trunk_width
-vwire metal3 $trunk_col [expr {$cap_y2 - 0.5}] $pin_y $trunk_width
-via2_at $trunk_vss $pin_y
-via2_at $trunk_col $pin_y
+line metal3 $trunk_width $trunk_vss $vss_tie_y $trunk_vss $pin_y flush
+line metal3 $trunk_width $trunk_vdd $vdd_tie_y $trunk_vdd [source_strap_y $top_load] flush
+line metal3 $trunk_width $trunk_buf $buf_y $trunk_buf [drain_strap_y MSRC] flush
+line metal3 $trunk_width $trunk_col [expr {$cap_y2 - 0.5}] $trunk_col $pin_y flush
+via2 $trunk_vss $pin_y
+via2 $trunk_col $pin_y
 
 # ----------------------------------------------------------------------------
 # Pins
@@ -529,36 +468,42 @@ via2_at $trunk_col $pin_y
 set vdd_pin_x [expr {[strip_x $top_load 1] + 0.6}]
 set iref_x    [gate_x MREF 0]
 set iref_bar  [gate_bar_y MREF top]
-via1_at $iref_x $iref_bar
+via1_pad $iref_x $iref_bar
 
-pin VDD  metal2 [expr {$vdd_pin_x - 0.2}] [source_strap_y $top_load] [expr {$vdd_pin_x + 0.2}] $cell_top
-pin COL  metal2 [expr {$trunk_col - 0.2}] [expr {$cell_top - $pin_depth}] [expr {$trunk_col + 0.2}] $cell_top
-pin IREF metal2 [expr {$iref_x - 0.2}] $iref_bar [expr {$iref_x + 0.2}] $cell_top
-pin VSS  metal2 [expr {$trunk_vss - 0.2}] [expr {$cell_top - $pin_depth}] [expr {$trunk_vss + 0.2}] $cell_top
-
-set ibias_y [gate_bar_y MSRC top]
-pin IBIAS metal1 0 [expr {$ibias_y - 0.15}] [expr {$mirror_left + 0.15}] [expr {$ibias_y + 0.15}]
-
-set clamp_y [gate_bar_y MCLN top]
-pin CLAMP metal1 0 [expr {$clamp_y - 0.115}] 0.4 [expr {$clamp_y + 0.115}]
-set sel_y [gate_bar_y MSLN top]
-pin SEL metal1 [expr {$cell_right - 0.4}] [expr {$sel_y - 0.115}] $cell_right [expr {$sel_y + 0.115}]
-
+set ibias_y  [gate_bar_y MSRC top]
+set clamp_y  [gate_bar_y MCLN top]
+set sel_y    [gate_bar_y MSLN top]
 set vclamp_x [strip_x MCLN 1]
-vwire metal2 $vclamp_x [center_y MCLN] 0 $narrow
-pin VCLAMP metal2 [expr {$vclamp_x - $narrow / 2.0}] 0 [expr {$vclamp_x + $narrow / 2.0}] 0.3
-set out_x [strip_x MSLN 0]
-vwire metal2 $out_x [center_y MSLP] 0 $narrow
-pin OUT metal2 [expr {$out_x - $narrow / 2.0}] 0 [expr {$out_x + $narrow / 2.0}] 0.3
+set out_x    [strip_x MSLN 0]
+line metal2 $narrow $vclamp_x [center_y MCLN] $vclamp_x 0 flush
+line metal2 $narrow $out_x [center_y MSLP] $out_x 0 flush
+
+set half_narrow [expr {$narrow / 2.0}]
+set ports [dict create \
+    VDD    [list metal2 [expr {$vdd_pin_x - 0.2}] [source_strap_y $top_load] [expr {$vdd_pin_x + 0.2}] $cell_top] \
+    VSS    [list metal2 [expr {$trunk_vss - 0.2}] [expr {$cell_top - $pin_depth}] [expr {$trunk_vss + 0.2}] $cell_top] \
+    COL    [list metal2 [expr {$trunk_col - 0.2}] [expr {$cell_top - $pin_depth}] [expr {$trunk_col + 0.2}] $cell_top] \
+    IBIAS  [list metal1 0 [expr {$ibias_y - 0.15}] [expr {$mirror_left + 0.15}] [expr {$ibias_y + 0.15}]] \
+    IREF   [list metal2 [expr {$iref_x - 0.2}] $iref_bar [expr {$iref_x + 0.2}] $cell_top] \
+    VCLAMP [list metal2 [expr {$vclamp_x - $half_narrow}] 0 [expr {$vclamp_x + $half_narrow}] 0.3] \
+    CLAMP  [list metal1 0 [expr {$clamp_y - 0.115}] 0.4 [expr {$clamp_y + 0.115}]] \
+    SEL    [list metal1 [expr {$cell_right - 0.4}] [expr {$sel_y - 0.115}] $cell_right [expr {$sel_y + 0.115}]] \
+    OUT    [list metal2 [expr {$out_x - $half_narrow}] 0 [expr {$out_x + $half_narrow}] 0.3]]
+
+# Ports are numbered in the schematic's order
+set index 1
+dict for {name shape} $ports {
+    pin $name $index {*}$shape
+    incr index
+}
 
 # ----------------------------------------------------------------------------
 # Output
 # ----------------------------------------------------------------------------
 
 select top cell
-puts "scds_column: [box values] um"
+lassign [box_um] x1 y1 x2 y2
 select clear
-save scds_column
-writeall force
-gds write ../gds/scds_column.gds
+puts "scds_column: [on_grid [expr {$x2 - $x1}]] x [on_grid [expr {$y2 - $y1}]] um"
+finish scds_column
 quit -noprompt
