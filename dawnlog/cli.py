@@ -8,7 +8,7 @@ from pathlib import Path
 
 from . import characterise as characterise_module
 from . import design as design_module
-from . import heldout, kit, models, netlist, pixel, report, screen, topology
+from . import heldout, kit, models, netlist, pixel, readout, report, screen, topology
 
 TABLE = Path(__file__).parent / "data" / "devices.toml"
 
@@ -65,7 +65,10 @@ def command_build(arguments):
     for cell, text in netlist.cells(result.sizes).items():
         (cells / f"{cell}.spice").write_text(text)
     (folder / "sizes.tcl").write_text(netlist.size_file(result.sizes))
-    print(f"wrote {cells}/*.spice and {folder}/sizes.tcl")
+    benches = Path(arguments.benches)
+    benches.mkdir(parents=True, exist_ok=True)
+    (benches / "readout.sp").write_text(readout.deck(design_module.load(arguments.design), result))
+    print(f"wrote {cells}/*.spice, {benches}/readout.sp and {folder}/sizes.tcl")
 
 
 def main(argv=None):
@@ -80,6 +83,7 @@ def main(argv=None):
         sub.add_argument("design")
         sub.add_argument("--table", default=TABLE)
         sub.add_argument("--cells", default="build/cells")
+        sub.add_argument("--benches", default="build/benches")
         sub.add_argument("--folder", default="build")
         sub.add_argument("--jobs", type=int, default=2)
         sub.set_defaults(function=function)
