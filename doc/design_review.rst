@@ -49,21 +49,25 @@ with the committed device table, not simulations.
      - Row-select kick on LOG at 10 pA. MP3's gate charge moves LOG by 28 to
        40 mV and COL is still 8.5 to 32 mV off after 2 us.
      - serious
-     - CLOG on LOG, sized by Dawnlog for a kick of at most 0.5 mV on COL at
-       every corner (52 um2 of pfet gate, kick 0.37 to 0.50 mV predicted).
-       No dummy is drawn yet. The size conflicts with DR11.
-     - ``test_design_budget[kick]``. The readout bench at 10 pA and 100 pA
-       is not built yet.
+     - Superseded by DR15. MP3 is the least pfet_01v8_lvt (0.42/0.35 um),
+       and MN5 and MN6 return the charge from the select edges. The kick
+       and the recovery leftover are budgeted together.
+     - ``test_design_budget[recovery]``, the readout bench's settling on
+       the extracted ``pixel_column`` at every corner, and
+       ``test_kick_compensation_and_leftover_against_ngspice``.
    * - DR3
      - Readout chain gain at ss_cold. A body-affected follower and buffer
        give 160 to 177 mV at OUT, below 180 mV.
      - serious
      - Follower and buffer sit in wells tied to their sources, CH is sized
-       for at least 20 times Cx, and the chain is budgeted to 216 mV. The
-       sizing predicts 262 mV at LOG and 242 mV at OUT.
-     - ``test_checked_budget_edges[chain_swing]``,
-       ``test_hold_ratio_edge`` and ``test_design_budget[chain_swing]``. The
-       readout bench at ss_cold is not built yet.
+       for at least 20 times Cx, and the chain is budgeted to 216 mV at
+       every corner from each stage's own operating points. The sizing
+       predicts 229 mV at ss_cold. The readout bench on the extracted
+       ``pixel_column`` gave 228.8 mV at ss_cold and 229.0 mV at ff_hot,
+       the least of the five corners.
+     - ``test_checked_budget_edges[chain_swing]``, ``test_hold_ratio_edge``,
+       ``test_design_budget[chain_swing]`` and the output_swing row of
+       ``signoff run``.
    * - DR4
      - Off-switch leakage at ff_hot. A short MP2 leaks 2.85 to 3.2 nA into
        LOG, and the bottom decade's slope error reaches 99 %.
@@ -96,9 +100,10 @@ with the committed device table, not simulations.
      - moderate
      - The reference is twice the largest load current of any corner
        (0.48 uA), and the masters are scaled 5 to 1. Dawnlog predicts
-       3.6 uA of column current.
-     - ``test_design_budget[column_current]``. The readout bench at 1.8 V is
-       not built yet.
+       3.62 uA of column current, and the readout bench gave 3.58 to
+       3.68 uA at 1.8 V.
+     - ``test_design_budget[column_current]`` and the column_current row of
+       ``signoff run``.
    * - DR8
      - The Pelgrom coefficient alone understates nfet mismatch by factors of
        2.5 to 4 at small sizes.
@@ -110,13 +115,12 @@ with the committed device table, not simulations.
        buffer leave no VCLAMP that serves both at ss_cold.
      - moderate
      - SW1 is a transmission gate and the buffer a pfet_01v8_lvt follower
-       in its own well. Dawnlog centres VCLAMP (0.213 V) in the window of
+       in its own well. Dawnlog centres VCLAMP (0.220 V) in the window of
        every corner, from VSS up to the top that keeps the buffer's current
-       source saturated, and checks that SW1 conducts there. The margin is
-       213 mV at the worst corner.
-     - ``test_design_budget[clamp_window]`` and
-       ``test_design_budget[clamp_switch]``. The readout bench at ss_cold
-       and ff_hot is not built yet.
+       source saturated, and checks that SW1 conducts there.
+     - ``test_design_budget[clamp_window]``,
+       ``test_design_budget[clamp_switch]``, and the readout bench at
+       ss_cold and ff_hot.
    * - DR10
      - CI time. About 205 ngspice runs at 5 s of model loading each.
      - moderate
@@ -129,12 +133,14 @@ with the committed device table, not simulations.
        2.6 ms, so after a frame of 480 rows (3.6 ms) LOG is still high, and
        no bench reads a pixel twice.
      - serious
-     - Still open. Dawnlog budgets the residual one frame after a read to
-       1 mV. The sizing leaves 4.4 to 8.8 mV, because CLOG is sized
-       for DR2 without a dummy. The readout bench is to read one pixel
-       again a frame later.
-     - ``test_design_budget[recovery]``, a listed miss. The readout bench
-       is not built yet.
+     - LOG now carries about 220 fF, most of it the load's gate, and CLOG
+       is 6 um2. Dawnlog predicts the leftover from the load's local
+       dLOG / d ln I, which falls below n UT where the dark LOG sits within
+       a few UT of VSS. The readout bench reads every pixel again one
+       frame after its first read.
+     - ``test_design_budget[recovery]``, the leftover comparison in
+       ``test_kick_compensation_and_leftover_against_ngspice``, and the
+       settling row of ``signoff run``.
    * - DR12
      - The bitcell is sized under mismatch only at ss, where read stability
        is most favourable. Read SNM falls with the nfet threshold, so fs and
@@ -149,33 +155,47 @@ with the committed device table, not simulations.
        the follower. The column swing before the SCDS gain was 168 to
        223 mV over the corners.
      - serious
-     - Not built yet. The row select is to become a transmission gate.
-       The device model now carries MP4's body bias, so the select drop
-       that Dawnlog prints (42.1 mV at ss_cold) agrees with an ngspice
-       operating point (41.2 mV).
-     - The readout bench at every corner is not built yet.
+     - The row select is a transmission gate, MP4 (pfet_01v8_lvt,
+       1.95/0.35 um, gate RSB) beside MN4 (nfet_01v8, 0.95/0.15 um, gate
+       RS), sized together until the drop meets 20 mV at every corner. The
+       predicted COL levels at 10 pA and 100 nA lie within 15 mV of the
+       extracted operating points at every corner but ff_hot at 100 nA,
+       43 mV low there.
+     - ``test_design_budget[select_drop]``,
+       ``test_column_levels_against_ngspice`` and the output_swing row of
+       ``signoff run``.
    * - DR14
      - The 81 um2 CLOG chosen for the kick leaves a dark pixel 5 to 9 mV
        off one frame after its read.
      - serious
-     - Not built yet. CLOG is to be chosen in the window between kick and
-       recovery.
-     - ``test_design_budget[recovery]``, a listed miss. The readout bench
-       with its second read is not built yet.
+     - CLOG is chosen together with MN5 for the least sum of kick and
+       leftover over every corner and photocurrent, and is 6 um2.
+     - ``test_design_budget[recovery]`` and the settling row of
+       ``signoff run``, taken on the second read.
    * - DR15
      - Kick and recovery leftover add on COL, and no CLOG from 20 to
        50 um2 brought their sum under 1 mV.
      - serious
-     - Not built yet. The charge that the select moves into LOG is to fall
-       by about half before CLOG is chosen.
-     - The readout bench's settling on the second read is not built yet.
+     - MP3 shrank to the least lvt size, and MN5 (0.72/0.15 um, diffusions
+       on RSB) and MN6 (0.42/0.15 um, on RS) with gates on LOG return the
+       select charge through their overlaps. The layout routes RS and RSB
+       as a pair, so their wiring to LOG matches (0.074 fF each in the
+       extraction). Dawnlog budgets the sum 2 us into the second read at
+       every photocurrent and predicts at most 0.52 mV. On the extracted
+       ``pixel_column`` it was at most 0.76 mV (ff_hot, 10 pA), and the
+       settling was 0.48 to 0.74 us.
+     - ``test_design_budget[recovery]``,
+       ``test_kick_compensation_and_leftover_against_ngspice`` and the
+       settling row of ``signoff run``.
    * - DR16
      - The transmission gate drops more than 20 mV at ss_cold and at ss,
        85 C and 1.62 V.
      - moderate
-     - Not built yet. Both devices are to be sized against ss_cold and that
-       crossing.
-     - The select-gate budget and the crossing run are not built yet.
+     - MP4 and MN4 grow together until the predicted drop meets 20 mV at
+       every corner and photocurrent and at the reference level. It is
+       19.9 mV at ss_cold. The ss, 85 C, 1.62 V crossing was not run.
+     - ``test_design_budget[select_drop]``. The crossing run is not built
+       yet.
    * - DR17
      - MP2's drain junction to its VDD well leaks 1.4 to 2.2 pA into LOG
        at ff_hot, which neither a longer nor a high-threshold MP2 removes.
