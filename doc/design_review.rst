@@ -63,8 +63,8 @@ with the committed device table, not simulations.
        for at least 20 times Cx, and the chain is budgeted to 216 mV at
        every corner from each stage's own operating points. The sizing
        predicts 229 mV at ss_cold. The readout bench on the extracted
-       ``pixel_column`` gave 228.8 mV at ss_cold and 229.0 mV at ff_hot,
-       the least of the five corners.
+       ``pixel_column`` gave 229.0 mV at ss_cold and at ff_hot, the least
+       of the five corners.
      - ``test_checked_budget_edges[chain_swing]``, ``test_hold_ratio_edge``,
        ``test_design_budget[chain_swing]`` and the output_swing row of
        ``signoff run``.
@@ -101,7 +101,7 @@ with the committed device table, not simulations.
      - The reference is twice the largest load current of any corner
        (0.48 uA), and the masters are scaled 5 to 1. Dawnlog predicts
        3.62 uA of column current, and the readout bench gave 3.58 to
-       3.68 uA at 1.8 V.
+       3.67 uA at 1.8 V.
      - ``test_design_budget[column_current]`` and the column_current row of
        ``signoff run``.
    * - DR8
@@ -179,10 +179,10 @@ with the committed device table, not simulations.
      - MP3 shrank to the least lvt size, and MN5 (0.72/0.15 um, diffusions
        on RSB) and MN6 (0.42/0.15 um, on RS) with gates on LOG return the
        select charge through their overlaps. The layout routes RS and RSB
-       as a pair, so their wiring to LOG matches (0.074 fF each in the
-       extraction). Dawnlog budgets the sum 2 us into the second read at
+       as a pair, so their wiring to LOG matches (0.072 and 0.071 fF in
+       the extraction). Dawnlog budgets the sum 2 us into the second read at
        every photocurrent and predicts at most 0.52 mV. On the extracted
-       ``pixel_column`` it was at most 0.76 mV (ff_hot, 10 pA), and the
+       ``pixel_column`` it was at most 0.75 mV (ff_hot, 10 pA), and the
        settling was 0.48 to 0.74 us.
      - ``test_design_budget[recovery]``,
        ``test_kick_compensation_and_leftover_against_ngspice`` and the
@@ -193,9 +193,10 @@ with the committed device table, not simulations.
      - moderate
      - MP4 and MN4 grow together until the predicted drop meets 20 mV at
        every corner and photocurrent and at the reference level. It is
-       19.9 mV at ss_cold. The ss, 85 C, 1.62 V crossing was not run.
-     - ``test_design_budget[select_drop]``. The crossing run is not built
-       yet.
+       19.9 mV at ss_cold. A run outside CI at ss, 85 C, 1.62 V gave
+       282.9 mV of swing on the extracted ``pixel_column``.
+     - ``test_design_budget[select_drop]`` and the crossing run in the
+       pixel datasheet. The crossing configuration is not built yet.
    * - DR17
      - MP2's drain junction to its VDD well leaks 1.4 to 2.2 pA into LOG
        at ff_hot, which neither a longer nor a high-threshold MP2 removes.

@@ -172,8 +172,8 @@ following table, with w the width of one finger.
      - hold capacitor, about 100 fF
 
 The column cell's devices are in ``cells/scds_column.spice``. The areas are
-221.4 um2 for ``log_pixel`` (stretch row 150 um2, missed), 475.0 um2 for
-``scds_column`` and 1713.6 um2 for ``pixel_column``.
+258.9 um2 for ``log_pixel`` (stretch row 150 um2, missed), 475.0 um2 for
+``scds_column`` and 1910.6 um2 for ``pixel_column``.
 
 5 Readout figures
 -----------------
@@ -201,16 +201,16 @@ taken at 1.8 V at every process and temperature.
      - fs
      - Limit
    * - swing (mV)
-     - 294.5
-     - 228.8
+     - 293.7
      - 229.0
-     - 289.4
-     - 290.3
+     - 229.0
+     - 288.9
+     - 290.4
      - at least 180
    * - column current (uA)
      - 3.62
      - 3.58
-     - 3.68
+     - 3.67
      - 3.61
      - 3.62
      - at most 10
@@ -219,7 +219,7 @@ taken at 1.8 V at every process and temperature.
      - 0.48
      - 0.68
      - 0.73
-     - 0.68
+     - 0.69
      - at most 2
    * - slowest phase
      - output, 10 pA
@@ -268,35 +268,35 @@ settling is a slew and single-pole estimate of each phase.
      - 291 / 289
      - 292 / 290
    * - second read at 10 pA (mV)
-     - +0.00 / -0.23
+     - +0.00 / -0.22
      - +0.41 / +0.12
-     - -0.44 / -0.76
-     - -0.06 / -0.40
+     - -0.44 / -0.75
+     - -0.06 / -0.39
      - +0.16 / -0.02
    * - second read, worst (mV)
      - 0.14 / 0.33
      - 0.52 / 0.29
-     - 0.44 / 0.76
-     - 0.22 / 0.40
+     - 0.44 / 0.75
+     - 0.22 / 0.39
      - 0.28 / 0.37
    * - column current (uA)
      - 3.62 / 3.62
      - 3.62 / 3.58
-     - 3.62 / 3.68
+     - 3.62 / 3.67
      - 3.62 / 3.61
-     - 3.62 / 3.63
+     - 3.62 / 3.62
    * - settling (us)
      - 0.49 / 0.74
      - 0.44 / 0.48
      - 0.52 / 0.68
      - 0.44 / 0.73
-     - 0.56 / 0.68
+     - 0.56 / 0.69
 
 At ff_hot the simulated COL at 100 nA lies 43 mV below the prediction and the
-swing 30 mV, which points at the photodetector's gain at 85 C and belongs to
-the slope prediction. The predicted settling misses by up to 1.7 times,
-because the output phase after the lead-in read moves OUT by 0.3 V through
-the buffer and SW2 more slowly than one pole says.
+swing 30 mV below it. The cause was not traced, and the slope prediction
+will need it. The predicted settling is up to 1.7 times short. The slowest
+phase is the output phase of the first row after the lead-in read, where OUT
+rises by about 0.3 V, and the single-pole estimate does not follow it.
 
 The pieces of the kick were compared with the testbench's transient on the
 schematic at tt (``test_kick_compensation_and_leftover_against_ngspice``).
@@ -313,13 +313,53 @@ levels at tt within 15 mV of an operating point.
 ``tests/faults/small_hold_capacitor.patch`` fixes CH at 2 by 2 um, about
 9.5 fF. Dawnlog builds it with warnings for the hold ratio and the chain
 swing, and sign-off's fault check finds the output_swing row failing, with
-32.9 mV at ff_hot and 9.3 mV at fs. In that run OUT stayed within 40 mV over
+52.5 mV at ff_hot and 23.7 mV at fs. In that run OUT stayed within 40 mV over
 the rows at 100 pA to 100 nA at every corner, so the faulted column no
 longer follows the pixel. The cause inside the column was not traced.
 
-8 Not run
+8 Crossing corners
+------------------
+
+The readout testbench was run once outside CI on the extracted
+``pixel_column`` at the crossing corners, with ``signoff sim`` on a copy of
+the configuration that adds them. Every row was met, as the following table
+gives. The second-read error is COL minus its operating point at the end of
+the signal phase, the worst of the five photocurrents.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 36 16 16 16 16
+
+   * - Figure
+     - ss, -40 C, 1.62 V, low passives
+     - ff, 85 C, 1.62 V
+     - ss, 85 C, 1.62 V
+     - ff, -40 C, 1.98 V
+   * - swing (mV)
+     - 226.2
+     - 231.8
+     - 282.9
+     - 229.9
+   * - column current at 1.8 V (uA)
+     - 3.58
+     - 3.68
+     - 3.62
+     - 3.62
+   * - settling (us)
+     - 0.49
+     - 0.70
+     - 0.75
+     - 0.64
+   * - second read, worst (mV)
+     - 0.28
+     - 0.54
+     - 0.44
+     - 0.74
+
+9 Not run
 ---------
 
-Mismatch was not simulated, the crossing corners were not run, and the slope
-and FPN testbenches are not built. Shot noise differs from run to run, so the
-swing moves by a few tenths of a millivolt between runs.
+Mismatch was not simulated, and the slope and FPN testbenches are not built.
+The crossing run is not part of CI and has no configuration of its own yet.
+Shot noise differs from run to run, so the swing moves by a few tenths of a
+millivolt between runs.

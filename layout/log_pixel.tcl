@@ -225,10 +225,12 @@ set roof_bottom [on_grid [expr {max([diff_bottom CLOG], $clog_gate_y + 0.115 + $
 # The trunk leaves the bar on local interconnect and turns to metal 1 above
 # the shield, up beside the MP2 drain to the CLOG gate row.  It keeps off
 # the drain itself so that its edge does not face the MODE gate of MP2.
+# Its metal 1 ends flush at the contacts, because a grown end would pass
+# the contact pad and come inside the wide metal space of the CLOG roof.
 set trunk_y [on_grid [expr {$m1_floor + $wire_width / 2.0}]]
 li_stub $trunk_x $log_y $trunk_y
 mcon $trunk_x $trunk_y
-line m1 $wire_width $trunk_x $trunk_y $trunk_x $clog_gate_y
+line m1 $wire_width $trunk_x $trunk_y $trunk_x $clog_gate_y flush
 mcon $trunk_x $clog_gate_y
 line m1 $wire_width $log_x [field MP2 y] $trunk_x [field MP2 y]
 
@@ -302,7 +304,12 @@ foreach x [list [expr {[diff_left MN6] - 0.15}] [expr {[diff_right MN5] + 0.15}]
 foreach x [list [x_drain MN6] [x_source MN6]] {
     li_stub $x [diff_top MN6] $select_y
 }
-li_stub [x_gate MN4 0] [y_gate MN4 1] $select_y
+
+# The drop to the MN4 gate is as wide as its contact head, which leaves no
+# notch below the bar when a wide MN5 lifts the bar over the gate row.
+set head_half [field MN4 gate_li_half]
+rect li [expr {[x_gate MN4 0] - $head_half}] [y_gate MN4 1] \
+        [expr {[x_gate MN4 0] + $head_half}] $select_y
 li_bar [x_gate MN4 0] [x_source MN6] $select_y
 li_to_m2 $rs_x $select_y
 
