@@ -116,6 +116,14 @@ def test_fixed_size_is_built_as_given(sized):
     assert any(w.startswith("hold_ratio broken") for w in result.warnings)
 
 
+@pytest.mark.parametrize("device, width, length", [("MP4", 1.0, 0.35), ("MN4", 0.6, 0.15),
+                                                   ("MN5", 0.42, 0.15), ("CLOG", 5.0, 4.0)])
+def test_fixed_select_and_kick_devices_build(sized, device, width, length):
+    result = sized(fixed(device, width, length))
+    assert result.sizes[device]["w"] == pytest.approx(width)
+    assert all(name in result.sizes for name in ("MP4", "MN4", "MN5", "MN6", "CLOG"))
+
+
 def test_detector_mismatch_with_table_fails(sized):
     with pytest.raises(pixel.SizingError, match="dawnlog characterise"):
         sized(fixed("PD", 3.0, 3.0))
