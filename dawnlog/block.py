@@ -65,19 +65,6 @@ def mim_side(capacitance):
     return max(2.0, math.ceil(side * 10 - 1e-6) / 10)
 
 
-def solve(function, low, high, target, steps=80):
-    """Bisection of a rising function for function(x) = target."""
-    if function(high) < target or function(low) > target:
-        return None
-    for _ in range(steps):
-        middle = 0.5 * (low + high)
-        if function(middle) < target:
-            low = middle
-        else:
-            high = middle
-    return 0.5 * (low + high)
-
-
 def grid_root(function, low, high, target, points=48, passes=3):
     """Where a rising function of an array first reaches target, by nested grids.
 
@@ -94,10 +81,6 @@ def grid_root(function, low, high, target, points=48, passes=3):
             return None if results[0] > target else low
         low, high = values[first - 1], values[first]
     return 0.5 * (low + high)
-
-
-def polarity(device):
-    return "n" if topology.DEVICES[device].kind.startswith("nfet") else "p"
 
 
 # ----------------------------------------------------------------------------

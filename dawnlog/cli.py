@@ -55,11 +55,11 @@ def command_size(arguments):
     folder.mkdir(parents=True, exist_ok=True)
     report.write(result, folder)
     print(report.text(result))
-    return result, folder
+    return design, result, folder
 
 
 def command_build(arguments):
-    result, folder = command_size(arguments)
+    design, result, folder = command_size(arguments)
     cells = Path(arguments.cells)
     cells.mkdir(parents=True, exist_ok=True)
     for cell, text in netlist.cells(result.sizes).items():
@@ -67,7 +67,7 @@ def command_build(arguments):
     (folder / "sizes.tcl").write_text(netlist.size_file(result.sizes))
     benches = Path(arguments.benches)
     benches.mkdir(parents=True, exist_ok=True)
-    (benches / "readout.sp").write_text(readout.deck(design_module.load(arguments.design), result))
+    (benches / "readout.sp").write_text(readout.deck(design, result))
     print(f"wrote {cells}/*.spice, {benches}/readout.sp and {folder}/sizes.tcl")
 
 

@@ -21,8 +21,8 @@ PIXEL_TARGETS = {
     "reference_ratio":     2.0,        # total reference over the largest load current
     "reference_ratio_min": 1.5,
     "reference_ratio_max": 3.0,
-    "headroom_min":        0.1,        # V below VDD at ss_cold
-    "chain_swing_min":     0.216,      # V at OUT over four decades, ss_cold
+    "headroom_min":        0.1,        # V below VDD in the reference phase
+    "chain_swing_min":     0.216,      # V at OUT over four decades, every corner
     "hold_ratio_min":      20.0,       # CH over Cx
     "leakage_max":         0.5e-12,    # A into LOG at ff_hot
     "column_current_max":  10e-6,      # A at 1.8 V

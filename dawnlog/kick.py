@@ -109,8 +109,8 @@ class Kick:
         before its read and a dark one does not."""
         log = self.front.log_level(corner, photocurrent)
         waiting = self.idle_source(corner, log, self.block.corners[corner].vdd)
-        reading = self.idle_source(corner, log, self.block.figures[corner].get(
-            "column_reference_v", self.follower.column(corner, self.front.log_reference(corner))))
+        column = self.follower.column(corner, self.front.log_reference(corner))
+        reading = self.idle_source(corner, log, column)
         selected = self.follower.source(corner, log)
         return (self.gate_charge(corner, log, waiting, selected),
                 self.gate_charge(corner, log, reading, waiting))

@@ -3,8 +3,7 @@
 # ============================================================================
 
 from . import topology
-from .block import (Block, Result, SizingError, fingers, mim_capacitance, mim_side,  # noqa: F401
-                    total_width)
+from .block import Block, Result, SizingError, fingers, total_width  # noqa: F401
 from .budget import worst
 from .column import Column
 from .follower import Follower

@@ -18,8 +18,6 @@ NOISE_STEP    = 10e-9         # s between shot noise samples
 STRETCH       = 10            # final-value run, reference and output phases
 FRAME_STEP    = 20e-6         # s, largest time step of the frame wait
 READ_STEP     = 10e-9         # s, largest time step while a row is read
-COLUMN_LOAD   = 1e-12         # F on COL
-OUTPUT_LOAD   = 0.5e-12       # F on OUT
 PHASES        = ("signal", "reference", "output")
 
 
@@ -285,8 +283,8 @@ def deck(design, result, header=""):
         *control_sources(),
         "",
         "* Rest of the column and the next stage",
-        f"Ccol COL 0 {COLUMN_LOAD:g}",
-        f"Cout OUT 0 {OUTPUT_LOAD:g}",
+        f"Ccol COL 0 {design.targets['column_load_cap']:g}",
+        f"Cout OUT 0 {design.targets['output_load_cap']:g}",
         "",
         instance(),
         "",

@@ -161,23 +161,16 @@ proc dawnlog::via1_pad {x y {width 0.32} {height 0.32}} {
     }
 }
 
-# Metal 2 to metal 3 via centred at a point, both pads square
-proc dawnlog::via2 {x y} {
-    set h 0.14
-    set pad 0.185
-    rect via2 [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
-    rect m2 [expr {$x - $pad}] [expr {$y - $pad}] [expr {$x + $pad}] [expr {$y + $pad}]
-    rect m3 [expr {$x - $pad}] [expr {$y - $pad}] [expr {$x + $pad}] [expr {$y + $pad}]
+# Via cut of half side h centred at a point, with square pads on both metals
+proc dawnlog::square_via {cut lower upper h pad x y} {
+    rect $cut [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+    foreach layer [list $lower $upper] {
+        rect $layer [expr {$x - $pad}] [expr {$y - $pad}] [expr {$x + $pad}] [expr {$y + $pad}]
+    }
 }
 
-# Metal 3 to metal 4 via centred at a point, both pads square
-proc dawnlog::via3 {x y} {
-    set h 0.16
-    set pad 0.22
-    rect via3 [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
-    rect m3 [expr {$x - $pad}] [expr {$y - $pad}] [expr {$x + $pad}] [expr {$y + $pad}]
-    rect m4 [expr {$x - $pad}] [expr {$y - $pad}] [expr {$x + $pad}] [expr {$y + $pad}]
-}
+proc dawnlog::via2 {x y} {square_via via2 m2 m3 0.14 0.185 $x $y}
+proc dawnlog::via3 {x y} {square_via via3 m3 m4 0.16 0.22 $x $y}
 
 # Local interconnect up to metal 2 at one point
 proc dawnlog::li_to_m2 {x y} {
