@@ -8,7 +8,7 @@ from pathlib import Path
 
 from . import characterise as characterise_module
 from . import design as design_module
-from . import heldout, kit, models, netlist, pixel, readout, report, screen, topology
+from . import heldout, kit, models, netlist, pixel, readout, report, screen, slope, topology
 
 TABLE = Path(__file__).parent / "data" / "devices.toml"
 
@@ -68,7 +68,10 @@ def command_build(arguments):
     benches = Path(arguments.benches)
     benches.mkdir(parents=True, exist_ok=True)
     (benches / "readout.sp").write_text(readout.deck(design, result))
-    print(f"wrote {cells}/*.spice, {benches}/readout.sp and {folder}/sizes.tcl")
+    (benches / "slope.sp").write_text(readout.slope_deck(design, result))
+    (folder / "slope.toml").write_text(slope.prediction_text(result.figures))
+    print(f"wrote {cells}/*.spice, {benches}/readout.sp, {benches}/slope.sp, "
+          f"{folder}/sizes.tcl and {folder}/slope.toml")
 
 
 def main(argv=None):

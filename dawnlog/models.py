@@ -199,6 +199,22 @@ class Device:
         value = np.where(forward, value, -value)
         return float(value) if value.ndim == 0 else value
 
+    def weak_log_current(self, vgs, vds, vsb=0.0):
+        """ln of the drain current on the weak-inversion law, forward and reverse.
+
+        The shape terms are left out, so the law stays exponential however far
+        the device is driven; a diode takes vds equal to vgs."""
+        vgs, vds, vsb = (np.asarray(value, dtype=float) for value in (vgs, vds, vsb))
+        self.check_bias(vgs, vds, vsb)
+        if np.any(vds <= 0.0):
+            raise ModelError(f"{self.kind} weak-inversion law needs a positive drain voltage")
+        total = 0.0
+        for fit, weight in self.parts:
+            log_is, slope, threshold = ekv.bias_parameters(fit.coefficients, vds, vsb)
+            total = total + weight * (log_is + (vgs - threshold) / (slope * self.ut))
+        value = math.log(self.ratio) + total + np.log(-np.expm1(-vds / self.ut))
+        return float(value) if np.ndim(value) == 0 else value
+
     def parameters(self, vds, vsb=0.0):
         """Specific current per square, slope factor and threshold at a bias."""
         log_is = slope = threshold = 0.0

@@ -5,6 +5,7 @@
 from . import topology
 from .block import Block, Result, SizingError, fingers, total_width  # noqa: F401
 from .budget import worst
+from .chain import Chain
 from .column import Column
 from .follower import Follower
 from .front import Front, detector_geometry  # noqa: F401
@@ -20,6 +21,7 @@ class PixelSizer:
         self.follower = Follower(self.block, self.front)
         self.column = Column(self.block, self.front, self.follower)
         self.kick = Kick(self.block, self.front, self.follower)
+        self.chain = Chain(self.block, self.front, self.follower, self.column)
 
     @property
     def sizes(self):
@@ -38,6 +40,7 @@ class PixelSizer:
         self.follower.evaluate()
         self.kick.evaluate()
         self.column.evaluate()
+        self.chain.evaluate()
 
     def run(self):
         self.size()

@@ -297,3 +297,32 @@ def deck(design, result, header=""):
     text = preamble(design, result, title, header)
     text += [*control(timing(design), timing(design, STRETCH)), ".end"]
     return "\n".join(text) + "\n"
+
+
+# ----------------------------------------------------------------------------
+# Slope bench
+# ----------------------------------------------------------------------------
+
+SLOPE_TITLE = "* slope  Five rows read once without shot noise, for the decade slopes"
+SLOPE_LEVELS = "slope_levels.txt"
+
+
+def slope_control(nominal):
+    rows = topology.PIXELS_PER_COLUMN
+    lines = [".control",
+             "option numdgt=8",
+             f"tran {READ_STEP:g} {seconds(nominal.end(1))} 0 {READ_STEP:g}"]
+    for phase in nominal.phases(1):
+        if phase.name == "output":
+            lines.append(f"meas tran out_level{phase.row} find v(out) at={seconds(phase.end)}")
+    for row in range(rows):
+        lines.append(f"print out_level{row} {'>' if row == 0 else '>>'} {SLOPE_LEVELS}")
+    lines.append(".endc")
+    return lines
+
+
+def slope_deck(design, result, header=""):
+    title = (SLOPE_TITLE, "* slope.sp  Log slope testbench of pixel_column")
+    text = preamble(design, result, title, header, shot=0)
+    text += [*slope_control(timing(design)), ".end"]
+    return "\n".join(text) + "\n"

@@ -24,7 +24,7 @@ def patched_design(tmp_path, name):
     return tmp_path / "designs" / "logpixel.toml"
 
 
-@pytest.mark.parametrize("name", ["small_hold_capacitor"])
+@pytest.mark.parametrize("name", ["small_hold_capacitor", "load_strong_inversion"])
 def test_patch_says_it_is_a_deliberate_test_bug(name):
     first = (FAULTS / f"{name}.patch").read_text().splitlines()[0]
     assert first.lower().startswith("deliberate test bug")
@@ -41,3 +41,17 @@ def test_small_hold_capacitor_builds_with_warning(tmp_path, monkeypatch, capsys,
     assert "chain_swing broken at ss_cold" in error
     assert "CH fixed by the design file at w=2 l=2" in (tmp_path / "build" / "logpixel" / "sizing.txt").read_text()
     assert "w=2 l=2" in (tmp_path / "cells" / "scds_column.spice").read_text()
+
+
+def test_load_strong_inversion_builds_with_warning(tmp_path, monkeypatch, capsys, ngspice):
+    design = patched_design(tmp_path, "load_strong_inversion")
+    monkeypatch.chdir(ROOT)
+    status = cli.main(["build", str(design), "--folder", str(tmp_path / "build"),
+                       "--cells", str(tmp_path / "cells"), "--benches", str(tmp_path / "benches")])
+    error = capsys.readouterr().err
+    assert status == 0, error
+    assert "load_ic broken" in error
+    assert "MN2 fixed by the design file at w=0.42 l=8" in (tmp_path / "build" / "logpixel" / "sizing.txt").read_text()
+    assert "w=0.42 l=8" in (tmp_path / "cells" / "log_pixel.spice").read_text()
+    assert (tmp_path / "benches" / "slope.sp").is_file()
+    assert "[ff_hot]" in (tmp_path / "build" / "logpixel" / "slope.toml").read_text()

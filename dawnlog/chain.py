@@ -1,0 +1,81 @@
+# ============================================================================
+# chain.py  Weak-inversion log slope of the readout chain
+# ============================================================================
+
+import math
+
+from scipy.optimize import brentq
+
+from .models import ModelError
+from .block import SizingError
+
+DECADES = 5                               # photocurrents, 10 pA to 100 nA
+
+
+class Chain:
+    """Each decade's slope on OUT, from the load's weak-inversion law.
+
+    The load follows its exponential law however hard it is driven, so a load
+    pushed out of weak inversion shows as a slope error on the bench. The
+    detector, the off-switch leakage, the follower, the select gate, the SCDS
+    gain and the buffer are taken at their own operating points."""
+
+    def __init__(self, block, front, follower, column):
+        self.block = block
+        self.front = front
+        self.follower = follower
+        self.column = column
+
+    def photocurrents(self):
+        low = self.block.targets["photocurrent_min"]
+        return [low * 10 ** step for step in range(DECADES)]
+
+    def load_currents(self, corner):
+        """Current through the load in the signal phase, leakage included."""
+        leak = self.front.leakage(corner)
+        return [self.front.load_current(corner, current) + leak for current in self.photocurrents()]
+
+    def log_levels(self, corner, currents):
+        """LOG on the weak-inversion law, anchored to the full model at the least current."""
+        device = self.block.model("MN2", corner)
+        try:
+            anchor = device.gate_voltage(currents[0])
+            offset = math.log(currents[0]) - device.weak_log_current(anchor, anchor)
+            high = self.block.table.model.gate_range[1]
+            levels = [anchor]
+            for current in currents[1:]:
+                error = lambda level: (device.weak_log_current(level, level) + offset
+                                       - math.log(current))
+                if error(high) < 0.0:
+                    raise SizingError(f"the load's weak-inversion law cannot carry "
+                                      f"{current:.3g} A within the swept gate range at {corner}")
+                levels.append(brentq(error, levels[-1], high, xtol=1e-7))
+        except ModelError as error:
+            raise SizingError(f"MN2: {error}") from None
+        return levels
+
+    def outputs(self, corner, levels):
+        column = self.column
+        clamp = column.clamp_voltage
+        gain = column.hold_gain(corner)
+        reference = self.block.figures[corner]["column_reference_v"]
+        columns = [self.follower.column(corner, level) for level in levels]
+        return columns, [column.buffer_output(corner, clamp + gain * (reference - level))
+                         for level in columns]
+
+    def evaluate(self):
+        for name in self.block.corners:
+            figures = self.block.figures[name]
+            currents = self.load_currents(name)
+            levels = self.log_levels(name, currents)
+            columns, outputs = self.outputs(name, levels)
+            figures["slope_load_currents_a"] = currents
+            figures["slope_log_levels_v"] = levels
+            figures["slope_column_levels_v"] = columns
+            figures["slope_output_levels_v"] = outputs
+            figures["slope_decades_mv"] = decade_slopes(outputs)
+
+
+def decade_slopes(levels):
+    """Magnitude of each decade's step, in mV."""
+    return [1e3 * abs(high - low) for low, high in zip(levels, levels[1:])]
