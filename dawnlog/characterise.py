@@ -20,7 +20,7 @@ from .kit import PREFIX, KitError, deck_header, model_corners, run_ngspice, ther
 # parameters run linearly in 1/L and 1/W and bend at its edges. The short
 # bins get a middle length too, where threshold roll-off bends the current.
 LENGTHS = {
-    "nfet_01v8":     (0.15, 0.18, 0.21, 0.25, 0.35, 0.5, 1.0, 2.0, 4.0, 8.0),
+    "nfet_01v8":     (0.15, 0.18, 0.21, 0.25, 0.35, 0.5, 1.0, 2.0, 4.0, 8.0, 16.0),
     "pfet_01v8":     (0.15, 0.18, 0.21, 0.25, 0.35, 0.5, 1.0, 2.0, 4.0, 8.0),
     "pfet_01v8_lvt": (0.35, 0.5, 0.7, 1.0, 1.5, 2.0, 4.0, 8.0),
     "pfet_01v8_hvt": (0.15, 0.18, 0.21, 0.25, 0.35, 0.5, 1.0, 2.0, 4.0, 8.0),
