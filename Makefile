@@ -16,7 +16,7 @@ SIZES    = build/logpixel/sizes.tcl
 CELLS    = log_pixel scds_column pixel_column
 GDS      = $(foreach cell,$(CELLS),build/gds/$(cell).gds)
 
-.PHONY: all build cells layouts test characterise clean
+.PHONY: all build cells layouts test characterise noise clean
 
 all: build layouts
 
@@ -46,6 +46,10 @@ cells: $(SIZES)
 characterise: $(VENV)/stamp
 	OPENBLAS_NUM_THREADS=1 $(DAWNLOG) characterise designs/logpixel.toml \
 	    --limits signoff/linebuf.limits.toml --jobs $(JOBS)
+
+# Shot noise of one pixel at every corner, reported in build/noise/report.txt
+noise: $(SIZES)
+	$(DAWNLOG) noise designs/logpixel.toml --jobs $(JOBS)
 
 # ----------------------------------------------------------------------------
 # Layouts

@@ -8,7 +8,7 @@ from pathlib import Path
 
 from . import characterise as characterise_module
 from . import design as design_module
-from . import heldout, kit, models, netlist, pixel, readout, report, screen, topology
+from . import heldout, kit, models, netlist, noise, pixel, readout, report, screen, topology
 
 TABLE = Path(__file__).parent / "data" / "devices.toml"
 
@@ -43,11 +43,15 @@ def screen_sizes(result, design, corners, folder, workers):
                                  + "\n  ".join(errors))
 
 
+def sized(design, corners, table):
+    sizer = pixel.PixelSizer(design, corners, models.load(table))
+    return sizer, sizer.run()
+
+
 def command_size(arguments):
     design = design_module.load(arguments.design)
     corners = kit.read_corners(design.limits)
-    table = models.load(arguments.table)
-    result = pixel.size(design, corners, table)
+    sizer, result = sized(design, corners, arguments.table)
     for warning in result.warnings:
         print(f"warning: {warning}", file=sys.stderr)
     screen_sizes(result, design, corners, Path(arguments.folder) / "screen", arguments.jobs)
@@ -55,11 +59,11 @@ def command_size(arguments):
     folder.mkdir(parents=True, exist_ok=True)
     report.write(result, folder)
     print(report.text(result))
-    return design, result, folder
+    return design, sizer, result, folder
 
 
 def command_build(arguments):
-    design, result, folder = command_size(arguments)
+    design, sizer, result, folder = command_size(arguments)
     cells = Path(arguments.cells)
     cells.mkdir(parents=True, exist_ok=True)
     for cell, text in netlist.cells(result.sizes).items():
@@ -68,7 +72,28 @@ def command_build(arguments):
     benches = Path(arguments.benches)
     benches.mkdir(parents=True, exist_ok=True)
     (benches / "readout.sp").write_text(readout.deck(design, result))
-    print(f"wrote {cells}/*.spice, {benches}/readout.sp and {folder}/sizes.tcl")
+    (benches / "noise.sp").write_text(noise.deck(design, result, noise.plans(sizer)))
+    print(f"wrote {cells}/*.spice, {benches}/readout.sp, {benches}/noise.sp "
+          f"and {folder}/sizes.tcl")
+
+
+def command_noise(arguments):
+    design = design_module.load(arguments.design)
+    corners = kit.read_corners(design.limits)
+    names = arguments.corner or [corner.name for corner in corners]
+    unknown = sorted(set(names) - {corner.name for corner in corners})
+    if unknown:
+        raise noise.NoiseError(f"the limits file has no corner {', '.join(unknown)}")
+    chosen = [corner for corner in corners if corner.name in names]
+    sizer, result = sized(design, corners, arguments.table)
+    folder = Path(arguments.folder) / "noise"
+    figures = noise.run(design, sizer, result, chosen, folder, arguments.jobs)
+    command = " ".join(["dawnlog noise", arguments.design]
+                       + [f"--corner {name}" for name in arguments.corner or []])
+    text = noise.report(sizer, result, figures, command)
+    (folder / "report.txt").write_text(text)
+    print(text, end="")
+    print(f"wrote {folder}/report.txt")
 
 
 def main(argv=None):
@@ -87,6 +112,14 @@ def main(argv=None):
         sub.add_argument("--folder", default="build")
         sub.add_argument("--jobs", type=int, default=2)
         sub.set_defaults(function=function)
+
+    sub = commands.add_parser("noise", help="run the shot noise testbench and report it")
+    sub.add_argument("design")
+    sub.add_argument("--table", default=TABLE)
+    sub.add_argument("--corner", action="append", help="a corner to run, all when none is given")
+    sub.add_argument("--folder", default="build")
+    sub.add_argument("--jobs", type=int, default=2)
+    sub.set_defaults(function=command_noise)
 
     sub = commands.add_parser("characterise", help="fit the device table to ngspice sweeps")
     sub.add_argument("design")
@@ -107,7 +140,7 @@ def main(argv=None):
     try:
         arguments.function(arguments)
     except (design_module.DesignError, kit.KitError, models.ModelError,
-            pixel.SizingError, screen.ScreenError) as error:
+            noise.NoiseError, pixel.SizingError, screen.ScreenError) as error:
         print(f"dawnlog: {error}", file=sys.stderr)
         return 1
     return 0
