@@ -363,3 +363,194 @@ Mismatch was not simulated, and the slope and FPN testbenches are not built.
 The crossing run is not part of CI and has no configuration of its own yet.
 Shot noise differs from run to run, so the swing moves by a few tenths of a
 millivolt between runs.
+
+10 Shot noise
+-------------
+
+The noise testbench ``benches/noise.sp`` is characterisation and no row of
+the sign-off configuration. It holds pixel 0 in its signal phase, selected
+with MODE high, and gives it 10 pA, 1 nA and 100 nA in turn, in one ngspice
+run with ``alterparam`` and ``reset`` between the currents. A transient
+simulates no device noise, so the only noise is the photocurrent's
+``trnoise``, white at 2 q Iph. The testbench takes the rms of LOG and of COL
+about their mean over a window that starts ten correlation times after the
+select edge. The noise step of each current gives at least 20 LOG poles of
+noise bandwidth, and each window holds at least 50 correlation times, so that
+each rms is good to about 10 %. Both hold at every corner of the sizing, and
+the report gives the counts of each run. The solver runs at a reltol of
+1e-5, because at the default of 1e-3 COL wandered by up to 0.044 mV rms with
+shot noise off. ``dawnlog noise designs/logpixel.toml`` (``make noise``) runs
+the testbench on the schematic cells at every corner and writes
+``build/noise/report.txt``. One run at tt took 28 s on one core.
+
+The hand figure is the load current's shot noise through the load's
+small-signal resistance n UT / I, filtered by C_LOG. It gives
+n kT / (2 C_LOG) on LOG at any current, with C_LOG from ``log_capacitance``
+(270 to 273 fF at tt) and n the load's fitted slope factor (1.40 to 1.41 at
+tt). The load's own channel noise would double the variance, and a transient
+does not simulate it. At 10 pA LOG sits at 43 mV at tt, below 4 UT, and the
+load's drain term lowers its resistance to 1.03 UT / I. The second hand
+figure therefore takes the load's own dLOG / d ln I in place of n UT. The
+hand figure of COL is that times the follower gain (0.91 to 0.95 at tt),
+with the column pole in cascade. That pole, about 85 ns, is as fast as LOG's
+at 100 nA and passes about 0.73 of the rms there.
+
+A read samples COL once, at the end of the signal phase. In the reference
+phase MN1 is off, so no photocurrent noise reaches LOG and the reference
+sample carries none. The noise on OUT is therefore COL's noise times the
+hold and buffer gains of the sizing result, 0.96 at every corner.
+
+The figures of one run of ``dawnlog noise designs/logpixel.toml --jobs 3``
+are given in the following table, in mV rms, with the hand figures beside
+them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 14 12 12 12 12 12 12
+
+   * - Corner
+     - Current
+     - LOG
+     - n kT / 2C
+     - load R
+     - COL
+     - COL hand
+     - OUT
+   * - tt
+     - 10 pA
+     - 0.103
+     - 0.104
+     - 0.089
+     - 0.095
+     - 0.081
+     - 0.091
+   * - tt
+     - 1 nA
+     - 0.103
+     - 0.104
+     - 0.103
+     - 0.097
+     - 0.096
+     - 0.093
+   * - tt
+     - 100 nA
+     - 0.103
+     - 0.104
+     - 0.105
+     - 0.070
+     - 0.073
+     - 0.068
+   * - ss_cold
+     - 10 pA
+     - 0.087
+     - 0.091
+     - 0.091
+     - 0.075
+     - 0.077
+     - 0.072
+   * - ss_cold
+     - 1 nA
+     - 0.094
+     - 0.091
+     - 0.091
+     - 0.086
+     - 0.083
+     - 0.083
+   * - ss_cold
+     - 100 nA
+     - 0.092
+     - 0.091
+     - 0.094
+     - 0.062
+     - 0.064
+     - 0.060
+   * - ff_hot
+     - 10 pA
+     - 0.030
+     - 0.114
+     - 0.027
+     - 0.024
+     - 0.019
+     - 0.023
+   * - ff_hot
+     - 1 nA
+     - 0.171
+     - 0.113
+     - 0.112
+     - 0.149
+     - 0.097
+     - 0.143
+   * - ff_hot
+     - 100 nA
+     - 0.131
+     - 0.113
+     - 0.116
+     - 0.079
+     - 0.061
+     - 0.076
+   * - sf
+     - 10 pA
+     - 0.074
+     - 0.104
+     - 0.075
+     - 0.070
+     - 0.070
+     - 0.067
+   * - sf
+     - 1 nA
+     - 0.110
+     - 0.104
+     - 0.103
+     - 0.106
+     - 0.098
+     - 0.102
+   * - sf
+     - 100 nA
+     - 0.110
+     - 0.104
+     - 0.105
+     - 0.082
+     - 0.074
+     - 0.080
+   * - fs
+     - 10 pA
+     - 0.107
+     - 0.104
+     - 0.098
+     - 0.093
+     - 0.086
+     - 0.090
+   * - fs
+     - 1 nA
+     - 0.096
+     - 0.104
+     - 0.103
+     - 0.088
+     - 0.093
+     - 0.085
+   * - fs
+     - 100 nA
+     - 0.111
+     - 0.104
+     - 0.106
+     - 0.077
+     - 0.071
+     - 0.074
+
+ngspice does not seed ``trnoise``, so each run draws other noise. Five more
+runs at tt of the same testbench, four with ``--corner tt`` and one of the
+deck alone, gave 0.082 to 0.101 mV on LOG at 10 pA, 0.090 to 0.119 mV at
+1 nA and 0.099 to 0.106 mV at 100 nA. ``test_log_noise_against_hand_figure``
+runs the testbench at tt and holds the mean over the three currents of the
+LOG variance over the load R figure between 0.6 and 1.5, so a factor of 2
+fails it.
+
+At ff_hot LOG lies 1.5 times above the load R figure at 1 nA and 1.1 times
+at 100 nA. The load carries 2.6 and 2.4 times the photocurrent there, because
+the detector's channel amplifies it, and the channel amplifies the shot noise
+with it. At ff_hot and 10 pA LOG sits at 2.5 mV and the load's resistance is
+0.08 UT / I, so the noise there is a quarter of n kT / 2C.
+
+The noise of the load's channel, the follower, the column and the clamp's
+kT/C was not simulated, and the testbench was not run on the extracted
+``pixel_column``.
