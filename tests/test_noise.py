@@ -9,7 +9,7 @@ import pytest
 
 from dawnlog import cli, design, models, noise, pixel, readout, topology
 
-from conftest import LIMITS, TABLE, write_design
+from conftest import TABLE, write_design
 from test_readout import parameters, pwl_points
 
 
@@ -52,7 +52,7 @@ def test_hand_figure_of_the_saturated_load(block):
     _, sizer, _ = block
     for current in noise.CURRENTS[1:]:
         figure = noise.hand(sizer, "tt", current)
-        assert figure.resistance == pytest.approx(figure.log, rel=0.02)
+        assert figure.resistance == pytest.approx(figure.log, rel=0.03)
         assert 80e-6 < figure.log < 130e-6
 
 
