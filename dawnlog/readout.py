@@ -305,12 +305,16 @@ def deck(design, result, header=""):
 
 SLOPE_TITLE = "* slope  Five rows read once without shot noise, for the decade slopes"
 SLOPE_LEVELS = "slope_levels.txt"
+SLOPE_RELTOL = 1e-5
 
 
 def slope_control(nominal):
     rows = topology.PIXELS_PER_COLUMN
+    # The darkest decade at ff_hot spans about 10 mV on OUT, so the solver
+    # tolerance is tightened where it would move that step by a few percent
     lines = [".control",
              "option numdgt=8",
+             f"option reltol={SLOPE_RELTOL:g}",
              f"tran {READ_STEP:g} {seconds(nominal.end(1))} 0 {READ_STEP:g}"]
     for phase in nominal.phases(1):
         if phase.name == "output":
