@@ -135,13 +135,6 @@ class Block:
         vgs = self.gate_voltage(device, corner, current, vds, vsb, size)
         return self.model(device, corner, size).inversion_level(vgs, vgs if vds is None else vds, vsb)
 
-    def switch_leakage(self, device, corner, size=None):
-        """Off current at zero gate voltage and VDD across, junctions included."""
-        try:
-            return self.model(device, corner, size).off_current(self.corners[corner].vdd)
-        except ModelError as error:
-            raise SizingError(f"{device}: {error}") from None
-
     def refused(self, device, size):
         """Screen refusals, at any corner of the block, of the fits behind a size.
 

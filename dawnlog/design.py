@@ -42,7 +42,7 @@ PIXEL_TARGETS = {
 # Lengths, kinds and currents picked by the designer
 PIXEL_CHOICES = {
     "load_length":       1.0,
-    "switch_length":     1.0,
+    "switch_length":     4.0,      # um, MN1
     "reference_length":  2.0,
     "follower_width":    0.42,
     "follower_length":   0.35,

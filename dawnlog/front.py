@@ -9,7 +9,9 @@ from .block import (FINGER_MAX, JUNCTION_CAP, OVERLAP_CAP, OXIDE_CAP, SizingErro
 from .models import ModelError
 from . import topology
 
-LEAK_LENGTHS     = (0.5, 1.0, 2.0, 4.0)     # um, switch lengths tried for leakage
+SWITCH_LENGTHS   = (1.0, 2.0, 4.0, 8.0)     # um, reference switch lengths tried for leakage
+SWITCH_WIDTH     = 0.42                     # um
+CHANNEL_SHARE    = 0.8                      # of the leakage budget, for MN3's channel
 LOAD_PASSES      = 12
 LOAD_GROWTH      = 1.002                    # over the width the last pass asked for
 REFERENCE_PASSES = 6
@@ -90,22 +92,25 @@ class Front:
         self.reference_segment = segment
 
     def size_switches(self):
+        """MN1 at the chosen length; MN3 the shortest whose channel leak fits its share."""
         block = self.block
-        hot = "ff_hot"
-        for device in ("MP2", "MN1"):
-            if block.fixed(device):
-                block.place(device, {})
-                continue
-            # Shortest length within half the budget, else the least leaky one
-            trials = [{"w": 0.42, "l": length, "nf": 1} for length in LEAK_LENGTHS]
-            trials = [size for size in trials if not block.refused(device, size)]
-            if not trials:
-                raise SizingError(f"the model bin screen refuses every length tried for {device}")
-            leaks = [block.switch_leakage(device, hot, size) for size in trials]
-            within = [size for size, leak in zip(trials, leaks)
-                      if leak <= block.targets["leakage_max"] / 2]
-            least = trials[leaks.index(min(leaks))]
-            block.place(device, within[0] if within else least)
+        signal = {"w": SWITCH_WIDTH, "l": block.choices["switch_length"], "nf": 1}
+        if not block.fixed("MN1") and block.refused("MN1", signal):
+            raise SizingError(f"the model bin screen refuses MN1 at {SWITCH_WIDTH:g}/"
+                              f"{signal['l']:g} um")
+        block.place("MN1", signal)
+        if block.fixed("MN3"):
+            block.place("MN3", {})
+            return
+        trials = [{"w": SWITCH_WIDTH, "l": length, "nf": 1} for length in SWITCH_LENGTHS]
+        trials = [size for size in trials if not block.refused("MN3", size)]
+        if not trials:
+            raise SizingError("the model bin screen refuses every length tried for MN3")
+        share = CHANNEL_SHARE * block.targets["leakage_max"]
+        leaks = [self.channel_leak("ff_hot", size) for size in trials]
+        within = [size for size, leak in zip(trials, leaks) if leak <= share]
+        least = trials[leaks.index(min(leaks))]
+        block.place("MN3", within[0] if within else least)
 
     def run(self):
         self.size_detector()
@@ -148,7 +153,7 @@ class Front:
         capacitance = OXIDE_CAP["n"] * gate_area(load) * (1.0 - 1.0 / slope)
         capacitance += OVERLAP_CAP["n"] * total_width(load)
         capacitance += JUNCTION_CAP * total_width(load) / 2.0
-        for device in ("MN1", "MP2"):
+        for device in ("MN1", "MN3"):
             capacitance += JUNCTION_CAP * total_width(block.sizes[device]) / 2.0
         # Compensation gates, off at dark, and the follower's drain overlap
         for device in ("MN5", "MN6"):
@@ -166,9 +171,20 @@ class Front:
             return 0.0
         return OXIDE_CAP["p"] * gate_area(size) + 2.0 * OVERLAP_CAP["p"] * total_width(size)
 
-    def leakage(self, corner):
+    def channel_leak(self, corner, size=None):
+        """MN3's channel current from REF at VDD into LOG at its least level, gate off."""
         block = self.block
-        return block.switch_leakage("MP2", corner) + block.switch_leakage("MN1", corner)
+        level = self.log_level(corner, block.targets["photocurrent_min"])
+        vdd = block.corners[corner].vdd
+        return block.current("MN3", corner, -level, vdd - level, level, size=size)
+
+    def leakage(self, corner):
+        """Leak into LOG in the signal phase, with MN1 on and MN3 off.
+
+        MN3's LOG diffusion is an n junction in the substrate reverse biased
+        by LOG's few mV, which draws femtoamperes out of LOG, so only its
+        channel counts."""
+        return self.channel_leak(corner)
 
     # Budgets --------------------------------------------------------------------
 

@@ -151,6 +151,8 @@ def control_sources():
                             f"{{vdd*(1-sel{row})}}"))
         lines.append(source(f"mode{row}", f"MODE{row}", waveform(WINDOWS["mode"], [row], False),
                             "{vdd}"))
+        lines.append(source(f"modeb{row}", f"MODEB{row}", waveform(WINDOWS["mode"], [row], True),
+                            "0"))
     lines.append(source("clamp_gate", "CLAMP", waveform(WINDOWS["clamp"], rows, True), "0"))
     lines.append(source("select_gate", "SEL", waveform(WINDOWS["output"], rows, True), "0"))
     return lines

@@ -19,12 +19,13 @@ class Device:
 # log_pixel
 # ----------------------------------------------------------------------------
 
-PIXEL_PORTS = ("VPD", "VDD", "VSS", "PDW", "PDD", "MODE", "RS", "RSB", "VBREF", "REF", "COL")
+PIXEL_PORTS = ("VPD", "VDD", "VSS", "PDW", "PDD", "MODE", "MODEB", "RS", "RSB", "VBREF", "REF",
+               "COL")
 
 PIXEL_DEVICES = (
     Device("PD",   "pfet_01v8",     ("PDD", "PDW",   "VPD", "PDW"), "photodetector, gate and well tied"),
     Device("MN1",  "nfet_01v8",     ("PDD", "MODE",  "LOG", "VSS"), "signal switch"),
-    Device("MP2",  "pfet_01v8_hvt", ("LOG", "MODE",  "REF", "VDD"), "reference switch"),
+    Device("MN3",  "nfet_01v8",     ("REF", "MODEB", "LOG", "VSS"), "reference switch"),
     Device("MP1",  "pfet_01v8",     ("REF", "VBREF", "VDD", "VDD"), "reference segment"),
     Device("MN2",  "nfet_01v8",     ("LOG", "LOG",   "VSS", "VSS"), "subthreshold load"),
     Device("MP3",  "pfet_01v8_lvt", ("VSS", "LOG",   "SF",  "SF"),  "source follower, well tied to source"),
@@ -62,7 +63,7 @@ COLUMN_DEVICES = (
 # pixel_column
 # ----------------------------------------------------------------------------
 
-PER_PIXEL_PORTS = ("PDW", "PDD", "MODE", "RS", "RSB")
+PER_PIXEL_PORTS = ("PDW", "PDD", "MODE", "MODEB", "RS", "RSB")
 
 COLUMN_TOP_PORTS = ("VPD", "VDD", "VSS", "IBIAS", "IREF", "VCLAMP", "CLAMP", "SEL", "OUT", "COL")
 

@@ -5,7 +5,7 @@
 source [file join [file dirname [info script]] common.tcl]
 namespace import dawnlog::*
 read_sizes
-require_single_finger PD MN1 MP1 MP2 MP3 MN4 MN5 MN6
+require_single_finger PD MN1 MN3 MP1 MP3 MN4 MN5 MN6
 require_fingers MP4 2
 
 set cell          log_pixel
@@ -25,6 +25,7 @@ set contact_half  0.165
 set row_pitch     0.54
 set tap_half      0.145
 set tap_poly      0.2
+set poly_tap      0.055
 set li_half       0.085
 set li_space      0.17
 set li_overhang   0.02
@@ -42,7 +43,7 @@ set follower_gap  0.2
 # Each gate row goes on the side of its net, which keeps LOG low in the
 # band and the row selects high, away from it.
 foreach {name sides} {
-    MN2  top     PD   top     MN1  top     MP2  bottom  MP1  top
+    MN2  top     PD   top     MN1  top     MN3  bottom  MP1  top
     CLOG bottom  MN6  bottom  MN4  top     MP4  top     MN5  bottom
     MP3  none
 } {
@@ -70,14 +71,20 @@ proc mcon_cut {x y} {
 open_cell $cell
 
 # ----------------------------------------------------------------------------
-# Load row
+# Reference switch and load row
 # ----------------------------------------------------------------------------
+
+# MN3 lies along the bottom edge with its gate row facing the cell edge.
+# A VSS poly line under the ground rail hides its MODEB gate from the MN2
+# gate heads, which poly would otherwise see across the bare rail.
+set mn3_y [on_grid [expr {$margin + [extent MN3 low]}]]
+set mn3_guard_y [on_grid [expr {$mn3_y + [width_of MN3] / 2.0 + $gate_ext + $poly_space + 0.075}]]
+set vss_y [on_grid [expr {$mn3_guard_y + 0.075 + $poly_tap + $tap_half}]]
 
 # VSS takes the even stripes of MN2, the outer ones, and LOG the odd ones,
 # which keeps the LOG junction small and inside the device.  The LOG
 # stripes stay on local interconnect so that metal 1 above the load is
 # free for the shield.
-set vss_y [on_grid [expr {$margin + $tap_half}]]
 set mn2_y [on_grid [expr {$vss_y + $tap_half + $diff_space + [width_of MN2] / 2.0}]]
 place_device MN2 [expr {$margin + [extent MN2 diff_half]}] $mn2_y 0 viasrc 0
 set log_y [y_gate MN2 1]
@@ -89,6 +96,16 @@ foreach x [drains MN2] {
 foreach x [sources MN2] {
     li_stub $x [diff_top MN2] $log_y
 }
+
+# MN3 source under the last LOG stripe of MN2, and its riser through a gap
+# in the rail's local interconnect, covered by the rail's metal 1
+set riser_x [lindex [sources MN2] end]
+place_device MN3 [expr {$riser_x - [extent MN3 pitch] / 2.0}] $mn3_y 0 viasrc 0 viadrn 0
+if {[diff_left MN3] < $margin} {
+    error "MN3 at l = [field MN3 l] um does not fit under the load row"
+}
+li_stub $riser_x [diff_top MN3] [diff_bottom MN2]
+set rail_gap [list [expr {$riser_x - $li_half - $li_space}] [expr {$riser_x + $li_half + $li_space}]]
 
 # Guard line over the LOG bar, its metal 1 shield top, and the lowest rows
 # of the band above them
@@ -140,19 +157,16 @@ place_device MN1 [expr {$pd_right + $well_ndiff + [extent MN1 diff_half]}] \
     [expr {$band_bottom + [width_of MN1] / 2.0}] 0 viasrc 0 viadrn 0
 set mn1_y [field MN1 y]
 
+# MP1 stands over MN1 at the left of the supply well, its bare gate end
+# clear of the MN1 gate row on MODE
 set supply_left [on_grid [expr {$pd_right + $well_space}]]
-set mp2_contact [expr {max([y_gate MN1 1] + $row_pitch,
-    [diff_top MN1] + $well_ndiff + $well_surround)}]
-place_device MP2 [expr {$supply_left + [extent MP2 half_width]}] \
-    [expr {$mp2_contact + [extent MP2 contact_y]}] 1
-set log_x   [x_drain MP2]
-set trunk_x [on_grid [expr {$log_x + $trunk_offset}]]
-set ref_x   [x_source MP2]
-
-set mp1_bottom [expr {[diff_top MP2] + max($diff_space, 2 * $gate_ext + $poly_space)}]
-place_device MP1 [expr {$ref_x + [extent MP1 pitch] / 2.0}] \
+set mp1_bottom [expr {max([y_gate MN1 1] + $contact_half + $poly_space + $gate_ext,
+    [diff_top MN1] + $well_ndiff + $well_surround + $gate_ext)}]
+place_device MP1 [expr {$supply_left + [extent MP1 half_width]}] \
     [expr {$mp1_bottom + [width_of MP1] / 2.0}]
+set ref_x   [x_drain MP1]
 set vbref_x [x_gate MP1 0]
+set trunk_x [on_grid [expr {[diff_right MN1] + $trunk_offset + $li_half + $li_space}]]
 
 # PDD from the detector drain to the MN1 drain, clear of the shield
 set pdd_y [on_grid [expr {min(max($mn1_y, $m1_floor + $wire_width / 2.0),
@@ -162,12 +176,10 @@ mcon [x_drain MN1] $pdd_y
 set pdd_x [on_grid [expr {([x_drain PD] + [x_drain MN1]) / 2.0}]]
 via1 $pdd_x $pdd_y
 
-# MODE drop between MN1 and MP2, as far from the MN1 source as the column
+# MODE drop on the MN1 gate row, as far from the MN1 source as the column
 # buses allow
-set gate_low  [expr {max([x_gate MN1 0] - [field MN1 l] / 2.0,
-                         [x_gate MP2 0] - [field MP2 l] / 2.0) + 0.2}]
-set gate_high [expr {min([x_gate MN1 0] + [field MN1 l] / 2.0,
-                         [x_gate MP2 0] + [field MP2 l] / 2.0) - 0.2}]
+set gate_low  [expr {[x_gate MN1 0] - [field MN1 l] / 2.0 + 0.2}]
+set gate_high [expr {[x_gate MN1 0] + [field MN1 l] / 2.0 - 0.2}]
 set mode_x {}
 for {set x [on_grid $gate_low]} {$x <= $gate_high} {set x [on_grid [expr {$x + 0.05}]]} {
     if {abs($x - $vbref_x) >= $m2_clear - 0.001 && abs($x - $ref_x) >= $m2_clear - 0.001} {
@@ -176,15 +188,16 @@ for {set x [on_grid $gate_low]} {$x <= $gate_high} {set x [on_grid [expr {$x + 0
     }
 }
 if {$mode_x eq {}} {
-    error "no place for the MODE drop between the MN1 and MP2 gates"
+    error "no place for the MODE drop on the MN1 gate row"
 }
-set mode_y [on_grid [expr {([y_gate MN1 1] + [y_gate MP2 -1]) / 2.0}]]
-li_stub $mode_x [y_gate MN1 1] [y_gate MP2 -1]
+set mode_y [y_gate MN1 1]
 li_to_m2 $mode_x $mode_y
 
-# REF between MP2 and MP1
-line m1 $wire_width $ref_x [field MP2 y] $ref_x [field MP1 y]
-via1 $ref_x [on_grid [expr {([diff_top MP2] + [diff_bottom MP1]) / 2.0}]]
+# REF from MP1 down to its bus, and from MN3 along its channel to the bus
+via1 $ref_x [field MP1 y] y
+mcon [x_drain MN3] $mn3_y
+line m1 $wire_width [x_drain MN3] $mn3_y $ref_x $mn3_y
+via1 $ref_x $mn3_y
 
 li_to_m2 $vbref_x [y_gate MP1 1]
 
@@ -204,14 +217,15 @@ li_stub $tie_x $guard_y [expr {$tie_y + 0.165}]
 # Log capacitor slot
 # ----------------------------------------------------------------------------
 
-# CLOG sits beside MP1 with its gate row over MP2, lifted clear of the MP2
+# CLOG sits beside MP1 with its gate row over MN1, lifted clear of the MN1
 # gate on MODE.  A wide one reaches past the LOG trunk, and the select
 # devices move right to make room.
 set clog_left  [expr {[diff_right MP1] + $diff_space}]
 set clog_x     [expr {$clog_left + [extent CLOG diff_half]}]
 set clog_right [expr {$clog_left + 2 * [extent CLOG diff_half]}]
 
-set clog_contact [expr {[diff_top MP2] + $gate_ext + $poly_space + $contact_half + $clog_lift}]
+set clog_contact [expr {max([y_gate MN1 1] + $row_pitch,
+    [diff_top MN1] + $well_ndiff + $well_surround) + $clog_lift}]
 place_device CLOG $clog_x [expr {$clog_contact + [extent CLOG contact_y]}]
 set clog_gate_y [y_gate CLOG -1]
 
@@ -223,16 +237,14 @@ set roof_bottom [on_grid [expr {max([diff_bottom CLOG], $clog_gate_y + 0.115 + $
 # ----------------------------------------------------------------------------
 
 # The trunk leaves the bar on local interconnect and turns to metal 1 above
-# the shield, up beside the MP2 drain to the CLOG gate row.  It keeps off
-# the drain itself so that its edge does not face the MODE gate of MP2.
-# Its metal 1 ends flush at the contacts, because a grown end would pass
-# the contact pad and come inside the wide metal space of the CLOG roof.
+# the shield, up beside MN1 to the CLOG gate row.  Its metal 1 ends flush
+# at the contacts, because a grown end would pass the contact pad and come
+# inside the wide metal space of the CLOG roof.
 set trunk_y [on_grid [expr {$m1_floor + $wire_width / 2.0}]]
 li_stub $trunk_x $log_y $trunk_y
 mcon $trunk_x $trunk_y
 line m1 $wire_width $trunk_x $trunk_y $trunk_x $clog_gate_y flush
 mcon $trunk_x $clog_gate_y
-line m1 $wire_width $log_x [field MP2 y] $trunk_x [field MP2 y]
 
 # A VSS fence on local interconnect and metal 1 stands between the trunk
 # and the select devices.  Each layer couples only to the nearest shape
@@ -243,9 +255,8 @@ set fence_x [on_grid [expr {$trunk_x + $wire_width / 2.0 + $m1_wide_space + $fen
 # Row select transmission gate and kick compensation
 # ----------------------------------------------------------------------------
 
-# MN4 and MP4 stand beside the fence, clear of MP2's well and of CLOG
+# MN4 and MP4 stand beside the fence, clear of CLOG
 set mn4_left [on_grid [expr {max($fence_x + $li_half + $li_space - 0.06,
-                                 [right MP2] + $well_ndiff,
                                  $clog_right + 0.35)}]]
 place_device MN4 [expr {$mn4_left + [extent MN4 diff_half]}] \
     [expr {$bare_bottom + [width_of MN4] / 2.0}] 0 viasrc 0 viadrn 0
@@ -370,7 +381,7 @@ if {[field CLOG alternate]} {
 
 set vdd_y [on_grid [expr {max([y_gate MP1 1] + $contact_half, [y_gate MP4 1] + $contact_half,
     $clog_poly_top) + $tap_poly + $tap_half}]]
-set tap_left  [diff_left MP2]
+set tap_left  [diff_left MP1]
 set tap_right [expr {max([diff_right MP4], [diff_right CLOG])}]
 tap_row ntap $tap_left $tap_right $vdd_y
 mcon_bar [expr {$tap_left + 0.3}] [expr {$tap_right - 0.3}] $vdd_y
@@ -384,8 +395,8 @@ rect m1 [diff_left CLOG] $roof_bottom [diff_right CLOG] $vdd_y
 
 set supply_top   [on_grid [expr {$vdd_y + $tap_half + $well_surround}]]
 set supply_right [expr {max([right MP4], [right CLOG], $tap_right + $well_surround)}]
-rect nwell $supply_left [bottom MP2] [expr {max([right MP2], [right MP1])}] $supply_top
-rect nwell $log_x [bottom MP4] $supply_right $supply_top
+rect nwell $supply_left [bottom MP1] [right MP1] $supply_top
+rect nwell [left CLOG] [bottom MP4] $supply_right $supply_top
 rect nwell [left CLOG] [bottom CLOG] [right CLOG] $supply_top
 
 # ----------------------------------------------------------------------------
@@ -453,8 +464,23 @@ foreach y [list [expr {[top PD] + 0.1}] [expr {$supply_top + 0.1}]] {
 }
 set height [on_grid $height]
 
-tap_row ptap $margin [expr {$width - $margin}] $vss_y
-mcon_bar [expr {$margin + 0.3}] [expr {$width - $margin - 0.3}] $vss_y
+# MN3 guard, tied down at the left end of the rail
+set guard_tie [expr {$margin + $contact_half}]
+rect poly [expr {$guard_tie - $contact_half}] [expr {$mn3_guard_y - 0.075}] \
+    [expr {[x_gate MN3 0] + [field MN3 l] / 2.0}] [expr {$mn3_guard_y + 0.075}]
+rect poly [expr {$guard_tie - $contact_half}] [expr {$mn3_guard_y - $contact_half}] \
+    [expr {$guard_tie + $contact_half}] [expr {$mn3_guard_y + $contact_half}]
+rect polycont [expr {$guard_tie - 0.085}] [expr {$mn3_guard_y - 0.085}] \
+    [expr {$guard_tie + 0.085}] [expr {$mn3_guard_y + 0.085}]
+li_stub $guard_tie [expr {$mn3_guard_y - $contact_half}] $vss_y
+set rail_left [expr {$guard_tie + $contact_half + $diff_space}]
+li_bar $guard_tie $rail_left $vss_y
+
+lassign $rail_gap gap_low gap_high
+foreach {low high} [list $rail_left [expr {$gap_low + 0.04}] [expr {$gap_high - 0.04}] [expr {$width - $margin}]] {
+    tap_row ptap $low $high $vss_y
+    mcon_bar [expr {$low + 0.3}] [expr {$high - 0.3}] $vss_y
+}
 rect m1 $margin [expr {$vss_y - $bus_width / 2.0}] [expr {$width - $margin}] [expr {$vss_y + $bus_width / 2.0}]
 via1 $vss_x $vss_y
 
@@ -511,13 +537,37 @@ rect m1 [expr {$fence_x - $fence_half}] $shield_top [expr {$fence_x + $fence_hal
 # Row lines and column buses
 # ----------------------------------------------------------------------------
 
+# MODEB drop on the MN3 gate row, from its REF end, clear of every other
+# metal 2 vertical
+set columns [list $vpd_x $vdd_x $vss_x $vbref_x $ref_x $col_x $pdw_x $pdd_x $mode_x $rsb_x $rs_x]
+set modeb_x {}
+set modeb_y [y_gate MN3 -1]
+set gate_low  [expr {[x_gate MN3 0] - [field MN3 l] / 2.0 + 0.2}]
+set gate_high [expr {[x_gate MN3 0] + [field MN3 l] / 2.0 - 0.2}]
+for {set x [on_grid $gate_low]} {$x <= $gate_high} {set x [on_grid [expr {$x + 0.05}]]} {
+    set clear 1
+    foreach column $columns {
+        if {abs($x - $column) < $m2_clear - 0.001} {set clear 0}
+    }
+    if {$clear} {
+        set modeb_x $x
+        break
+    }
+}
+if {$modeb_x eq {}} {
+    error "no place for the MODEB drop on the MN3 gate row"
+}
+li_to_m2 $modeb_x $modeb_y
+
 # Row lines run edge to edge on metal 3 over the shield, RS and RSB side
-# by side at the bottom, furthest from the band.
+# by side at the bottom, furthest from the band.  The top line sits over
+# the shield of the LOG bar, so that RS and RSB keep the places where
+# their wiring to LOG matches.
 set half_line [expr {$line_width / 2.0}]
 set lines [dict create]
 set drops [list PDW $pdw_x $pdw_y  PDD $pdd_x $pdd_y  MODE $mode_x $mode_y \
-                RSB  $rsb_x [y_gate MP4 1]  RS $rs_x $select_y]
-set y [expr {[diff_top MN2] - 0.5}]
+                MODEB $modeb_x $modeb_y  RSB $rsb_x [y_gate MP4 1]  RS $rs_x $select_y]
+set y [expr {[diff_top MN2] + 0.4}]
 foreach {name x foot} $drops {
     set y [on_grid $y]
     dict set lines $name $y
@@ -552,7 +602,7 @@ foreach a $verticals {
 
 set port_y [expr {$height - 0.4}]
 set index  1
-foreach name {VPD VDD VSS PDW PDD MODE RS RSB VBREF REF COL} {
+foreach name {VPD VDD VSS PDW PDD MODE MODEB RS RSB VBREF REF COL} {
     if {[dict exists $buses $name]} {
         set x [dict get $buses $name]
         pin $name $index metal2 [expr {$x - $half_bus}] $port_y [expr {$x + $half_bus}] $height

@@ -17,7 +17,7 @@ set tag        0.2
 # Pixel buses that the column takes at its top edge, pixel name first
 set joined {COL COL VBREF IREF VDD VDD VSS VSS}
 set pixel_buses  {VPD VDD VSS VBREF COL}
-set pixel_locals {PDW PDD MODE RS RSB}
+set pixel_locals {PDW PDD MODE MODEB RS RSB}
 set column_ports {VDD VSS COL IBIAS IREF VCLAMP CLAMP SEL OUT}
 
 # ----------------------------------------------------------------------------

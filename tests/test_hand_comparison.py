@@ -92,3 +92,30 @@ def test_load_inversion_level_against_ngspice(tmp_path, sized, corners, ngspice)
     simulated = ekv.level_from_efficiency(top * slope_factor * corner.ut)
     assert 1.3 < slope_factor < 1.6
     assert budget(result, "load_ic", "ss_cold").value == pytest.approx(simulated, rel=0.1)
+
+
+# ----------------------------------------------------------------------------
+# Reference switch leak into LOG, against ngspice
+# ----------------------------------------------------------------------------
+
+LEAK_FACTOR = 1.25                       # model over ngspice, either way
+
+
+def switch_leak(corner, size, level, folder):
+    """Current from REF at VDD through the off MN3 into LOG held at its level."""
+    device = f"{PREFIX}nfet_01v8 w={size['w'] * size['nf']:g} l={size['l']:g} nf={size['nf']}"
+    lines = ["* reference switch leak comparison", deck_header(corner),
+             f"vref ref 0 {corner.vdd:g}",
+             f"vlog log 0 {level:.6g}",
+             f"xswitch ref 0 log 0 {device}",
+             ".control", "op", "echo leak = $&i(vlog)", ".endc", ".end"]
+    return run_ngspice("\n".join(lines) + "\n", folder, "leak")["leak"]
+
+
+def test_reference_switch_leak_against_ngspice(tmp_path, sized, corners, ngspice):
+    result = sized()
+    corner = next(corner for corner in corners if corner.name == "ff_hot")
+    figures = result.figures["ff_hot"]
+    simulated = switch_leak(corner, result.sizes["MN3"], figures["log_levels_v"][0], tmp_path)
+    assert 0.1e-12 < simulated < 10e-12
+    assert 1 / LEAK_FACTOR < figures["leakage_a"] / simulated < LEAK_FACTOR

@@ -164,13 +164,13 @@ def test_fixed_device_warns_and_sized_device_errs():
 
 @pytest.mark.parametrize("extra, status", [
     ("",                                 1),
-    ("[device.MP2]\nw = 0.42\nl = 0.5\n", 0),
+    ("[device.MN3]\nw = 0.42\nl = 0.5\n", 0),
 ])
 def test_refused_size_stops_build_unless_fixed(tmp_path, monkeypatch, capsys, extra, status):
-    finding = Finding("MP2", "pfet_01v8_hvt", 0.42, 0.5, 1, "ss_cold", "bin out of range")
+    finding = Finding("MN3", "nfet_01v8", 0.42, 0.5, 1, "ss_cold", "bin out of range")
     monkeypatch.setattr(screen, "screen", lambda devices, corners, folder, workers: [finding])
     cells = tmp_path / "cells"
     assert cli.main(["build", str(write_design(tmp_path, extra)), "--cells", str(cells),
                      "--table", str(TABLE), "--folder", str(tmp_path / "build")]) == status
     assert cells.exists() == (status == 0)
-    assert "MP2 pfet_01v8_hvt w=0.42 l=0.5 nf=1 refused at ss_cold" in capsys.readouterr().err
+    assert "MN3 nfet_01v8 w=0.42 l=0.5 nf=1 refused at ss_cold" in capsys.readouterr().err

@@ -5,7 +5,7 @@
 import pytest
 from scipy.optimize import brentq
 
-from dawnlog import block, design, pixel
+from dawnlog import block, design, front, pixel
 from dawnlog.models import Detector
 
 from conftest import budget, synthetic_table, write_design
@@ -130,12 +130,51 @@ def test_detector_mismatch_with_table_fails(sized):
 
 
 # ----------------------------------------------------------------------------
+# Reference switch length against its share of the 0.5 pA leakage budget
+# ----------------------------------------------------------------------------
+
+def channel_leak(tmp_path, corners, table, length):
+    sizer = pixel.PixelSizer(design.load(write_design(tmp_path)), corners, table)
+    sizer.front.size_detector()
+    sizer.front.size_load()
+    return sizer.front.channel_leak("ff_hot", {"w": 0.42, "l": length, "nf": 1})
+
+
+@pytest.mark.parametrize("scale, length", [(1.001, 4.0), (0.999, 8.0)])
+def test_reference_switch_shortest_within_share(sized, tmp_path, corners, table, scale, length):
+    share = channel_leak(tmp_path, corners, table, 4.0) * scale
+    result = sized(overrides={"leakage_max": share / front.CHANNEL_SHARE})
+    assert result.sizes["MN3"]["l"] == length
+
+
+def test_reference_switch_least_leak_when_none_fits(sized):
+    result = sized(overrides={"leakage_max": 1e-15})
+    assert result.sizes["MN3"]["l"] == max(front.SWITCH_LENGTHS)
+    assert any(w.startswith("leakage broken") for w in result.warnings)
+
+
+@pytest.mark.parametrize("scale, met", [(1.001, True), (0.999, False)])
+def test_leakage_edge(sized, scale, met):
+    leak = budget(sized(), "leakage", "ff_hot").value
+    result = sized(overrides={"leakage_max": leak * scale})
+    assert budget(result, "leakage", "ff_hot").met is met
+
+
+def test_leakage_is_reference_switch_channel(sized):
+    short = sized(fixed("MN3", 0.42, 1.0))
+    long = sized(fixed("MN3", 0.42, 8.0))
+    assert short.sizes["MN1"] == long.sizes["MN1"]
+    ratio = short.figures["ff_hot"]["leakage_a"] / long.figures["ff_hot"]["leakage_a"]
+    assert 3.0 < ratio < 8.0
+
+
+# ----------------------------------------------------------------------------
 # First sizing against every budget
 # ----------------------------------------------------------------------------
 
 OPEN_BUDGETS = {
-    "leakage":  "MN1 and MP2 at 0.42/4 um leak 3.4 pA into LOG at ff_hot, MP2's 1.9 pA through "
-                "its drain junction, which no length removes, and MN1's 1.5 pA through its channel",
+    "leakage":  "MN3 at 0.42/8 um, the longest length the device table holds, leaks 0.68 pA "
+                "into LOG at ff_hot through its channel; 16 um is needed",
 }
 
 
