@@ -9,16 +9,16 @@ from .block import (FINGER_MAX, JUNCTION_CAP, OVERLAP_CAP, OXIDE_CAP, SizingErro
 from .models import ModelError
 from . import topology
 
-SWITCH_LENGTHS   = (1.0, 2.0, 4.0, 8.0)     # um, reference switch lengths tried for leakage
-SWITCH_WIDTH     = 0.42                     # um
-CHANNEL_SHARE    = 0.8                      # of the leakage budget, for MN3's channel
+SWITCH_LENGTHS   = (1.0, 2.0, 4.0, 8.0, 16.0)  # um, reference switch lengths tried
+SWITCH_WIDTH     = 0.42                        # um
+CHANNEL_SHARE    = 0.8                         # of the leakage budget, for MN3's channel
 LOAD_PASSES      = 12
-LOAD_GROWTH      = 1.002                    # over the width the last pass asked for
+LOAD_GROWTH      = 1.002                       # over the width the last pass asked for
 REFERENCE_PASSES = 6
-REFERENCE_LEVEL  = 4.0                      # IC of a reference segment at tt
-REFERENCE_DRAIN  = 1.0                      # V across a reference segment or mirror
+REFERENCE_LEVEL  = 4.0                         # IC of a reference segment at tt
+REFERENCE_DRAIN  = 1.0                         # V across a reference segment or mirror
 SEGMENTS         = topology.PIXELS_PER_COLUMN
-LOG_STEP         = 1.05                     # current ratio for the local log slope
+LOG_STEP         = 1.05                        # current ratio for the local log slope
 
 
 def detector_geometry(design):

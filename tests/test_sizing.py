@@ -172,10 +172,7 @@ def test_leakage_is_reference_switch_channel(sized):
 # First sizing against every budget
 # ----------------------------------------------------------------------------
 
-OPEN_BUDGETS = {
-    "leakage":  "MN3 at 0.42/8 um, the longest length the device table holds, leaks 0.68 pA "
-                "into LOG at ff_hot through its channel; 16 um is needed",
-}
+OPEN_BUDGETS = {}
 
 
 @pytest.mark.parametrize("name", ["load_ic", "select_drop", "headroom", "chain_swing",
