@@ -99,9 +99,9 @@ def test_known_misses_are_cases():
 
 
 def test_size_outside_the_fitted_range_fails(table):
-    long = Point("n99", "nfet_01v8", 1.0, 10.0, 1, 0.9, 0.9, 0.0)
+    long = Point("n99", "nfet_01v8", 1.0, 20.0, 1, 0.9, 0.9, 0.0)
     wide = Point("p99", "pfet_01v8", 6.0, 1.0, 1, 0.9, 0.9, 0.0)
-    with pytest.raises(ModelError, match="n99.*length 10 um"):
+    with pytest.raises(ModelError, match="n99.*length 20 um"):
         heldout.predict(table, TT, long)
     with pytest.raises(ModelError, match="p99.*finger width 6 um"):
         heldout.predict(table, TT, wide)
