@@ -72,13 +72,23 @@ with the committed device table, not simulations.
      - Off-switch leakage at ff_hot. A short MP2 leaks 2.85 to 3.2 nA into
        LOG, and the bottom decade's slope error reaches 99 %.
      - serious
-     - MP2 is a pfet_01v8_hvt, and each switch takes the shortest length
-       whose off current at ff_hot fits half the budget. The budget of
-       0.5 pA is still broken at 3.4 pA, now that the off currents include
-       the drain junctions. MP2 leaks 1.9 pA through its drain junction
-       (DR17), and MN1 1.5 pA through its channel, both at 0.42/4 um.
-     - ``test_design_budget[leakage]``, a listed miss. The slope bench at
-       ff_hot is not built yet.
+     - The reference switch is MN3, an nfet_01v8 with its drain on REF,
+       its source on LOG and its gate on MODEB, the complement of MODE.
+       Its LOG diffusion sits in the substrate, so in the signal phase only
+       its channel leaks into LOG, from REF at VDD. Dawnlog takes the
+       shortest length whose channel current at ff_hot, with LOG at its
+       level at 10 pA, fits four fifths of the 0.5 pA budget. That is
+       0.42/16 um, predicted at 0.394 pA. MN1 stays at 0.42/4 um and is on
+       in the signal phase. On the extracted log_pixel at 10 pA MN3 put
+       0.382 pA into LOG, 0.395 pA through its channel less 0.014 pA drawn
+       out through its LOG diffusion, with LOG at 2.0 mV.
+     - ``test_design_budget[leakage]``, ``test_leakage_edge``,
+       ``test_reference_switch_shortest_within_share``,
+       ``test_reference_switch_leak_against_ngspice`` (the model within a
+       factor of 1.25 of an ngspice operating point, 1.01 at 0.42/16 um),
+       and ``tests/leakage_probe.py`` on the extracted cell, run by hand.
+       The slope bench at ff_hot misses by 44 % in the darkest decade, a
+       listed miss.
    * - DR5
      - Uncancelled mismatch. A 2 um2 detector and a 2/1 buffer give ratios
        of 0.30 at tt and 0.40 at ss_cold.
@@ -201,10 +211,16 @@ with the committed device table, not simulations.
      - MP2's drain junction to its VDD well leaks 1.4 to 2.2 pA into LOG
        at ff_hot, which neither a longer nor a high-threshold MP2 removes.
      - moderate
-     - Not yet fixed. The table's off currents now include the junctions,
-       so the leakage budget shows it.
-     - ``test_design_budget[leakage]``, a listed miss. The slope bench at
-       ff_hot is not built yet.
+     - The leakage probe of the first layout's extraction split the
+       2.16 pA that MP2 put into LOG at 10 pA into 1.86 pA of gate-induced
+       drain leakage, from MODE at VDD over a drain near VSS, 0.29 pA
+       through the drain junction, and no channel current. Neither the
+       length nor the drain area of MP2 could remove it. MN3 takes its
+       place (DR4), and its LOG diffusion draws 0.014 pA out of LOG.
+     - ``tests/leakage_probe.py`` on the extracted log_pixel, run by hand,
+       ``test_schematic_split_adds_up`` on the schematic, and
+       ``test_design_budget[leakage]``. The slope bench at ff_hot, as for
+       DR4.
    * - DR18
      - A broken model bin inside the pixel. MP2 at 0.42/0.5 um sits in a
        pfet_01v8_hvt bin whose parameters fall out of range at ss, and

@@ -57,7 +57,10 @@ pixel, 0 at the bottom.
      - signal-phase clamp and column output select, active high
    * - MODEN
      - input
-     - high connects the photodetector to LOG, low the reference line
+     - high connects the photodetector to LOG
+   * - MODEBN
+     - input
+     - complement of MODEN, high connects the reference line to LOG
    * - RSN, RSBN
      - input
      - row select, active high, and its complement
@@ -130,10 +133,10 @@ following table, with w the width of one finger.
      - nfet_01v8
      - 0.42 / 4
      - signal switch
-   * - MP2
-     - pfet_01v8_hvt
-     - 0.42 / 4
-     - reference switch
+   * - MN3
+     - nfet_01v8
+     - 0.42 / 16
+     - reference switch, gate on MODEB
    * - MP1
      - pfet_01v8
      - 0.42 / 2
