@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 from scipy.optimize import least_squares
 
-from . import ekv, screen
+from . import ekv, models, netlist, screen, topology
 from .kit import PREFIX, KitError, deck_header, model_corners, run_ngspice, thermal_voltage
 
 # ----------------------------------------------------------------------------
@@ -33,7 +33,8 @@ GATE_STOP     = 1.98                                                 # V
 GATE_STEP     = 0.01                                                 # V
 OFF_DRAINS    = (1.0, 1.4, 1.98)                                     # V, off current table
 
-PHOTOCURRENTS  = (10e-12, 100e-12, 1e-9, 10e-9, 100e-9)
+# Photodetector sweep: dark, then three points a decade from 1 pA to 1 uA
+PHOTOCURRENTS  = (0.0,) + tuple(float(f"{10.0 ** (step / 3.0):.4g}") for step in range(-36, -17))
 DETECTOR_DRAIN = 0.4                      # V, a mid-range LOG level
 
 # Fit window and regions
@@ -44,6 +45,15 @@ SHAPE_PENALTY  = 0.05                     # keeps the shape terms small
 ANCHOR_PENALTY = 0.05                     # holds IS and VT near the fits of each curve
 ANCHOR_SCALES  = (1.0, 10.0, 10.0)        # per unit of ln IS, n and VT
 FIT_ERROR_MAX  = 0.3                      # rms in ln I of an acceptable fit
+
+# Photodetector fit, and the fitted values in table order
+DETECTOR_VALUES  = ("junction_current", "junction_slope", "dark_current", "channel_current",
+                    "channel_slope", "channel_rolloff")
+CHANNEL_RESOLVED = 1e-3                   # of the load, least channel share that starts the fit
+SUPPLY_TOLERANCE = 1e-3                   # of the load, VPD and load current apart
+SUPPLY_FLOOR     = 1e-15                  # A, gmin at about 1 V
+LOAD_ERROR_MAX   = 0.02                   # of the load current, at any swept point
+WELL_ERROR_MAX   = 2e-3                   # V of well drop, at any lit point
 
 # Coefficients that make every drain node equal, with no body term
 CONSTANT       = np.r_[np.ones(len(ekv.DRAIN_NODES)), np.zeros(len(ekv.BODY_TERMS))]
@@ -93,16 +103,20 @@ def sweep_deck(corner, devices):
 
 
 def detector_deck(corner, width, length):
+    """Photocurrent steps into the detector, its junctions drawn as in the layout."""
+    junctions = " ".join(f"{key}={netlist.number(value)}"
+                         for key, value in topology.detector_junctions(width).items())
     lines = [f"* dawnlog characterise detector {corner.name}", deck_header(corner),
              f"vpd vpd 0 {corner.vdd:g}",
              f"vlog pdd 0 {DETECTOR_DRAIN:g}",
-             f"iph pdw pdd {PHOTOCURRENTS[0]:g}",
-             f"xpd pdd pdw vpd pdw {PREFIX}pfet_01v8 w={width:g} l={length:g}",
+             "iph pdw pdd 0",
+             f"xpd pdd pdw vpd pdw {PREFIX}pfet_01v8 w={width:g} l={length:g} nf=1 {junctions}",
              ".control"]
     for index, current in enumerate(PHOTOCURRENTS):
         lines += [f"alter iph dc = {current:g}", "op",
-                  f"let load = i(vlog)", f"let well = v(vpd) - v(pdw)",
-                  f"echo load_{index} = $&load", f"echo well_{index} = $&well"]
+                  "let load = i(vlog)", "let well = v(vpd) - v(pdw)", "let supply = -i(vpd)",
+                  f"echo load_{index} = $&load", f"echo well_{index} = $&well",
+                  f"echo supply_{index} = $&supply"]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -263,25 +277,111 @@ def sweep_corner(corner, folder):
     return devices, read_sweeps(folder, len(devices))
 
 
-def detector_corner(corner, folder, detector):
-    figures = run_ngspice(detector_deck(corner, *detector), Path(folder) / corner.name, "detector")
-    loads, wells = [], []
+# ----------------------------------------------------------------------------
+# Photodetector
+# ----------------------------------------------------------------------------
+
+def detector_points(figures, corner_name):
+    """Well drop, load current and VPD current at each photocurrent of one run."""
+    columns = {"well": [], "load": [], "supply": []}
     for index in range(len(PHOTOCURRENTS)):
-        try:
-            loads.append(figures[f"load_{index}"])
-            wells.append(figures[f"well_{index}"])
-        except KeyError:
-            raise KitError(f"detector run at {corner.name} printed no figure {index}") from None
-    return {"corner": corner.name, "width": detector[0], "length": detector[1],
-            "photocurrent": list(PHOTOCURRENTS), "load_current": loads, "well_drop": wells}
+        for key, values in columns.items():
+            if f"{key}_{index}" not in figures:
+                raise KitError(f"detector run at {corner_name} printed no {key}_{index}")
+            values.append(figures[f"{key}_{index}"])
+    well, load, supply = (np.array(columns[key]) for key in ("well", "load", "supply"))
+    apart = np.abs(supply - load) > SUPPLY_TOLERANCE * np.abs(load) + SUPPLY_FLOOR
+    if apart.any():
+        index = int(np.argmax(apart))
+        raise KitError(f"detector at {corner_name} draws {supply[index]:.4g} A from VPD but gives "
+                       f"{load[index]:.4g} A to the load at {PHOTOCURRENTS[index]:g} A")
+    return well, load, supply
+
+
+def detector_law(values, photocurrent, ut):
+    """Well drop and load current of fit values, in the order fit_detector keeps them."""
+    junction, junction_slope, dark, channel, inverse_slope, curvature = values
+    drop = models.detector_drop(photocurrent, math.exp(dark), math.exp(junction), junction_slope, ut)
+    channel_current = models.detector_channel(drop, math.exp(channel), 1.0 / inverse_slope,
+                                              -curvature / ut ** 2, ut)
+    return drop, photocurrent + math.exp(dark) + channel_current
+
+
+def fit_detector(photocurrent, well, load, ut):
+    """Junction, dark current and channel of the detector at one corner.
+
+    The junction starts from the upper half of the lit points, where the dark
+    current is negligible, and the channel from the points where it carries
+    a resolvable share of the load. One fit of both then takes the well drop
+    of the lit points and the load current of all points."""
+    photocurrent, well, load = (np.asarray(values, dtype=float) for values in (photocurrent, well, load))
+    lit = photocurrent > 0.0
+    if np.count_nonzero(~lit) != 1 or lit.sum() < 6:
+        raise KitError("the detector sweep needs one dark point and six or more lit points")
+    dark = float(load[~lit][0])
+    if not dark > 0.0:
+        raise KitError(f"the dark detector gives {dark:.3g} A to the load")
+
+    # Junction from the upper half, channel from what the load carries beyond it
+    upper = lit & (photocurrent >= np.median(photocurrent[lit]))
+    rise, offset = np.polyfit(np.log(photocurrent[upper]), well[upper], 1)
+    channel = load - photocurrent - dark
+    resolved = lit & (channel > CHANNEL_RESOLVED * load)
+    if resolved.sum() < 4:
+        raise KitError(f"the detector channel carries {CHANNEL_RESOLVED:.1%} of the load at only "
+                       f"{resolved.sum()} points, too few to fit")
+    curvature, inverse_slope, channel_log = np.polyfit(well[resolved] / ut, np.log(channel[resolved]), 2)
+    start = np.array([-offset / rise, rise / ut, math.log(dark), channel_log, inverse_slope, curvature])
+
+    def residual(values):
+        drop, current = detector_law(values, photocurrent, ut)
+        return np.concatenate([(drop[lit] - well[lit]) / ut, np.log(current / load)])
+
+    values = least_squares(residual, start, method="lm", x_scale="jac").x
+    drop, current = detector_law(values, photocurrent, ut)
+    return {"junction_current": math.exp(values[0]), "junction_slope": values[1],
+            "dark_current":     math.exp(values[2]), "channel_current": math.exp(values[3]),
+            "channel_slope":    1.0 / values[4],     "channel_rolloff": -values[5] / ut ** 2,
+            "well_error":       float(np.max(np.abs(drop[lit] - well[lit]))),
+            "load_error":       float(np.max(np.abs(current / load - 1.0)))}
+
+
+def check_detector(fit, greatest, ut):
+    """Stops on a fit that misses its points or whose channel turns over within them."""
+    if not fit["well_error"] <= WELL_ERROR_MAX:
+        raise KitError(f"the detector fit misses the well drop by {1e3 * fit['well_error']:.2f} mV, "
+                       f"more than {1e3 * WELL_ERROR_MAX:g} mV")
+    if not fit["load_error"] <= LOAD_ERROR_MAX:
+        raise KitError(f"the detector fit misses the load current by {fit['load_error']:.2%}, "
+                       f"more than {LOAD_ERROR_MAX:.0%}")
+    top = models.detector_drop(greatest, fit["dark_current"], fit["junction_current"],
+                               fit["junction_slope"], ut)
+    rise = 1.0 / (fit["channel_slope"] * ut) - 2.0 * fit["channel_rolloff"] * top
+    if not (fit["channel_slope"] > 0.0 and rise > 0.0):
+        raise KitError("the fitted detector channel falls as the well drop grows, within the swept range")
+
+
+def detector_corner(corner, folder, detector):
+    width, length = detector
+    figures = run_ngspice(detector_deck(corner, width, length), Path(folder) / corner.name, "detector")
+    well, load, supply = detector_points(figures, corner.name)
+    try:
+        fit = fit_detector(PHOTOCURRENTS, well, load, corner.ut)
+        check_detector(fit, max(PHOTOCURRENTS), corner.ut)
+    except KitError as problem:
+        raise KitError(f"detector at {corner.name}: {problem}") from None
+    return {"corner": corner.name, "width": width, "length": length, "temp": corner.temp,
+            "vpd": corner.vdd, "drain": DETECTOR_DRAIN, **fit,
+            "photocurrent": list(PHOTOCURRENTS), "well_drop": list(well),
+            "load_current": list(load), "supply_current": list(supply)}
 
 
 # ----------------------------------------------------------------------------
 # Table
 # ----------------------------------------------------------------------------
 
-def number_list(values):
-    return "[" + ", ".join(f"{value:.5g}" for value in values) + "]"
+def number_list(values, digits=5):
+    return "[" + ", ".join(f"{value:.{digits}g}" for value in values) + "]"
 
 
 def write_table(path, fits, detectors, sources):
@@ -320,14 +420,22 @@ def write_table(path, fits, detectors, sources):
                 lines.append(f'{key:<14} = "{text}"')
         lines.append("")
     for detector in detectors:
-        lines.append("[[detector]]")
-        lines.append(f'corner       = "{detector["corner"]}"')
-        lines.append(f'width        = {detector["width"]:g}')
-        lines.append(f'length       = {detector["length"]:g}')
-        for key in ("photocurrent", "load_current", "well_drop"):
-            lines.append(f"{key:<12} = {number_list(detector[key])}")
-        lines.append("")
+        lines += detector_lines(detector)
     Path(path).write_text("\n".join(lines))
+
+
+def detector_lines(detector):
+    """One [[detector]] entry: fitted values, their errors and the ngspice points."""
+    lines = ["[[detector]]", f'{"corner":<16} = "{detector["corner"]}"']
+    for key in ("width", "length", "temp", "vpd", "drain"):
+        lines.append(f"{key:<16} = {detector[key]:g}")
+    for key in DETECTOR_VALUES:
+        lines.append(f"{key:<16} = {detector[key]:.6g}")
+    for key in ("well_error", "load_error"):
+        lines.append(f"{key:<16} = {detector[key]:.3g}")
+    for key in ("photocurrent", "well_drop", "load_current", "supply_current"):
+        lines.append(f"{key:<16} = {number_list(detector[key], 6)}")
+    return lines + [""]
 
 
 def characterise(device_corners, detector_corners, detector, folder, table, sources, workers=2):

@@ -19,6 +19,7 @@ class ModelError(Exception):
 SWEEP_TOLERANCE = 1e-6                   # V past the swept ranges still read
 BODY_FORWARD   = 0.05                    # V of forward body bias still read
 DERIVATIVE_STEP = 1e-3                   # V, for gm and gds
+RANGE_TOLERANCE = 1e-9                   # of a photocurrent, past the swept range still read
 
 
 @dataclass(frozen=True)
@@ -44,31 +45,86 @@ class Model:
     off_drains:  tuple
 
 
+# ----------------------------------------------------------------------------
+# Photodetector
+# ----------------------------------------------------------------------------
+
+def detector_drop(photocurrent, dark_current, junction_current, junction_slope, ut):
+    """Well drop at which the source-well junction carries the photocurrent and the dark current."""
+    return junction_slope * ut * np.log1p((photocurrent + dark_current) / junction_current)
+
+
+def detector_channel(drop, channel_current, channel_slope, channel_rolloff, ut):
+    """Channel current from VPD to PDD at a well drop."""
+    return channel_current * np.exp(drop / (channel_slope * ut) - channel_rolloff * drop ** 2)
+
+
 @dataclass(frozen=True)
 class Detector:
-    corner:        str
-    width:         float
-    length:        float
-    photocurrent:  tuple
-    load_current:  tuple
-    well_drop:     tuple
+    """The photodetector at one corner, fitted to an ngspice sweep of its photocurrent.
+
+    The source-well junction carries the photocurrent and the drain's dark
+    current, I_ph + I_d = I_j (exp(V / (m_j UT)) - 1), and the channel adds
+    I_ch = I_c exp(V / (m_c UT) - k_c V^2) at that well drop V."""
+    corner:           str
+    width:            float              # um
+    length:           float              # um
+    temp:             float              # C
+    junction_current: float              # A, I_j
+    junction_slope:   float              # m_j
+    channel_current:  float              # A, I_c
+    channel_slope:    float              # m_c at zero well drop
+    channel_rolloff:  float              # 1/V2, k_c
+    dark_current:     float              # A, I_d
+    photocurrent:     tuple              # A, swept points of the fit, dark included
+    well_drop:        tuple = ()         # V, ngspice at each swept point
+    load_current:     tuple = ()         # A, ngspice at each swept point
+
+    @property
+    def ut(self):
+        return thermal_voltage(self.temp)
+
+    @property
+    def fitted_range(self):
+        lit = [current for current in self.photocurrent if current > 0.0]
+        return min(lit), max(lit)
+
+    def check(self, photocurrent):
+        low, high = self.fitted_range
+        if not low * (1.0 - RANGE_TOLERANCE) <= photocurrent <= high * (1.0 + RANGE_TOLERANCE):
+            raise ModelError(f"photocurrent {photocurrent:.3g} A at {self.corner} is outside the "
+                             f"detector's fitted range of {low:.3g} to {high:.3g} A")
+
+    def drop(self, photocurrent):
+        """Well drop VPD - PDW for a photocurrent."""
+        self.check(photocurrent)
+        return float(detector_drop(photocurrent, self.dark_current, self.junction_current,
+                                   self.junction_slope, self.ut))
+
+    def channel(self, drop):
+        return float(detector_channel(drop, self.channel_current, self.channel_slope,
+                                      self.channel_rolloff, self.ut))
 
     def load(self, photocurrent):
-        """Load current for a photocurrent, interpolated in log-log."""
-        points = list(zip(self.photocurrent, self.load_current))
-        if photocurrent <= points[0][0]:
-            return photocurrent * points[0][1] / points[0][0]
-        if photocurrent >= points[-1][0]:
-            return photocurrent * points[-1][1] / points[-1][0]
-        for (x0, y0), (x1, y1) in zip(points, points[1:]):
-            if x0 <= photocurrent <= x1:
-                share = math.log(photocurrent / x0) / math.log(x1 / x0)
-                return math.exp(math.log(y0) + share * math.log(y1 / y0))
-        raise ModelError(f"photocurrent {photocurrent} outside the detector table")
+        """Load current: photocurrent, dark current and channel current."""
+        return photocurrent + self.dark_current + self.channel(self.drop(photocurrent))
 
-    def exponent(self, low, high):
-        """Gain exponent d ln I_load / d ln I_ph over a decade."""
-        return math.log(self.load(high) / self.load(low)) / math.log(high / low)
+    def gain_exponent(self, photocurrent):
+        """Local gain exponent d ln I_load / d ln I_ph.
+
+        With the channel's local slope factor m_c and I_d and I_j small beside
+        I_ph, this is (I_ph + I_ch m_j / m_c) / (I_ph + I_ch)."""
+        drop = self.drop(photocurrent)
+        channel = self.channel(drop)
+        channel_slope = 1.0 / (self.ut * (1.0 / (self.channel_slope * self.ut)
+                                          - 2.0 * self.channel_rolloff * drop))
+        junction = photocurrent + self.dark_current + self.junction_current
+        gain = 1.0 + channel * self.junction_slope / channel_slope / junction
+        return photocurrent * gain / (photocurrent + self.dark_current + channel)
+
+    def decade_exponent(self, low):
+        """Gain exponent over the decade from low to 10 low."""
+        return math.log10(self.load(10.0 * low) / self.load(low))
 
 
 # ----------------------------------------------------------------------------
@@ -294,19 +350,69 @@ def read_fit(row):
                refused=str(row.get("refused", "")), unfit=unfit)
 
 
+DETECTOR_POSITIVE = ("width", "length", "junction_current", "junction_slope", "channel_current",
+                     "channel_slope")
+DETECTOR_POINTS   = ("photocurrent", "well_drop", "load_current")
+
+
+def read_detector(row):
+    """One photodetector entry; a missing, unnumbered or unphysical value is a ValueError."""
+    if not isinstance(row.get("corner"), str):
+        raise ValueError("a photodetector entry names no corner")
+    values = {}
+    for key in DETECTOR_POSITIVE + ("temp", "channel_rolloff", "dark_current"):
+        if key not in row:
+            raise ValueError(f"the photodetector entry at {row['corner']} has no {key}")
+        value = row[key]
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise ValueError(f"the photodetector entry at {row['corner']} has {key} = {value!r}")
+        values[key] = float(value)
+    for key in DETECTOR_POSITIVE:
+        if values[key] <= 0.0:
+            raise ValueError(f"the photodetector entry at {row['corner']} has {key} = {values[key]:g}, "
+                             f"not positive")
+    if values["dark_current"] < 0.0:
+        raise ValueError(f"the photodetector entry at {row['corner']} has a negative dark current")
+    points = {}
+    for key in DETECTOR_POINTS:
+        if key not in row:
+            raise ValueError(f"the photodetector entry at {row['corner']} has no {key}")
+        try:
+            points[key] = np.asarray(row[key], dtype=float)
+            readable = points[key].ndim == 1 and bool(np.all(np.isfinite(points[key])))
+        except (TypeError, ValueError):
+            readable = False
+        if not readable:
+            raise ValueError(f"the photodetector entry at {row['corner']} has a {key} that is not "
+                             f"a list of numbers")
+    photocurrent = points["photocurrent"]
+    if any(len(points[key]) != len(photocurrent) for key in DETECTOR_POINTS):
+        raise ValueError(f"the photodetector entry at {row['corner']} has lists of unequal length")
+    if np.count_nonzero(photocurrent > 0.0) < 2 or np.any(photocurrent < 0.0) \
+            or np.any(np.diff(photocurrent) <= 0.0):
+        raise ValueError(f"the photodetector entry at {row['corner']} has photocurrents that are "
+                         f"not rising from zero over two or more points")
+    return Detector(corner=row["corner"], photocurrent=tuple(photocurrent),
+                    well_drop=tuple(points["well_drop"]), load_current=tuple(points["load_current"]),
+                    **values)
+
+
 def load(path):
     data = read_toml(path, "device table", ModelError, "; run `dawnlog characterise`")
     model = read_model(data, path)
     try:
         fits = [read_fit(row) for row in data.get("fit", [])]
-        detectors = {}
-        for row in data.get("detector", []):
-            detectors[row["corner"]] = Detector(
-                corner=row["corner"], width=float(row["width"]), length=float(row["length"]),
-                photocurrent=tuple(row["photocurrent"]), load_current=tuple(row["load_current"]),
-                well_drop=tuple(row["well_drop"]))
     except (KeyError, TypeError, ValueError) as error:
         raise ModelError(f"device table {path} has a row that cannot be read: {error}") from None
+    detectors = {}
+    for row in data.get("detector", []):
+        try:
+            detector = read_detector(row)
+        except (AttributeError, TypeError, ValueError) as error:
+            raise ModelError(f"device table {path}: {error}; run `dawnlog characterise`") from None
+        if detector.corner in detectors:
+            raise ModelError(f"device table {path} holds two photodetector entries at {detector.corner}")
+        detectors[detector.corner] = detector
     if not fits:
         raise ModelError(f"device table {path} holds no fit")
     return Table(fits=fits, detectors=detectors, model=model)

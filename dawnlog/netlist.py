@@ -25,8 +25,12 @@ def device_line(device, size):
     if device.kind.startswith("cap_"):
         return f"X{device.name} {pins} {PREFIX}{device.kind} w={number(size['w'])} l={number(size['l'])}"
     total = size["w"] * size["nf"]
-    return (f"X{device.name} {pins} {PREFIX}{device.kind} "
+    line = (f"X{device.name} {pins} {PREFIX}{device.kind} "
             f"w={number(total)} l={number(size['l'])} nf={size['nf']}")
+    if device.name == topology.DETECTOR:
+        junctions = topology.detector_junctions(size["w"])
+        line += "".join(f" {key}={number(value)}" for key, value in junctions.items())
+    return line
 
 
 def subcircuit(cell, ports, devices, sizes):

@@ -35,6 +35,19 @@ PIXEL_DEVICES = (
     Device("CLOG", "pfet_01v8",     ("VDD", "LOG",   "VDD", "VDD"), "MOS capacitor on LOG"),
 )
 
+# The detector's junctions as drawn: a single finger whose source and drain
+# reach 0.29 um beyond the gate, twice the generator's diff_to_contact
+DETECTOR         = "PD"
+DIFFUSION_EXTENT = 0.29                  # um
+
+
+def detector_junctions(width):
+    """Drain and source area (um2) and perimeter (um) of the single-finger detector."""
+    area = width * DIFFUSION_EXTENT
+    perimeter = 2.0 * (width + DIFFUSION_EXTENT)
+    return {"ad": area, "pd": perimeter, "as": area, "ps": perimeter}
+
+
 # ----------------------------------------------------------------------------
 # scds_column
 # ----------------------------------------------------------------------------

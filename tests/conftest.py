@@ -85,6 +85,19 @@ def constant_fit(kind, width, length, process, temp, specific, slope, threshold,
                       (off * width,) * 3)
 
 
+def synthetic_detector(corner, gain=1.0, width=4.0, length=4.0, temp=27.0):
+    """A detector whose load is gain times the photocurrent, from 1 pA to 1 uA.
+
+    Junction and channel share one slope, so the channel is a fixed share of
+    the junction current; the junction's saturation current is negligible."""
+    junction = 1e-20
+    return models.Detector(corner=corner, width=width, length=length, temp=temp,
+                           junction_current=junction, junction_slope=1.35,
+                           channel_current=(gain - 1.0) * junction, channel_slope=1.35,
+                           channel_rolloff=0.0, dark_current=0.0,
+                           photocurrent=(0.0, 1e-12, 1e-6))
+
+
 def synthetic_table(specific=5e-7, slope=1.4, threshold=0.5, corner_scale=None, detectors=None):
     """Equal fits of every kind; corner_scale divides IS at the corners it names."""
     corner_scale = corner_scale or {}

@@ -7,7 +7,7 @@ import math
 import numpy as np
 import pytest
 
-from dawnlog import characterise, ekv, kit
+from dawnlog import characterise, ekv, kit, models
 from dawnlog.kit import KitError, thermal_voltage
 
 UT    = thermal_voltage(27)
@@ -125,3 +125,116 @@ def test_model_corners_merge_supplies():
                Corner("ss_cold", "ss", 1.62, -40), Corner("ss_hot", "ss", 1.2, 85)]
     merged = kit.model_corners(corners)
     assert [(corner.process, corner.temp) for corner in merged] == [("tt", 27), ("ss", -40), ("ss", 85)]
+
+
+# ----------------------------------------------------------------------------
+# Photodetector fit
+# ----------------------------------------------------------------------------
+
+# Junction, dark current and channel like the kit's at tt, and at ff 85 C
+# where the drain's dark current is as large as the junction's saturation current
+DETECTOR_CASES = {
+    "tt":     (27.0, {"junction_current": 2.5e-15, "junction_slope": 1.36, "dark_current": 4.7e-15,
+                      "channel_current": 2.5e-21, "channel_slope": 0.60, "channel_rolloff": 30.0}),
+    "ff_hot": (85.0, {"junction_current": 1.2e-12, "junction_slope": 1.36, "dark_current": 1.25e-12,
+                      "channel_current": 2.3e-17, "channel_slope": 0.68, "channel_rolloff": 21.0}),
+}
+
+
+def detector_sweep(values, ut):
+    """Well drop and load current of known values at the swept photocurrents."""
+    photocurrent = np.array(characterise.PHOTOCURRENTS)
+    drop = models.detector_drop(photocurrent, values["dark_current"], values["junction_current"],
+                                values["junction_slope"], ut)
+    channel = models.detector_channel(drop, values["channel_current"], values["channel_slope"],
+                                      values["channel_rolloff"], ut)
+    return photocurrent, drop, photocurrent + values["dark_current"] + channel
+
+
+@pytest.mark.parametrize("case", DETECTOR_CASES)
+def test_detector_fit_recovers_known_values(case):
+    temp, values = DETECTOR_CASES[case]
+    ut = thermal_voltage(temp)
+    fit = characterise.fit_detector(*detector_sweep(values, ut), ut)
+    for key, value in values.items():
+        assert fit[key] == pytest.approx(value, rel=1e-4), key
+    assert fit["well_error"] < 1e-7 and fit["load_error"] < 1e-6
+    characterise.check_detector(fit, max(characterise.PHOTOCURRENTS), ut)
+
+
+def test_detector_fit_follows_a_pure_exponential_channel():
+    temp, values = DETECTOR_CASES["tt"]
+    values = {**values, "channel_current": 1e-16, "channel_slope": 1.2, "channel_rolloff": 0.0}
+    ut = thermal_voltage(temp)
+    fit = characterise.fit_detector(*detector_sweep(values, ut), ut)
+    assert fit["channel_slope"] == pytest.approx(1.2, rel=1e-4)
+    assert fit["channel_rolloff"] == pytest.approx(0.0, abs=1e-3)
+
+
+def test_detector_without_a_resolved_channel_fails():
+    temp, values = DETECTOR_CASES["tt"]
+    ut = thermal_voltage(temp)
+    photocurrent, drop, _ = detector_sweep(values, ut)
+    with pytest.raises(KitError, match="too few to fit"):
+        characterise.fit_detector(photocurrent, drop, photocurrent + values["dark_current"], ut)
+
+
+def test_detector_sweep_without_a_dark_point_fails():
+    temp, values = DETECTOR_CASES["tt"]
+    ut = thermal_voltage(temp)
+    photocurrent, drop, load = detector_sweep(values, ut)
+    with pytest.raises(KitError, match="one dark point"):
+        characterise.fit_detector(photocurrent[1:], drop[1:], load[1:], ut)
+
+
+def accepted_fit(**changes):
+    temp, values = DETECTOR_CASES["tt"]
+    return {**values, "well_error": 1e-4, "load_error": 1e-3, **changes}, thermal_voltage(temp)
+
+
+@pytest.mark.parametrize("key, limit", [("well_error", characterise.WELL_ERROR_MAX),
+                                        ("load_error", characterise.LOAD_ERROR_MAX)])
+def test_detector_fit_errors_at_their_limits(key, limit):
+    greatest = max(characterise.PHOTOCURRENTS)
+    fit, ut = accepted_fit(**{key: limit})
+    characterise.check_detector(fit, greatest, ut)
+    fit, ut = accepted_fit(**{key: limit * 1.001})
+    with pytest.raises(KitError, match="misses"):
+        characterise.check_detector(fit, greatest, ut)
+
+
+def test_detector_channel_turning_over_fails():
+    fit, ut = accepted_fit(channel_rolloff=80.0)
+    with pytest.raises(KitError, match="falls as the well drop grows"):
+        characterise.check_detector(fit, max(characterise.PHOTOCURRENTS), ut)
+
+
+def detector_figures(load=1e-9, supply=1e-9):
+    figures = {}
+    for index in range(len(characterise.PHOTOCURRENTS)):
+        figures.update({f"well_{index}": 0.4, f"load_{index}": load, f"supply_{index}": supply})
+    return figures
+
+
+def test_detector_run_missing_a_figure_fails():
+    figures = detector_figures()
+    del figures["supply_7"]
+    with pytest.raises(KitError, match="printed no supply_7"):
+        characterise.detector_points(figures, "tt")
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_detector_supply_apart_from_load(sign):
+    allowed = characterise.SUPPLY_TOLERANCE * 1e-9 + characterise.SUPPLY_FLOOR
+    characterise.detector_points(detector_figures(supply=1e-9 + sign * 0.99 * allowed), "tt")
+    with pytest.raises(KitError, match="from VPD"):
+        characterise.detector_points(detector_figures(supply=1e-9 + sign * 1.01 * allowed), "tt")
+
+
+def test_detector_deck_draws_the_schematic_junctions():
+    from dawnlog import netlist, topology
+    from dawnlog.kit import Corner
+    deck = characterise.detector_deck(Corner("tt", "tt", 1.8, 27), 4.0, 4.0)
+    schematic = netlist.device_line(topology.DEVICES["PD"], {"w": 4.0, "l": 4.0, "nf": 1})
+    for part in ("ad=1.16", "pd=8.58", "as=1.16", "ps=8.58"):
+        assert part in deck.split() and part in schematic.split()

@@ -6,9 +6,8 @@ import pytest
 from scipy.optimize import brentq
 
 from dawnlog import block, design, pixel
-from dawnlog.models import Detector
 
-from conftest import budget, synthetic_table, write_design
+from conftest import budget, synthetic_detector, synthetic_table, write_design
 
 CORNERS = ("tt", "ss_cold", "ff_hot", "sf", "fs")
 
@@ -88,12 +87,8 @@ def test_hold_ratio_edge(sized, ratio, met):
 
 def strong_corner_table(strong_corner):
     """Equal fits at every corner, one corner's detector and load stronger."""
-    currents = (10e-12, 100e-12, 1e-9, 10e-9, 100e-9)
-    detectors = {}
-    for corner in CORNERS:
-        scale = 2.0 if corner == strong_corner else 1.0
-        detectors[corner] = Detector(corner, 4.0, 4.0, currents,
-                                     tuple(scale * current for current in currents), (0.3,) * 5)
+    detectors = {corner: synthetic_detector(corner, 2.0 if corner == strong_corner else 1.0)
+                 for corner in CORNERS}
     return synthetic_table(corner_scale={strong_corner: 2.0}, detectors=detectors)
 
 
