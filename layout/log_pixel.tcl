@@ -86,7 +86,17 @@ set vss_y [on_grid [expr {$mn3_guard_y + 0.075 + $poly_tap + $tap_half}]]
 # stripes stay on local interconnect so that metal 1 above the load is
 # free for the shield.
 set mn2_y [on_grid [expr {$vss_y + $tap_half + $diff_space + [width_of MN2] / 2.0}]]
-place_device MN2 [expr {$margin + [extent MN2 diff_half]}] $mn2_y 0 viasrc 0
+
+# The load row moves right where MN3, kept clear of the guard's tie at the
+# left end, reaches further left than the row's last LOG stripe, which
+# happens when the load has few fingers
+set mn2_nf [dict get [size MN2] nf]
+set last_log [expr {$mn2_nf % 2 ? $mn2_nf : $mn2_nf - 1}]
+set riser_offset [expr {[extent MN2 diff_half] + ($last_log - $mn2_nf / 2.0) * [extent MN2 pitch]}]
+set mn3_reach [expr {[extent MN3 pitch] / 2.0 + [extent MN3 diff_half]
+                     + 2 * $contact_half + $poly_space}]
+set load_shift [on_grid [expr {max(0.0, $mn3_reach - $riser_offset)}]]
+place_device MN2 [expr {$margin + $load_shift + [extent MN2 diff_half]}] $mn2_y 0 viasrc 0
 set log_y [y_gate MN2 1]
 
 gate_bar MN2 1 stripes
