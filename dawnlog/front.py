@@ -4,8 +4,9 @@
 
 import math
 
+from . import ekv
 from .block import (FINGER_MAX, JUNCTION_CAP, OVERLAP_CAP, OXIDE_CAP, SizingError,
-                    fingers, gate_area, total_width)
+                    fingers, gate_area, grid_root, total_width)
 from .models import ModelError
 from . import topology
 
@@ -186,6 +187,22 @@ class Front:
         channel counts."""
         return self.channel_leak(corner)
 
+    def reference_drive(self, corner):
+        """Margin of the reference segments in the reference phase.
+
+        MN3 passes the five segments' current from REF down to LOG at its
+        reference level, gate at VDD and body on VSS. The segments stay
+        current sources while VDD - REF exceeds their saturation voltage; a
+        switch that cannot pass the current leaves REF at VDD."""
+        block = self.block
+        supply = block.corners[corner].vdd
+        level = self.log_reference(corner)
+        carried = lambda drops: block.current("MN3", corner, supply - level, drops, level)
+        drop = grid_root(carried, 1e-4, supply - level, self.reference_total)
+        reference = supply if drop is None else level + drop
+        segment = block.inversion_level("MP1", corner, self.reference_segment, REFERENCE_DRAIN)
+        return supply - reference - ekv.saturation_voltage(segment, block.corners[corner].ut)
+
     # Budgets --------------------------------------------------------------------
 
     def evaluate(self):
@@ -203,6 +220,10 @@ class Front:
             figures["log_capacitance_f"] = self.log_capacitance(name, low)
             block.add("load_ic", name, self.load_ic(name), block.targets["load_ic_max"], "max", "",
                       "load inversion coefficient at the largest load current")
+            figures["reference_drive_v"] = self.reference_drive(name)
+            block.add("reference_drive", name, figures["reference_drive_v"],
+                      block.targets["headroom_min"], "min", "V",
+                      "reference segment headroom with MN3 passing the reference current")
             leakage = self.leakage(name)
             figures["leakage_a"] = leakage
             if name == "ff_hot":

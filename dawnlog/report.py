@@ -7,7 +7,8 @@ import json
 from .pixel import total_width, worst_budgets
 
 BUDGET_ORDER = ("load_ic", "select_drop", "headroom", "chain_swing", "hold_ratio",
-                "clamp_window", "clamp_switch", "recovery", "leakage", "column_current",
+                "clamp_window", "clamp_switch", "recovery", "leakage", "reference_drive",
+                "column_current",
                 "settling")
 
 
