@@ -57,17 +57,23 @@ noise: $(SIZES)
 
 layouts: $(GDS)
 
-build/gds/log_pixel.gds: layout/log_pixel.tcl layout/common.tcl $(SIZES)
+# Magic reports an error in a script and still exits 0, so the GDS is
+# removed first and its absence afterwards fails the build
+define magic_layout
 	mkdir -p build/magic build/gds
-	cd build/magic && SIZES=../logpixel/sizes.tcl $(MAGIC) ../../layout/log_pixel.tcl
+	rm -f $@
+	cd build/magic && SIZES=../logpixel/sizes.tcl $(MAGIC) ../../layout/$(1).tcl
+	test -s $@ || { echo "Magic did not write $@" >&2; exit 1; }
+endef
+
+build/gds/log_pixel.gds: layout/log_pixel.tcl layout/common.tcl $(SIZES)
+	$(call magic_layout,log_pixel)
 
 build/gds/scds_column.gds: layout/scds_column.tcl layout/common.tcl $(SIZES)
-	mkdir -p build/magic build/gds
-	cd build/magic && SIZES=../logpixel/sizes.tcl $(MAGIC) ../../layout/scds_column.tcl
+	$(call magic_layout,scds_column)
 
 build/gds/pixel_column.gds: layout/pixel_column.tcl layout/common.tcl build/gds/log_pixel.gds build/gds/scds_column.gds
-	mkdir -p build/magic build/gds
-	cd build/magic && SIZES=../logpixel/sizes.tcl $(MAGIC) ../../layout/pixel_column.tcl
+	$(call magic_layout,pixel_column)
 
 # ----------------------------------------------------------------------------
 # Tests and sign-off

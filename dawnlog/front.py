@@ -12,7 +12,6 @@ from . import topology
 
 SWITCH_LENGTHS   = (1.0, 2.0, 4.0, 8.0, 16.0)  # um, reference switch lengths tried
 SWITCH_WIDTH     = 0.42                        # um
-CHANNEL_SHARE    = 0.8                         # of the leakage budget, for MN3's channel
 LOAD_PASSES      = 12
 LOAD_GROWTH      = 1.002                       # over the width the last pass asked for
 REFERENCE_PASSES = 6
@@ -93,7 +92,7 @@ class Front:
         self.reference_segment = segment
 
     def size_switches(self):
-        """MN1 at the chosen length; MN3 the shortest whose channel leak fits its share."""
+        """MN1 at the chosen length; MN3 the shortest whose channel leak fits the budget."""
         block = self.block
         signal = {"w": SWITCH_WIDTH, "l": block.choices["switch_length"], "nf": 1}
         if not block.fixed("MN1") and block.refused("MN1", signal):
@@ -107,9 +106,11 @@ class Front:
         trials = [size for size in trials if not block.refused("MN3", size)]
         if not trials:
             raise SizingError("the model bin screen refuses every length tried for MN3")
-        share = CHANNEL_SHARE * block.targets["leakage_max"]
-        leaks = [self.channel_leak("ff_hot", size) for size in trials]
-        within = [size for size, leak in zip(trials, leaks) if leak <= share]
+        # Source at VSS, the least LOG can reach, so that the choice does not
+        # follow the load's dark level
+        leaks = [self.channel_leak("ff_hot", size, level=0.0) for size in trials]
+        within = [size for size, leak in zip(trials, leaks)
+                  if leak <= block.targets["leakage_max"]]
         least = trials[leaks.index(min(leaks))]
         block.place("MN3", within[0] if within else least)
 
@@ -172,10 +173,12 @@ class Front:
             return 0.0
         return OXIDE_CAP["p"] * gate_area(size) + 2.0 * OVERLAP_CAP["p"] * total_width(size)
 
-    def channel_leak(self, corner, size=None):
-        """MN3's channel current from REF at VDD into LOG at its least level, gate off."""
+    def channel_leak(self, corner, size=None, level=None):
+        """MN3's channel current from REF at VDD into LOG, gate off, by default
+        with LOG at its least level."""
         block = self.block
-        level = self.log_level(corner, block.targets["photocurrent_min"])
+        if level is None:
+            level = self.log_level(corner, block.targets["photocurrent_min"])
         vdd = block.corners[corner].vdd
         return block.current("MN3", corner, -level, vdd - level, level, size=size)
 

@@ -119,3 +119,39 @@ def test_reference_switch_leak_against_ngspice(tmp_path, sized, corners, ngspice
     simulated = switch_leak(corner, result.sizes["MN3"], figures["log_levels_v"][0], tmp_path)
     assert 0.1e-12 < simulated < 10e-12
     assert 1 / LEAK_FACTOR < figures["leakage_a"] / simulated < LEAK_FACTOR
+
+
+# ----------------------------------------------------------------------------
+# REF in the reference phase
+# ----------------------------------------------------------------------------
+
+REFERENCE_TOLERANCE = 0.03      # V on REF, a tenth of the margin's smallest useful step
+
+
+def reference_level(corner, size, log, current, folder):
+    """REF with MN3 on, its source held at LOG's reference level, carrying the current."""
+    lines = ["* reference switch drop", deck_header(corner),
+             f"vlog log 0 {log:g}",
+             f"vgate gate 0 {corner.vdd:g}",
+             f"iref 0 ref {current:g}",
+             f"xmn3 ref gate log 0 {PREFIX}nfet_01v8 w={size['w']:g} l={size['l']:g}",
+             ".control", "op", "echo ref_level = $&v(ref)", ".endc", ".end"]
+    return run_ngspice("\n".join(lines) + "\n", folder, "reference")["ref_level"]
+
+
+@pytest.mark.parametrize("name", ["ss_cold", "tt"])
+def test_reference_drive_against_ngspice(tmp_path, table, corners, name, ngspice):
+    from dawnlog import design, ekv
+    from conftest import write_design
+    sizer = pixel.PixelSizer(design.load(write_design(tmp_path)), corners, table)
+    sizer.size()
+    front, block = sizer.front, sizer.block
+    corner = block.corners[name]
+    log = front.log_reference(name)
+    simulated = reference_level(corner, block.sizes["MN3"], log, front.reference_total,
+                                tmp_path / name)
+    segment = block.inversion_level("MP1", name, front.reference_segment, 1.0)
+    saturation = ekv.saturation_voltage(segment, corner.ut)
+    predicted_reference = corner.vdd - saturation - front.reference_drive(name)
+    assert log < simulated < corner.vdd
+    assert predicted_reference == pytest.approx(simulated, abs=REFERENCE_TOLERANCE)

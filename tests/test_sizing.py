@@ -125,21 +125,26 @@ def test_detector_mismatch_with_table_fails(sized):
 
 
 # ----------------------------------------------------------------------------
-# Reference switch length against its share of the 0.5 pA leakage budget
+# Reference switch length against the 0.5 pA leakage budget
 # ----------------------------------------------------------------------------
 
 def channel_leak(tmp_path, corners, table, length):
     sizer = pixel.PixelSizer(design.load(write_design(tmp_path)), corners, table)
     sizer.front.size_detector()
     sizer.front.size_load()
-    return sizer.front.channel_leak("ff_hot", {"w": 0.42, "l": length, "nf": 1})
+    return sizer.front.channel_leak("ff_hot", {"w": 0.42, "l": length, "nf": 1}, level=0.0)
 
 
 @pytest.mark.parametrize("scale, length", [(1.001, 4.0), (0.999, 8.0)])
-def test_reference_switch_shortest_within_share(sized, tmp_path, corners, table, scale, length):
-    share = channel_leak(tmp_path, corners, table, 4.0) * scale
-    result = sized(overrides={"leakage_max": share / front.CHANNEL_SHARE})
+def test_reference_switch_shortest_within_budget(sized, tmp_path, corners, table, scale, length):
+    limit = channel_leak(tmp_path, corners, table, 4.0) * scale
+    result = sized(overrides={"leakage_max": limit})
     assert result.sizes["MN3"]["l"] == length
+
+
+def test_reference_switch_length_ignores_the_load(sized):
+    strong = sized("[device.MN2]\nw = 0.42\nl = 8.0\nnf = 1\n")
+    assert strong.sizes["MN3"] == sized().sizes["MN3"]
 
 
 def test_reference_switch_least_leak_when_none_fits(sized):
@@ -180,3 +185,16 @@ def test_design_budget(sized, name, request):
     assert entries
     broken = [entry.describe() for entry in entries if not entry.met]
     assert not broken, broken
+
+
+@pytest.mark.parametrize("scale, met", [(0.999, True), (1.001, False)])
+def test_reference_drive_edge(sized, scale, met):
+    margin = budget(sized(), "reference_drive", "ss_cold").value
+    result = sized(overrides={"headroom_min": margin * scale})
+    assert budget(result, "reference_drive", "ss_cold").met is met
+
+
+def test_reference_drive_broken_by_a_high_reference_level(sized):
+    result = sized(fixed("MN2", 0.42, 8.0))
+    assert not budget(result, "reference_drive", "ss_cold").met
+    assert budget(sized(), "reference_drive", "ss_cold").met
