@@ -13,7 +13,8 @@ case, its severity, the fix, and the test or run that covers it. DR1 to DR10
 come from the first review of the plan. DR11 and DR12 come from a second
 review that read the plan and the specification without simulating. DR13 to
 DR18 come from probes of the first layout's schematic and a review of the
-changed plan. DM1 is the check of the device model on points that its fit
+changed plan. DR19 to DR22 come from the slope, leakage and noise testbenches
+and their probes. DM1 is the check of the device model on points that its fit
 never saw. A run that does not exist yet is named as not built. Figures of a
 sizing are Dawnlog's predictions from ``dawnlog size designs/logpixel.toml``
 with the committed device table, not simulations.
@@ -76,19 +77,21 @@ with the committed device table, not simulations.
        its source on LOG and its gate on MODEB, the complement of MODE.
        Its LOG diffusion sits in the substrate, so in the signal phase only
        its channel leaks into LOG, from REF at VDD. Dawnlog takes the
-       shortest length whose channel current at ff_hot, with LOG at its
-       level at 10 pA, fits four fifths of the 0.5 pA budget. That is
-       0.42/16 um, predicted at 0.394 pA. MN1 stays at 0.42/4 um and is on
+       shortest length whose channel current at ff_hot, with its source at
+       VSS, fits the 0.5 pA budget, so that the length does not follow the
+       load. That is 0.42/16 um, 0.38 pA at LOG's dark level with the
+       fitted photodetector. MN1 stays at 0.42/4 um and is on
        in the signal phase. On the extracted log_pixel at 10 pA MN3 put
        0.382 pA into LOG, 0.395 pA through its channel less 0.014 pA drawn
        out through its LOG diffusion, with LOG at 2.0 mV.
      - ``test_design_budget[leakage]``, ``test_leakage_edge``,
-       ``test_reference_switch_shortest_within_share``,
+       ``test_reference_switch_shortest_within_budget``,
+       ``test_reference_switch_length_ignores_the_load``,
        ``test_reference_switch_leak_against_ngspice`` (the model within a
        factor of 1.25 of an ngspice operating point, 1.01 at 0.42/16 um),
        and ``tests/leakage_probe.py`` on the extracted cell, run by hand.
-       The slope bench at ff_hot misses by 44 % in the darkest decade, a
-       listed miss.
+       The slope row of ``signoff run`` at commit db95c87 met 6.8 % at
+       ff_hot.
    * - DR5
      - Uncancelled mismatch. A 2 um2 detector and a 2/1 buffer give ratios
        of 0.30 at tt and 0.40 at ss_cold.
@@ -101,9 +104,18 @@ with the committed device table, not simulations.
      - serious
      - A size fixed in the design file is built as given, with a warning
        for each budget it breaks. The predicted slope is the
-       weak-inversion law of the chain.
-     - ``test_fixed_size_is_built_as_given`` and ``test_load_ic_edge``. The
-       faults themselves come with their benches.
+       weak-inversion law of the chain, so a load fixed at one 0.42/8 um
+       finger keeps a predicted top decade of 76 mV at tt while the
+       testbench gives 117 mV. A Magic script that stops on an error now
+       fails the build, where before a faulted layout could leave the old
+       GDS in place and be judged as caught.
+     - ``test_fixed_size_is_built_as_given``, ``test_load_ic_edge``,
+       ``test_strong_inversion_load_keeps_the_weak_law``,
+       ``test_load_strong_inversion_builds_with_warning`` and
+       ``test_small_hold_capacitor_builds_with_warning``. The faults check
+       of ``signoff run`` at commit db95c87 caught load_strong_inversion
+       on the log_slope_error row (42.2 to 84.5 % over the five corners)
+       and small_hold_capacitor on the output_swing row (7.2 mV at fs).
    * - DR7
      - Reference current against the detector gain. Ten times the largest
        signal current would take most of the 10 uA budget.
@@ -219,7 +231,7 @@ with the committed device table, not simulations.
        place (DR4), and its LOG diffusion draws 0.014 pA out of LOG.
      - ``tests/leakage_probe.py`` on the extracted log_pixel, run by hand,
        ``test_schematic_split_adds_up`` on the schematic, and
-       ``test_design_budget[leakage]``. The slope bench at ff_hot, as for
+       ``test_design_budget[leakage]``. The slope row at ff_hot, as for
        DR4.
    * - DR18
      - A broken model bin inside the pixel. MP2 at 0.42/0.5 um sits in a
@@ -231,11 +243,72 @@ with the committed device table, not simulations.
        size is refused where its bin fails the checks or where its channel
        off current lies above 1 fA and above that of a faster corner.
        ``dawnlog characterise`` screens every fitted size as well, and the
-       sizer steps round those the screen refused. MP2 now sits at
-       0.42/4 um.
+       sizer steps round those the screen refused. MP2 moved to 0.42/4 um,
+       and has since given way to the nfet MN3 (DR4), so no
+       pfet_01v8_hvt is left in the pixel.
      - ``test_screen.py`` (the MP2 bin refused, a healthy bin passed, a
        short hvt refused by the comparison, missing corners and garbled
        output), and the screen run of every ``dawnlog build``.
+   * - DR19
+     - The photodetector of the device table had no junction areas. The
+       schematic and the characterisation drew PD without as, ad, ps and
+       pd, so the kit gave its source-well junction a fixed 10 fA and the
+       channel multiplied the photocurrent by up to 2.4 at ff_hot. The
+       layout draws the junction, and there the gain is 1.0. The
+       predicted COL at ff_hot and 100 nA lay 43 mV above the extraction,
+       and the first slope run missed by 44 % at ff_hot.
+     - serious
+     - The drawn junction geometry is kept in one place and used by the
+       schematic and the characterisation alike, and the photodetector is
+       fitted as a source-well junction and a channel at every corner. The
+       largest load current moved from ff_hot's 241 nA to ss_cold's
+       125 nA, and the load, CLOG and the reference segments were resized.
+     - ``test_detector.py`` (the fit against the table's ngspice points
+       and against a second ngspice run, the geometry against the
+       extraction), and the slope row of ``signoff run`` at commit
+       db95c87, 2.5 to 6.8 % at the five corners.
+   * - DR20
+     - The darkest decade is flattened at ff_hot. The load sized for an
+       inversion coefficient of 0.1 at ss_cold's largest load current sits
+       at 4 mV at ff_hot and 10 pA, within a few UT of VSS, where its
+       reverse current takes a share of each step. OUT moves 17.6 mV from
+       10 pA to 100 pA against 86 mV from 10 nA to 100 nA.
+     - moderate
+     - None in this block. Probes of nfet_01v8 loads from 0.42 to 5 um
+       fingers and 0.35 to 8 um long, each at an inversion coefficient of
+       0.1 at ss_cold, kept the gate at 11 pA and ff_hot between 1 and
+       10 mV. A pfet_01v8 or pfet_01v8_hvt diode would need thousands of
+       squares for the same inversion coefficient. The reverse term is part
+       of the weak-inversion law, so the prediction carries it and the
+       slope row holds, and the swing at ff_hot is 251 mV.
+     - ``test_drain_term_flattens_the_dark_decade`` and the slope row of
+       ``signoff run`` at commit db95c87 (17.3 mV predicted, 17.6 mV
+       simulated at ff_hot).
+   * - DR21
+     - The reference segments lose headroom at ss_cold behind a 16 um MN3.
+       With 481 nA of reference current an operating point at ss_cold put
+       REF at 0.98 V for LOG at 0.52 V, and the model found MN3 unable to
+       carry the current at all.
+     - moderate
+     - The sizing budgets VDD minus REF minus the segments' saturation
+       voltage at 0.1 V or more at every corner, with MN3 passing the
+       reference current. With the fitted photodetector the reference
+       current is 249 nA, and the margin is 0.87 V at ss_cold.
+     - ``test_reference_drive_edge``,
+       ``test_reference_drive_broken_by_a_high_reference_level`` and
+       ``test_reference_drive_against_ngspice`` (REF within 30 mV of an
+       operating point at ss_cold and tt).
+   * - DR22
+     - The readout testbench runs at ngspice's default relative tolerance
+       of 1e-3. Without any noise the noise testbench's runs found COL
+       wandering by up to 0.044 mV rms at that tolerance and by less than
+       0.1 uV at 1e-5, and X by about 1 mV at ss_cold.
+     - moderate
+     - Not changed in the readout testbench, whose second-read errors
+       (at most 0.68 mV against the 1 mV budget) may hold a part of it.
+       The slope and noise testbenches run at 1e-5.
+     - The noise testbench's runs without shot noise, in the pixel
+       datasheet. No test holds the readout testbench's tolerance.
    * - DM1
      - The first device model missed the kit's currents at points its fit
        never saw. With 0.3 V of source-body bias it predicted 0.01 to 0.37

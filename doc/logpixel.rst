@@ -15,14 +15,19 @@ and a diode-connected nfet load in weak inversion. A source follower MP3 and
 a row-select transmission gate (MP4 with MN4) put LOG's level on the column
 line COL. The column cell samples COL on the hold capacitor CH in the signal
 phase, drives LOG of the same pixel to a reference level with the five
-reference segments of its group in the reference phase, and buffers the
-difference onto OUT in the output phase. Two compensation nfets, MN5 and
+reference segments of its group through the nfet switch MN3 in the reference
+phase, and buffers the difference onto OUT in the output phase. Two compensation nfets, MN5 and
 MN6, have their gates on LOG and their diffusions on RSB and RS. The
 select edges move them in opposite senses, and MN5's extra width returns
 the charge that selecting a row moves into LOG through MP3's gate.
 
 The block runs from one 1.8 V supply, with VPD for the photodetectors and two
 bias currents into IBIAS and IREF.
+
+The law holds over the four decades at every corner but one. At ff, 85 C the
+load carries 11 pA at 4 mV of gate voltage, within a few UT of VSS, where its
+reverse current flattens the darkest decade to about 18 mV on OUT against
+about 84 mV a decade above 1 nA. Section 6 gives the slopes.
 
 2 Pins
 ------
@@ -48,10 +53,10 @@ pixel, 0 at the bottom.
      - 200 nA drawn out of the pin, sets the column load and the buffer
    * - IREF
      - bias
-     - 96.2 nA drawn out of the pin, sets each pixel's reference segment
+     - 49.8 nA drawn out of the pin, sets each pixel's reference segment
    * - VCLAMP
      - bias
-     - 0.220 V, the level of X in the signal phase
+     - 0.230 V, the level of X in the signal phase
    * - CLAMP, SEL
      - input
      - signal-phase clamp and column output select, active high
@@ -143,7 +148,7 @@ following table, with w the width of one finger.
      - reference segment
    * - MN2
      - nfet_01v8
-     - 5 / 1, 14
+     - 4.71 / 1, 8
      - load
    * - MP3
      - pfet_01v8_lvt
@@ -167,7 +172,7 @@ following table, with w the width of one finger.
      - kick compensation on RS
    * - CLOG
      - pfet_01v8
-     - 2.45 / 2.45
+     - 4.48 / 4.47
      - MOS capacitor on LOG
    * - CH
      - cap_mim_m3_1
@@ -175,8 +180,10 @@ following table, with w the width of one finger.
      - hold capacitor, about 100 fF
 
 The column cell's devices are in ``cells/scds_column.spice``. The areas are
-258.9 um2 for ``log_pixel`` (stretch row 150 um2, missed), 475.0 um2 for
-``scds_column`` and 1910.6 um2 for ``pixel_column``.
+326.5 um2 for ``log_pixel`` (stretch row 150 um2, missed), 475.0 um2 for
+``scds_column`` and 2313.1 um2 for ``pixel_column``. MN3's 16 um channel runs
+along the bottom of the pixel, and the load row moves right to make room
+for it.
 
 5 Readout figures
 -----------------
@@ -188,9 +195,9 @@ from a read, and reads the five again. The swing and the column current come
 from the first pass and the settling from the second. The settling of COL is
 taken against its operating point with the row selected, and that of OUT
 against a second run whose reference and output phases last 25 us. The
-figures of ``signoff run signoff/logpixel.toml`` on the extracted
-``pixel_column`` are given in the following table, with the column current
-taken at 1.8 V at every process and temperature.
+figures of ``signoff run signoff/logpixel.toml`` at commit db95c87 on the
+extracted ``pixel_column`` are given in the following table, with the column
+current taken at 1.8 V at every process and temperature.
 
 .. list-table::
    :header-rows: 1
@@ -204,43 +211,111 @@ taken at 1.8 V at every process and temperature.
      - fs
      - Limit
    * - swing (mV)
-     - 293.7
-     - 229.0
-     - 229.0
-     - 288.9
-     - 290.4
+     - 300.1
+     - 230.8
+     - 250.9
+     - 297.9
+     - 294.2
      - at least 180
    * - column current (uA)
-     - 3.62
-     - 3.58
-     - 3.67
-     - 3.61
-     - 3.62
+     - 3.44
+     - 3.40
+     - 3.49
+     - 3.43
+     - 3.44
      - at most 10
    * - settling (us)
-     - 0.74
+     - 0.75
      - 0.48
-     - 0.68
-     - 0.73
+     - 0.55
+     - 0.74
      - 0.69
      - at most 2
    * - slowest phase
      - output, 10 pA
-     - signal, 10 pA
-     - output, 10 pA
+     - signal, 100 pA
+     - signal, 1 nA
      - output, 10 pA
      - output, 10 pA
      -
 
-6 Predictions against simulation
+6 Log slope
+-----------
+
+The slope testbench ``benches/slope.sp`` reads the five pixels once, as the
+readout's first pass, with shot noise off and a relative tolerance of 1e-5.
+Its post script ``python -m dawnlog.slope`` takes each decade's step on OUT
+at the end of the output phases and compares it with Dawnlog's prediction
+for the corner in ``build/logpixel/slope.toml``. The error of a decade is the
+difference over the prediction, and ``slope_error_pct`` is the worst of the
+four.
+
+The prediction carries the load's weak-inversion law, with forward and
+reverse currents and the fitted threshold, slope factor and specific current
+at its own bias, anchored to the full model at 10 pA. The load current is the
+photodetector's fitted law (source-well junction and channel) plus MN3's
+channel leak. The follower, the select gate, the SCDS gain and the buffer are
+taken at their own operating points. The load's law stays exponential
+however far the load is driven, so a load out of weak inversion shows as an
+error. The predicted and simulated decades of the same sign-off run are given
+in the following table, in mV on OUT, as predicted over simulated.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 16 16 16 16 16
+
+   * - Decade
+     - tt
+     - ss_cold
+     - ff_hot
+     - sf
+     - fs
+   * - 10 pA to 100 pA
+     - 70.1 / 71.3
+     - 58.4 / 58.5
+     - 17.3 / 17.6
+     - 67.4 / 68.6
+     - 71.6 / 70.1
+   * - 100 pA to 1 nA
+     - 73.9 / 74.4
+     - 58.7 / 58.1
+     - 61.6 / 65.8
+     - 75.7 / 75.7
+     - 73.2 / 73.4
+   * - 1 nA to 10 nA
+     - 75.7 / 75.9
+     - 56.6 / 56.5
+     - 82.6 / 82.4
+     - 76.9 / 77.3
+     - 73.4 / 74.5
+   * - 10 nA to 100 nA
+     - 75.6 / 78.2
+     - 54.9 / 57.7
+     - 83.6 / 86.1
+     - 75.4 / 77.3
+     - 74.1 / 76.4
+   * - slope error (%)
+     - 3.5
+     - 5.1
+     - 6.8
+     - 2.5
+     - 3.2
+
+The limit is 15 %. At ff_hot the darkest decade is flattened by the load's
+reverse current, as section 1 says, and the prediction follows it because
+the reverse term belongs to the weak-inversion law. The top decade at
+ss_cold, where the load's inversion coefficient reaches 0.1, is steeper than
+the law by 5 %.
+
+7 Predictions against simulation
 --------------------------------
 
-Dawnlog's predictions from the sizing and the figures of the same sign-off
-run are compared in the following table, as predicted over simulated. The
-COL levels are operating points with the row selected. The second-read
-error is COL minus that level 2 us after the select edge, kick and recovery
-leftover together, the worst of the five photocurrents. The predicted
-settling is a slew and single-pole estimate of each phase.
+Dawnlog's other predictions from the sizing and the figures of the same
+sign-off run are compared in the following table, as predicted over
+simulated. The COL levels are operating points with the row selected. The
+second-read error is COL minus that level 2 us after the select edge, kick
+and recovery leftover together, the worst of the five photocurrents. The
+predicted settling is a slew and single-pole estimate of each phase.
 
 .. list-table::
    :header-rows: 1
@@ -253,81 +328,135 @@ settling is a slew and single-pole estimate of each phase.
      - sf
      - fs
    * - COL at 10 pA (V)
-     - 0.586 / 0.579
-     - 0.967 / 0.970
-     - 0.367 / 0.352
-     - 0.729 / 0.726
-     - 0.450 / 0.445
+     - 0.603 / 0.596
+     - 0.986 / 0.985
+     - 0.368 / 0.354
+     - 0.743 / 0.738
+     - 0.470 / 0.463
    * - COL at 100 nA (V)
-     - 0.891 / 0.889
-     - 1.205 / 1.210
-     - 0.638 / 0.595
-     - 1.032 / 1.032
-     - 0.755 / 0.751
+     - 0.915 / 0.912
+     - 1.228 / 1.228
+     - 0.629 / 0.621
+     - 1.054 / 1.053
+     - 0.780 / 0.774
    * - swing (mV)
-     - 294 / 294
-     - 229 / 229
-     - 259 / 229
-     - 291 / 289
-     - 292 / 290
+     - 300 / 300
+     - 233 / 231
+     - 249 / 251
+     - 300 / 298
+     - 297 / 294
    * - second read at 10 pA (mV)
-     - +0.00 / -0.22
-     - +0.41 / +0.12
-     - -0.44 / -0.75
-     - -0.06 / -0.39
-     - +0.16 / -0.02
+     - +0.39 / +0.41
+     - +0.30 / +0.20
+     - -0.45 / -0.68
+     - +0.08 / +0.05
+     - +0.48 / +0.46
    * - second read, worst (mV)
-     - 0.14 / 0.33
-     - 0.52 / 0.29
-     - 0.44 / 0.75
-     - 0.22 / 0.39
-     - 0.28 / 0.37
+     - 0.39 / 0.41
+     - 0.47 / 0.39
+     - 0.45 / 0.68
+     - 0.23 / 0.29
+     - 0.48 / 0.46
    * - column current (uA)
-     - 3.62 / 3.62
-     - 3.62 / 3.58
-     - 3.62 / 3.67
-     - 3.62 / 3.61
-     - 3.62 / 3.62
+     - 3.42 / 3.44
+     - 3.42 / 3.40
+     - 3.42 / 3.49
+     - 3.42 / 3.43
+     - 3.42 / 3.44
    * - settling (us)
-     - 0.49 / 0.74
-     - 0.44 / 0.48
-     - 0.52 / 0.68
-     - 0.44 / 0.73
-     - 0.56 / 0.69
+     - 0.53 / 0.75
+     - 0.43 / 0.48
+     - 0.53 / 0.55
+     - 0.52 / 0.74
+     - 0.55 / 0.69
 
-At ff_hot the simulated COL at 100 nA lies 43 mV below the prediction and the
-swing 30 mV below it. The cause was not traced, and the slope prediction
-will need it. The predicted settling is up to 1.7 times short. The slowest
-phase is the output phase of the first row after the lead-in read, where OUT
-rises by about 0.3 V, and the single-pole estimate does not follow it.
+The COL levels agree within 15 mV at every corner. Before the photodetector
+was fitted with its drawn source junction, COL at ff_hot and 100 nA lay
+43 mV below the prediction, because the table's detector, drawn without
+junction areas, multiplied the photocurrent by 2.4 there where the extracted
+one does not. The predicted settling is up to 1.4 times short. The slowest
+phase is often the output phase of the first row after the lead-in read,
+where OUT rises by about 0.3 V, and the single-pole estimate does not follow
+it.
 
 The pieces of the kick were compared with the testbench's transient on the
 schematic at tt (``test_kick_compensation_and_leftover_against_ngspice``).
-Without compensation (MN5 equal to MN6) the kick at 100 pA was 0.73 mV
-predicted and 0.89 mV simulated. Widening MN5 by 0.5 um moved it by
--1.30 mV predicted and -1.52 mV simulated. With 20 um2 of CLOG the leftover
-of the dark pixel after a frame was 0.73 mV predicted on COL and 0.83 mV
-simulated on LOG. ``test_column_levels_against_ngspice`` holds the COL
-levels at tt within 15 mV of an operating point.
+``test_column_levels_against_ngspice`` holds the COL levels at tt within
+15 mV of an operating point. In the reference phase MN3 carries the five
+segments' 249 nA from REF down to LOG. The sizing keeps REF at least 0.1 V
+below the segments' saturation edge (the reference drive, 0.87 V of margin at
+ss_cold), and ``test_reference_drive_against_ngspice`` holds the predicted
+REF within 30 mV of an operating point of MN3 at ss_cold and tt.
 
-7 Planted fault
----------------
+8 Off-switch leakage
+--------------------
+
+In the signal phase REF idles at VDD whenever no pixel of the group is in its
+reference phase. MN3, an nfet with its gate on MODEB, then sees REF at VDD
+with its gate at VSS. Dawnlog takes the shortest length from 1 to 16 um whose
+channel current into LOG at ff_hot, with its source at VSS, meets the
+0.5 pA budget, which is 16 um. The leak at LOG's dark level is 0.38 pA
+predicted, and ``test_reference_switch_leak_against_ngspice`` holds it
+within a factor of 1.25 of an operating point. The split of the current into
+LOG on the extracted pixel at ff_hot and 10 pA, from
+``tests/leakage_probe.py``, is given in the following table, beside the
+pfet_01v8_hvt switch MP2 that MN3 replaced.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 52 24 24
+
+   * - Path into LOG
+     - MP2, 0.42/4 um
+     - MN3, 0.42/16 um
+   * - switch, REF at VDD
+     - 2.16 pA
+     - 0.38 pA
+   * - switch, REF equal to LOG
+     - 2.16 pA
+     - -0.01 pA
+   * - gate-induced drain leakage
+     - 1.86 pA
+     - 0
+   * - the switch's LOG diffusion
+     - 0.29 pA
+     - -0.01 pA
+   * - MN1's junction on LOG
+     - -0.02 pA
+     - -0.01 pA
+   * - MN2's junctions on LOG
+     - -0.52 pA
+     - -0.46 pA
+
+A negative current flows out of LOG. MP2's leak was mostly gate-induced drain
+leakage, with MODE at VDD over a drain near VSS in the VDD well, which is why
+neither its length nor its threshold touched it. A gmin of 1e-16 S in place
+of 1e-15 S moved the switch current by at most 2 fA.
+
+9 Planted faults
+----------------
 
 ``tests/faults/small_hold_capacitor.patch`` fixes CH at 2 by 2 um, about
-9.5 fF. Dawnlog builds it with warnings for the hold ratio and the chain
-swing, and sign-off's fault check finds the output_swing row failing, with
-52.5 mV at ff_hot and 23.7 mV at fs. In that run OUT stayed within 40 mV over
-the rows at 100 pA to 100 nA at every corner, so the faulted column no
-longer follows the pixel. The cause inside the column was not traced.
+9.5 fF, and ``tests/faults/load_strong_inversion.patch`` fixes the load at
+one 0.42/8 um finger, which runs at an inversion coefficient near 20 (the
+current over the fitted specific current) at 100 nA. Dawnlog builds both
+with warnings, and the same sign-off run caught both. The small hold
+capacitor failed the output_swing row, with 7.2 mV at fs. The strong-inversion
+load failed the log_slope_error row at every corner, from 42.2 % at ff_hot to
+84.5 % at ss_cold, each in its top decade. The faulted testbench's top decade
+at tt was 117.3 mV against a predicted 76.3 mV.
 
-8 Crossing corners
-------------------
+10 Crossing corners
+-------------------
 
-The readout testbench was run once outside CI on the extracted
+The slope and readout testbenches were run once outside CI on the extracted
 ``pixel_column`` at the crossing corners, with ``signoff sim`` on a copy of
-the configuration that adds them. Every row was met, as the following table
-gives. The second-read error is COL minus its operating point at the end of
-the signal phase, the worst of the five photocurrents.
+the configuration that adds them. The slope's prediction for those corners
+came from a build of the same sizes, fixed in a copy of the design file, with
+photodetector fits made at the crossing corners. The testbenches kept the
+bias currents and VCLAMP of the design. Every row was met, as the following
+table gives. The second-read error is COL minus its operating point at the
+end of the signal phase, the worst of the five photocurrents.
 
 .. list-table::
    :header-rows: 1
@@ -338,36 +467,33 @@ the signal phase, the worst of the five photocurrents.
      - ff, 85 C, 1.62 V
      - ss, 85 C, 1.62 V
      - ff, -40 C, 1.98 V
+   * - slope error (%)
+     - 3.5
+     - 7.3
+     - 3.6
+     - 6.8
    * - swing (mV)
-     - 226.2
-     - 231.8
-     - 282.9
-     - 229.9
+     - 228.2
+     - 254.4
+     - 304.0
+     - 231.5
    * - column current at 1.8 V (uA)
-     - 3.58
-     - 3.68
-     - 3.62
-     - 3.62
+     - 3.40
+     - 3.49
+     - 3.44
+     - 3.43
    * - settling (us)
-     - 0.49
-     - 0.70
-     - 0.75
-     - 0.64
+     - 0.47
+     - 0.58
+     - 0.87
+     - 0.65
    * - second read, worst (mV)
-     - 0.28
-     - 0.54
-     - 0.44
-     - 0.74
+     - 0.42
+     - 0.45
+     - 0.50
+     - 0.51
 
-9 Not run
----------
-
-Mismatch was not simulated, and the slope and FPN testbenches are not built.
-The crossing run is not part of CI and has no configuration of its own yet.
-Shot noise differs from run to run, so the swing moves by a few tenths of a
-millivolt between runs.
-
-10 Shot noise
+11 Shot noise
 -------------
 
 The noise testbench ``benches/noise.sp`` is characterisation and no row of
@@ -389,23 +515,23 @@ the testbench on the schematic cells at every corner and writes
 The hand figure is the load current's shot noise through the load's
 small-signal resistance n UT / I, filtered by C_LOG. It gives
 n kT / (2 C_LOG) on LOG at any current, with C_LOG from ``log_capacitance``
-(270 to 273 fF at tt) and n the load's fitted slope factor (1.40 to 1.41 at
+(283 to 284 fF at tt) and n the load's fitted slope factor (1.40 to 1.41 at
 tt). The load's own channel noise would double the variance, and a transient
-does not simulate it. At 10 pA LOG sits at 43 mV at tt, below 4 UT, and the
-load's drain term lowers its resistance to 1.03 UT / I. The second hand
+does not simulate it. At 10 pA LOG sits at 62 mV at tt, below 4 UT, and the
+load's drain term lowers its resistance to 1.23 UT / I. The second hand
 figure therefore takes the load's own dLOG / d ln I in place of n UT. The
-hand figure of COL is that times the follower gain (0.91 to 0.95 at tt),
-with the column pole in cascade. That pole, about 85 ns, is as fast as LOG's
-at 100 nA and passes about 0.73 of the rms there.
+hand figure of COL is that times the follower gain (0.91 to 0.94 at tt),
+with the column pole in cascade, which is as fast as LOG's at 100 nA and
+passes about 0.7 of the rms there.
 
 A read samples COL once, at the end of the signal phase. In the reference
 phase MN1 is off, so no photocurrent noise reaches LOG and the reference
 sample carries none. The noise on OUT is therefore COL's noise times the
 hold and buffer gains of the sizing result, 0.96 at every corner.
 
-The figures of one run of ``dawnlog noise designs/logpixel.toml --jobs 3``
-are given in the following table, in mV rms, with the hand figures beside
-them.
+The figures of one run of ``dawnlog noise designs/logpixel.toml --jobs 3`` at
+commit db95c87 are given in the following table, in mV rms, with the hand
+figures beside them.
 
 .. list-table::
    :header-rows: 1
@@ -421,139 +547,151 @@ them.
      - OUT
    * - tt
      - 10 pA
-     - 0.103
-     - 0.104
-     - 0.089
+     - 0.099
+     - 0.101
      - 0.095
-     - 0.081
-     - 0.091
-   * - tt
-     - 1 nA
-     - 0.103
-     - 0.104
-     - 0.103
-     - 0.097
-     - 0.096
-     - 0.093
-   * - tt
-     - 100 nA
-     - 0.103
-     - 0.104
-     - 0.105
-     - 0.070
-     - 0.073
-     - 0.068
-   * - ss_cold
-     - 10 pA
-     - 0.087
-     - 0.091
-     - 0.091
-     - 0.075
-     - 0.077
-     - 0.072
-   * - ss_cold
-     - 1 nA
-     - 0.094
-     - 0.091
      - 0.091
      - 0.086
-     - 0.083
-     - 0.083
+     - 0.088
+   * - tt
+     - 1 nA
+     - 0.104
+     - 0.101
+     - 0.101
+     - 0.098
+     - 0.095
+     - 0.094
+   * - tt
+     - 100 nA
+     - 0.104
+     - 0.101
+     - 0.104
+     - 0.072
+     - 0.072
+     - 0.070
+   * - ss_cold
+     - 10 pA
+     - 0.104
+     - 0.089
+     - 0.089
+     - 0.091
+     - 0.077
+     - 0.088
+   * - ss_cold
+     - 1 nA
+     - 0.117
+     - 0.089
+     - 0.089
+     - 0.108
+     - 0.082
+     - 0.104
    * - ss_cold
      - 100 nA
-     - 0.092
-     - 0.091
-     - 0.094
-     - 0.062
-     - 0.064
-     - 0.060
+     - 0.100
+     - 0.089
+     - 0.093
+     - 0.067
+     - 0.061
+     - 0.065
    * - ff_hot
      - 10 pA
      - 0.030
-     - 0.114
-     - 0.027
+     - 0.111
+     - 0.033
      - 0.024
-     - 0.019
+     - 0.024
      - 0.023
    * - ff_hot
      - 1 nA
-     - 0.171
-     - 0.113
-     - 0.112
-     - 0.149
-     - 0.097
-     - 0.143
+     - 0.134
+     - 0.111
+     - 0.108
+     - 0.116
+     - 0.091
+     - 0.111
    * - ff_hot
      - 100 nA
-     - 0.131
+     - 0.106
+     - 0.111
      - 0.113
-     - 0.116
-     - 0.079
-     - 0.061
+     - 0.070
      - 0.076
-   * - sf
-     - 10 pA
-     - 0.074
-     - 0.104
-     - 0.075
-     - 0.070
-     - 0.070
      - 0.067
    * - sf
+     - 10 pA
+     - 0.095
+     - 0.101
+     - 0.085
+     - 0.089
+     - 0.079
+     - 0.086
+   * - sf
      - 1 nA
-     - 0.110
+     - 0.107
+     - 0.101
+     - 0.101
      - 0.104
-     - 0.103
-     - 0.106
-     - 0.098
-     - 0.102
+     - 0.097
+     - 0.100
    * - sf
      - 100 nA
-     - 0.110
      - 0.104
-     - 0.105
-     - 0.082
-     - 0.074
-     - 0.080
+     - 0.101
+     - 0.104
+     - 0.075
+     - 0.073
+     - 0.072
    * - fs
      - 10 pA
      - 0.107
-     - 0.104
-     - 0.098
-     - 0.093
-     - 0.086
+     - 0.101
+     - 0.099
+     - 0.094
+     - 0.089
      - 0.090
    * - fs
      - 1 nA
-     - 0.096
-     - 0.104
-     - 0.103
-     - 0.088
-     - 0.093
-     - 0.085
+     - 0.099
+     - 0.101
+     - 0.101
+     - 0.091
+     - 0.091
+     - 0.087
    * - fs
      - 100 nA
-     - 0.111
+     - 0.109
+     - 0.101
      - 0.104
-     - 0.106
-     - 0.077
-     - 0.071
-     - 0.074
+     - 0.076
+     - 0.070
+     - 0.073
 
-ngspice does not seed ``trnoise``, so each run draws other noise. Five more
-runs at tt of the same testbench, four with ``--corner tt`` and one of the
-deck alone, gave 0.082 to 0.101 mV on LOG at 10 pA, 0.090 to 0.119 mV at
-1 nA and 0.099 to 0.106 mV at 100 nA. ``test_log_noise_against_hand_figure``
-runs the testbench at tt and holds the mean over the three currents of the
-LOG variance over the load R figure between 0.6 and 1.5, so a factor of 2
-fails it.
+ngspice does not seed ``trnoise``, so each run draws other noise, and an
+rms from a window of N correlation times moves by about 1 / sqrt(2 N).
+Five runs at tt of an earlier sizing, with a 270 fF C_LOG, gave 0.082 to
+0.101 mV on LOG at 10 pA, 0.090 to 0.119 mV at 1 nA and 0.099 to 0.106 mV
+at 100 nA. ``test_log_noise_against_hand_figure`` runs the testbench at tt and
+holds the mean over the three currents of the LOG variance over the load R
+figure between 0.6 and 1.5, so a factor of 2 fails it.
 
-At ff_hot LOG lies 1.5 times above the load R figure at 1 nA and 1.1 times
-at 100 nA. The load carries 2.6 and 2.4 times the photocurrent there, because
-the detector's channel amplifies it, and the channel amplifies the shot noise
-with it. At ff_hot and 10 pA LOG sits at 2.5 mV and the load's resistance is
-0.08 UT / I, so the noise there is a quarter of n kT / 2C.
+At ss_cold LOG lies 1.31 times above the load R figure at 1 nA. The load
+carries 1.46 times the photocurrent there, because the detector's channel
+amplifies it, and the channel amplifies the shot noise with it. At ff_hot
+and 10 pA LOG sits at 4 mV and the load's resistance is 0.12 UT / I, so the
+noise there is a quarter of n kT / 2C.
 
 The noise of the load's channel, the follower, the column and the clamp's
 kT/C was not simulated, and the testbench was not run on the extracted
 ``pixel_column``.
+
+12 Not run
+----------
+
+Mismatch was not simulated, and the FPN testbench is not built. The crossing
+run is not part of CI and has no configuration of its own. Shot noise differs
+from run to run, so the swing moves by a few tenths of a millivolt between
+runs. The readout testbench runs at ngspice's default relative tolerance of
+1e-3, at which the noise testbench's runs without shot noise found COL
+wandering by up to 0.044 mV rms, so its second-read errors may hold a part of
+that. The charge that MN3 returns to LOG when MODEB falls is not modelled by
+Dawnlog; the second read on the testbench includes it.
