@@ -6,8 +6,9 @@ import math
 
 from scipy.optimize import brentq
 
-from .models import ModelError
 from .block import SizingError
+from .models import ModelError
+from .slope import decade_slopes
 
 DECADES = 5                               # photocurrents, 10 pA to 100 nA
 
@@ -74,8 +75,3 @@ class Chain:
             figures["slope_column_levels_v"] = columns
             figures["slope_output_levels_v"] = outputs
             figures["slope_decades_mv"] = decade_slopes(outputs)
-
-
-def decade_slopes(levels):
-    """Magnitude of each decade's step, in mV."""
-    return [1e3 * abs(high - low) for low, high in zip(levels, levels[1:])]

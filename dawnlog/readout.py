@@ -4,7 +4,7 @@
 
 from dataclasses import dataclass
 
-from . import topology
+from . import slope, topology
 from .kit import CHARGE
 
 PHOTOCURRENTS = (10e-12, 100e-12, 1e-9, 10e-9, 100e-9)   # A, pixel 0 to 4
@@ -305,8 +305,7 @@ def deck(design, result, header=""):
 # Slope bench
 # ----------------------------------------------------------------------------
 
-SLOPE_TITLE = "* slope  Five rows read once without shot noise, for the decade slopes"
-SLOPE_LEVELS = "slope_levels.txt"
+SLOPE_TITLE  = "* slope  Five rows read once without shot noise, for the decade slopes"
 SLOPE_RELTOL = 1e-5
 
 
@@ -322,7 +321,7 @@ def slope_control(nominal):
         if phase.name == "output":
             lines.append(f"meas tran out_level{phase.row} find v(out) at={seconds(phase.end)}")
     for row in range(rows):
-        lines.append(f"print out_level{row} {'>' if row == 0 else '>>'} {SLOPE_LEVELS}")
+        lines.append(f"print out_level{row} {'>' if row == 0 else '>>'} {slope.LEVELS}")
     lines.append(".endc")
     return lines
 
