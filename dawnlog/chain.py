@@ -56,12 +56,8 @@ class Chain:
         return levels
 
     def outputs(self, corner, levels):
-        column = self.column
-        clamp = column.clamp_voltage
-        gain = column.hold_gain(corner)
-        reference = self.block.figures[corner]["column_reference_v"]
         columns = [self.follower.column(corner, level) for level in levels]
-        return columns, [column.buffer_output(corner, clamp + gain * (reference - level))
+        return columns, [self.column.output(corner, self.column.clamp_voltage, level)
                          for level in columns]
 
     def evaluate(self):
@@ -70,6 +66,9 @@ class Chain:
             currents = self.load_currents(name)
             levels = self.log_levels(name, currents)
             columns, outputs = self.outputs(name, levels)
+            detector = self.front.detectors[name]
+            figures["detector_exponents"] = [detector.decade_exponent(current)
+                                             for current in self.photocurrents()[:-1]]
             figures["slope_load_currents_a"] = currents
             figures["slope_log_levels_v"] = levels
             figures["slope_column_levels_v"] = columns

@@ -105,13 +105,15 @@ class Column:
         hold = mim_capacitance(self.block.sizes["CH"])
         return hold / (hold + self.x_capacitance(corner))
 
+    def output(self, corner, clamp, level):
+        """OUT at the end of the output phase of a read whose COL was at level."""
+        reference = self.block.figures[corner]["column_reference_v"]
+        return self.buffer_output(corner, clamp + self.hold_gain(corner) * (reference - level))
+
     def outputs(self, corner, clamp):
         """OUT at the end of each decade's output phase."""
-        figures = self.block.figures[corner]
-        gain = self.hold_gain(corner)
-        reference = figures["column_reference_v"]
-        return [self.buffer_output(corner, clamp + gain * (reference - level))
-                for level in figures["column_levels_v"]]
+        return [self.output(corner, clamp, level)
+                for level in self.block.figures[corner]["column_levels_v"]]
 
     def switch_conductance(self, n_device, p_device, corner, level):
         """On-conductance of a transmission gate passing a level.

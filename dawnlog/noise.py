@@ -8,7 +8,7 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import kit, netlist, readout, topology
+from . import kit, readout, topology
 from .kit import BOLTZMANN
 
 CURRENTS  = (10e-12, 1e-9, 100e-9)     # A on pixel 0, one after the other
@@ -242,20 +242,11 @@ def read_figures(output):
     return figures
 
 
-def header(folder, result, corner):
-    """The corner's models and the schematic cells, written beside the deck."""
-    lines = [kit.deck_header(corner)]
-    for cell, text in netlist.cells(result.sizes).items():
-        (folder / f"{cell}.spice").write_text(text)
-        lines.append(f".include {cell}.spice")
-    return "\n".join(lines) + "\n"
-
-
 def simulate(design, sizer, result, corner, folder):
     """One run of the deck at a corner; its figures in V rms."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    text = deck(design, result, plans(sizer), header(folder, result, corner))
+    text = deck(design, result, plans(sizer), readout.run_header(folder, result, corner))
     text, count = re.subn(r"^\.param vdd=\S+$", f".param vdd={corner.vdd:g}", text, flags=re.M)
     if count != 1:
         raise NoiseError("the noise deck has no single .param vdd line")

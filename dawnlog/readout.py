@@ -4,7 +4,7 @@
 
 from dataclasses import dataclass
 
-from . import slope, topology
+from . import kit, netlist, slope, topology
 from .kit import CHARGE
 
 PHOTOCURRENTS = (10e-12, 100e-12, 1e-9, 10e-9, 100e-9)   # A, pixel 0 to 4
@@ -191,11 +191,14 @@ def instance():
     return "\n".join(lines)
 
 
+def output_levels(schedule):
+    """OUT at the end of each output phase of the first read."""
+    return [f"meas tran out_level{phase.row} find v(out) at={seconds(phase.end)}"
+            for phase in schedule.phases(1) if phase.name == "output"]
+
+
 def measures(schedule):
-    lines = []
-    for phase in schedule.phases(1):
-        if phase.name == "output":
-            lines.append(f"meas tran out_level{phase.row} find v(out) at={seconds(phase.end)}")
+    lines = output_levels(schedule)
     last = schedule.row_start(1, topology.PIXELS_PER_COLUMN - 1)
     lines.append(f"meas tran supply_mean avg i(vsupply) from={seconds(last)} "
                  f"to={seconds(last + schedule.row(1))}")
@@ -294,6 +297,15 @@ def preamble(design, result, title, header="", shot=1):
     return text
 
 
+def run_header(folder, result, corner):
+    """Models and the schematic cells of a sizing result, for a bench's own runs."""
+    lines = [kit.deck_header(corner)]
+    for cell, text in netlist.cells(result.sizes).items():
+        (folder / f"{cell}.spice").write_text(text)
+        lines.append(f".include {cell}.spice")
+    return "\n".join(lines) + "\n"
+
+
 def deck(design, result, header=""):
     title = (TITLE, "* readout.sp  Readout testbench of pixel_column")
     text = preamble(design, result, title, header)
@@ -317,9 +329,7 @@ def slope_control(nominal):
              "option numdgt=8",
              f"option reltol={SLOPE_RELTOL:g}",
              f"tran {READ_STEP:g} {seconds(nominal.end(1))} 0 {READ_STEP:g}"]
-    for phase in nominal.phases(1):
-        if phase.name == "output":
-            lines.append(f"meas tran out_level{phase.row} find v(out) at={seconds(phase.end)}")
+    lines += output_levels(nominal)
     for row in range(rows):
         lines.append(f"print out_level{row} {'>' if row == 0 else '>>'} {slope.LEVELS}")
     lines.append(".endc")

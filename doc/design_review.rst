@@ -89,7 +89,8 @@ with the committed device table, not simulations.
        ``test_reference_switch_length_ignores_the_load``,
        ``test_reference_switch_leak_against_ngspice`` (the model within a
        factor of 1.25 of an ngspice operating point, 1.01 at 0.42/16 um),
-       and ``tests/leakage_probe.py`` on the extracted cell, run by hand.
+       and ``tests/leakage_probe.py`` on the extracted cell, run outside the test
+       suite.
        The slope row of ``signoff run`` at commit db95c87 met 6.8 % at
        ff_hot.
    * - DR5
@@ -229,7 +230,8 @@ with the committed device table, not simulations.
        through the drain junction, and no channel current. Neither the
        length nor the drain area of MP2 could remove it. MN3 takes its
        place (DR4), and its LOG diffusion draws 0.014 pA out of LOG.
-     - ``tests/leakage_probe.py`` on the extracted log_pixel, run by hand,
+     - ``tests/leakage_probe.py`` on the extracted log_pixel, run outside the
+       test suite,
        ``test_schematic_split_adds_up`` on the schematic, and
        ``test_design_budget[leakage]``. The slope row at ff_hot, as for
        DR4.

@@ -190,8 +190,8 @@ for it.
 
 The readout testbench ``benches/readout.sp`` reads the five pixels in turn
 at 10 pA, 100 pA, 1 nA, 10 nA and 100 nA with shot noise, then waits one
-frame without shot noise, reads pixel 4 once more so that COL and OUT come
-from a read, and reads the five again. The swing and the column current come
+frame without shot noise, reads pixel 4 once more (the lead-in read) so that
+COL and OUT come to the first row from a read, and reads the five again. The swing and the column current come
 from the first pass and the settling from the second. The settling of COL is
 taken against its operating point with the row selected, and that of OUT
 against a second run whose reference and output phases last 25 us. The

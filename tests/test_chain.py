@@ -38,11 +38,11 @@ def hand_level(current, ut):
 
 
 # ----------------------------------------------------------------------------
-# The law by hand
+# The law in closed form
 # ----------------------------------------------------------------------------
 
 @pytest.mark.parametrize("name", ["tt", "ff_hot", "ss_cold"])
-def test_levels_follow_the_diode_law_by_hand(corners, name):
+def test_levels_follow_the_diode_law_in_closed_form(corners, name):
     chain = synthetic_chain(corners)
     ut = kit.thermal_voltage({corner.name: corner for corner in corners}[name].temp)
     currents = [1e-11 * 10 ** step for step in range(5)]

@@ -30,12 +30,17 @@ def test_patch_says_it_is_a_deliberate_test_bug(name):
     assert first.lower().startswith("deliberate test bug")
 
 
-def test_small_hold_capacitor_builds_with_warning(tmp_path, monkeypatch, capsys, ngspice):
-    design = patched_design(tmp_path, "small_hold_capacitor")
+def built(tmp_path, monkeypatch, capsys, name):
+    """Exit status and warnings of `dawnlog build` on the faulted design."""
+    design = patched_design(tmp_path, name)
     monkeypatch.chdir(ROOT)
     status = cli.main(["build", str(design), "--folder", str(tmp_path / "build"),
                        "--cells", str(tmp_path / "cells"), "--benches", str(tmp_path / "benches")])
-    error = capsys.readouterr().err
+    return status, capsys.readouterr().err
+
+
+def test_small_hold_capacitor_builds_with_warning(tmp_path, monkeypatch, capsys, ngspice):
+    status, error = built(tmp_path, monkeypatch, capsys, "small_hold_capacitor")
     assert status == 0, error
     assert "hold_ratio broken" in error
     assert "chain_swing broken at ss_cold" in error
@@ -44,11 +49,7 @@ def test_small_hold_capacitor_builds_with_warning(tmp_path, monkeypatch, capsys,
 
 
 def test_load_strong_inversion_builds_with_warning(tmp_path, monkeypatch, capsys, ngspice):
-    design = patched_design(tmp_path, "load_strong_inversion")
-    monkeypatch.chdir(ROOT)
-    status = cli.main(["build", str(design), "--folder", str(tmp_path / "build"),
-                       "--cells", str(tmp_path / "cells"), "--benches", str(tmp_path / "benches")])
-    error = capsys.readouterr().err
+    status, error = built(tmp_path, monkeypatch, capsys, "load_strong_inversion")
     assert status == 0, error
     assert "load_ic broken" in error
     assert "MN2 fixed by the design file at w=0.42 l=8" in (tmp_path / "build" / "logpixel" / "sizing.txt").read_text()

@@ -175,14 +175,14 @@ def test_each_current_runs_with_and_without_shot_noise(block, deck):
 # Printed figures
 # ----------------------------------------------------------------------------
 
-def printed(skip="", replace=None):
+def printed(omit="", replace=None):
     """Output as ngspice prints it, with one figure left out or rewritten."""
     lines = ["Doing analysis at TEMP = 27.000000 and TNOM = 27.000000"]
     for index, current in enumerate(noise.CURRENTS):
         for kind in noise.KINDS:
             for node in noise.NODES:
                 name = noise.figure_name(node, kind, current)
-                if name == skip:
+                if name == omit:
                     continue
                 value = (replace or {}).get(name, f"{0.1 + 0.01 * index:.8e}")
                 lines.append(f"{name} = {value}")
@@ -199,7 +199,7 @@ def test_printed_figures_read_in_volts():
 
 def test_missing_figure_fails():
     with pytest.raises(noise.NoiseError, match="printed no col_rms_mv_1na"):
-        noise.read_figures(printed(skip="col_rms_mv_1na"))
+        noise.read_figures(printed(omit="col_rms_mv_1na"))
 
 
 @pytest.mark.parametrize("value", ["nan", "1.2.3e-02", "", "-1.0e-02", "8.1e-02 mV"])

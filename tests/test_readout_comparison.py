@@ -5,7 +5,7 @@
 import numpy as np
 import pytest
 
-from dawnlog import design, kit, netlist, pixel, readout, settling
+from dawnlog import design, kit, pixel, readout, settling
 
 from conftest import LIMITS, TABLE, write_design
 
@@ -18,15 +18,6 @@ def fixed(device, width, length, fingers=1):
 
 def corner_named(corners, name):
     return next(corner for corner in corners if corner.name == name)
-
-
-def header(folder, result, corner):
-    """Models and the schematic cells of a sizing result, for a deck's own runs."""
-    lines = [kit.deck_header(corner)]
-    for cell, text in netlist.cells(result.sizes).items():
-        (folder / f"{cell}.spice").write_text(text)
-        lines.append(f".include {cell}.spice")
-    return "\n".join(lines) + "\n"
 
 
 def with_control(deck, lines):
@@ -49,7 +40,7 @@ def with_probes(deck):
 def run_bench(tmp_path, name, result, loaded, corner):
     folder = tmp_path / name
     folder.mkdir()
-    deck = with_probes(readout.deck(loaded, result, header(folder, result, corner)))
+    deck = with_probes(readout.deck(loaded, result, readout.run_header(folder, result, corner)))
     figures = kit.run_ngspice(deck.replace(".param vdd=1.8", f".param vdd={corner.vdd}"),
                               folder, "readout")
     return folder, figures
@@ -80,7 +71,7 @@ def test_column_levels_against_ngspice(tmp_path, sized, corners, ngspice):
     for row in (0, 4):
         lines += [f"alterparam sel{row}=1", "reset", "op", f"echo column_{row} = $&v(col)",
                   f"alterparam sel{row}=0"]
-    deck = with_control(readout.deck(loaded, result, header(tmp_path, result, corner)), lines)
+    deck = with_control(readout.deck(loaded, result, readout.run_header(tmp_path, result, corner)), lines)
     figures = kit.run_ngspice(deck, tmp_path, "levels")
     predicted = result.figures[CORNER]["column_levels_v"]
     assert predicted[0] == pytest.approx(figures["column_0"], abs=0.015)
