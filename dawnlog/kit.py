@@ -9,6 +9,8 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
+from . import runlog
+
 KIT_NAME = "sky130"
 PREFIX   = "sky130_fd_pr__"
 
@@ -153,6 +155,10 @@ def run_ngspice(deck_text, folder, name="run"):
     status, output = launch(deck_text, folder, name)
     if status != 0 or re.search(r"^\s*(Error|Fatal)", output, re.M):
         raise KitError(f"ngspice failed on {Path(folder) / (name + '.sp')} (see {name}.out)")
+    try:
+        runlog.check_text(output, f"{name}.out")
+    except runlog.RunLogError as error:
+        raise KitError(f"ngspice failed on {Path(folder) / (name + '.sp')}: {error}") from None
     figures = {}
     for line in output.splitlines():
         match = FIGURE_LINE.match(line)

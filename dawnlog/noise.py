@@ -124,7 +124,7 @@ class Plan:
 
     @property
     def start(self):
-        return readout.START + self.settle
+        return readout.IDLE + self.settle
 
     @property
     def stop(self):
@@ -206,9 +206,9 @@ def control(entries):
 
 def deck(design, result, entries, header=""):
     title = (TITLE, "* noise.sp  Shot noise testbench of pixel_column")
-    text = readout.preamble(design, result, title, header)
+    text = readout.preamble(design, result, title, header, lead_in=False)
     # At the default reltol of 1e-3, COL wanders by tens of uV with shot noise off
-    text += ["* Solver tolerance", f".options reltol={RELTOL:g}", ""]
+    text += readout.tolerance(RELTOL)
     text += [*control(entries), ".end"]
     return "\n".join(text) + "\n"
 

@@ -7,8 +7,11 @@ from dataclasses import dataclass
 from . import kit, netlist, slope, topology
 from .kit import CHARGE
 
-PHOTOCURRENTS = (10e-12, 100e-12, 1e-9, 10e-9, 100e-9)   # A, pixel 0 to 4
-START         = 1e-6          # s of idle column before the first read
+PHOTOCURRENTS = (10e-12, 100e-12, 1e-9, 10e-9, 100e-9)   # A, ascending order
+HOLD_CURRENT  = 1e-9          # A, the sixth row standing for the rest of the column
+HOLD_ROW      = topology.PIXELS_PER_COLUMN
+ORDERS        = ("ascending", "descending")
+IDLE          = 1e-6          # s of idle column before the lead-in read
 EDGE          = 10e-9         # s, rise and fall of every control
 MODE_DELAY    = 50e-9         # s from CLAMP low to MODE low
 SELECT_END    = 60e-9         # s before the row's end, SEL falls
@@ -19,6 +22,18 @@ STRETCH       = 10            # final-value run, reference and output phases
 FRAME_STEP    = 20e-6         # s, largest time step of the frame wait
 READ_STEP     = 10e-9         # s, largest time step while a row is read
 PHASES        = ("signal", "reference", "output")
+
+
+def photocurrents(order):
+    """Photocurrent of each pixel, slot 0 read first."""
+    if order not in ORDERS:
+        raise ValueError(f"unknown photocurrent order {order!r}")
+    return PHOTOCURRENTS if order == "ascending" else PHOTOCURRENTS[::-1]
+
+
+def slot_of(order, decade):
+    """Slot, and pixel, that carries the given decade of photocurrent."""
+    return photocurrents(order).index(PHOTOCURRENTS[decade])
 
 
 # ----------------------------------------------------------------------------
@@ -52,8 +67,14 @@ class Timing:
     def row(self, passage):
         return sum(self.lengths(passage))
 
+    @property
+    def start(self):
+        """First measured row of the first pass, after the lead-in read."""
+        return IDLE + self.row(1)
+
     def row_start(self, passage, row):
-        return START + (passage - 1) * self.frame + row * self.row(passage)
+        """Start of a slot; slot -1 is the sixth row's lead-in read."""
+        return self.start + (passage - 1) * self.frame + row * self.row(passage)
 
     def phases(self, passage, rows=topology.PIXELS_PER_COLUMN):
         signal, reference, _ = self.lengths(passage)
@@ -108,26 +129,39 @@ def level(high):
     return "{vdd}" if high else "0"
 
 
-def reads(rows=topology.PIXELS_PER_COLUMN):
+def reads(rows=topology.PIXELS_PER_COLUMN, lead_in=True):
     """Read slots in time order, as (passage, slot, pixel).
 
-    The second pass opens with a read of the last pixel in slot -1, so that the
-    column and OUT come to the first row from a read, as in operation, and not
-    from the idle frame wait."""
-    order = [(1, slot, slot) for slot in range(rows)]
-    order.append((2, -1, rows - 1))
-    order += [(2, slot, slot) for slot in range(rows)]
+    Each pass opens with a read of the sixth row in slot -1, so that COL and
+    OUT come to the first measured row from a read, as in a 480-row column."""
+    order = []
+    for passage in (1, 2):
+        if lead_in:
+            order.append((passage, -1, HOLD_ROW))
+        order += [(passage, slot, slot) for slot in range(rows)]
     return order
 
 
-def waveform(window, pixels, active):
-    """PWL points of a control that is active while the given pixels are read."""
+def spans(window, pixels, lead_in=True):
+    """Active windows of a control as (on, off) edges, each (passage, slot, offset)."""
+    return [((passage, slot, window[0]), (passage, slot, window[1]))
+            for passage, slot, pixel in reads(lead_in=lead_in) if pixel in pixels]
+
+
+def held_spans():
+    """The sixth row's select, held from the end of the first pass through
+    the frame wait to the end of its read before the second pass."""
+    select = WINDOWS["select"]
+    lead, _ = spans(select, [HOLD_ROW])
+    return [lead, ((1, topology.PIXELS_PER_COLUMN, "0"), (2, -1, select[1]))]
+
+
+def waveform(windows, active):
+    """PWL points of a control, active inside the given windows."""
     idle = not active
     points = [f"0 {level(idle)}"]
-    for passage, slot, pixel in reads():
-        if pixel not in pixels:
-            continue
-        for offset, now in zip(window, (active, idle)):
+    for edges in windows:
+        for (passage, slot, offset), now in zip(edges, (active, idle)):
             points.append(f"{edge_time(passage, slot, offset)} {level(not now)}")
             points.append(f"{edge_time(passage, slot, offset, EDGE)} {level(now)}")
     return points
@@ -140,21 +174,28 @@ def source(name, node, points, dc):
     return "\n".join(lines)
 
 
-def control_sources():
-    rows = range(topology.PIXELS_PER_COLUMN)
+def row_sources(row, select, mode, selected=None):
+    """RS, RSB, MODE and MODEB of a row; selected names its operating-point switch."""
+    high, low = (f"{{vdd*{selected}}}", f"{{vdd*(1-{selected})}}") if selected else ("0", "{vdd}")
+    return [source(f"rs{row}", f"RS{row}", waveform(select, True), high),
+            source(f"rsb{row}", f"RSB{row}", waveform(select, False), low),
+            source(f"mode{row}", f"MODE{row}", waveform(mode, False), "{vdd}"),
+            source(f"modeb{row}", f"MODEB{row}", waveform(mode, True), "0")]
+
+
+def control_sources(lead_in=True):
+    rows = list(range(topology.PIXELS_PER_COLUMN))
     lines = []
     for row in rows:
-        select = WINDOWS["select"]
-        lines.append(source(f"rs{row}", f"RS{row}", waveform(select, [row], True),
-                            f"{{vdd*sel{row}}}"))
-        lines.append(source(f"rsb{row}", f"RSB{row}", waveform(select, [row], False),
-                            f"{{vdd*(1-sel{row})}}"))
-        lines.append(source(f"mode{row}", f"MODE{row}", waveform(WINDOWS["mode"], [row], False),
-                            "{vdd}"))
-        lines.append(source(f"modeb{row}", f"MODEB{row}", waveform(WINDOWS["mode"], [row], True),
-                            "0"))
-    lines.append(source("clamp_gate", "CLAMP", waveform(WINDOWS["clamp"], rows, True), "0"))
-    lines.append(source("select_gate", "SEL", waveform(WINDOWS["output"], rows, True), "0"))
+        lines += row_sources(row, spans(WINDOWS["select"], [row], lead_in),
+                             spans(WINDOWS["mode"], [row], lead_in), f"sel{row}")
+    everyone = rows + [HOLD_ROW]
+    if lead_in:
+        lines += row_sources(HOLD_ROW, held_spans(), spans(WINDOWS["mode"], [HOLD_ROW]))
+    lines.append(source("clamp_gate", "CLAMP",
+                        waveform(spans(WINDOWS["clamp"], everyone, lead_in), True), "0"))
+    lines.append(source("select_gate", "SEL",
+                        waveform(spans(WINDOWS["output"], everyone, lead_in), True), "0"))
     return lines
 
 
@@ -162,25 +203,20 @@ def control_sources():
 # Deck
 # ----------------------------------------------------------------------------
 
-TITLE = "* readout  Five rows read twice, one frame apart"
+TITLE = "* readout  Five rows read twice, one frame apart, in both orders"
 
 
 def seconds(value):
     return f"{value:.6g}"
 
 
-def photocurrent_sources():
-    lines = []
-    for row, current in enumerate(PHOTOCURRENTS):
-        lines.append(f"Iph{row} PDW{row} PDD{row} dc {{iph{row}}} "
-                     f"trnoise({{shot*sqrt(q*iph{row}/tnoise)}} {{shot*tnoise}} 0 0)")
-    return lines
+def photocurrent_sources(lead_in=True):
+    rows = list(range(topology.PIXELS_PER_COLUMN)) + ([HOLD_ROW] if lead_in else [])
+    return [f"Iph{row} PDW{row} PDD{row} dc {{iph{row}}} "
+            f"trnoise({{shot*sqrt(q*iph{row}/tnoise)}} {{shot*tnoise}} 0 0)" for row in rows]
 
 
-def instance():
-    nets = {"VSS": "0"}
-    ports = [nets.get(port, port) for port in topology.pixel_column_ports()]
-    words = ["Xdut"] + ports + ["pixel_column"]
+def wrapped(words):
     lines, line = [], ""
     for word in words:
         if len(line) + len(word) > 76:
@@ -191,33 +227,56 @@ def instance():
     return "\n".join(lines)
 
 
-def output_levels(schedule):
-    """OUT at the end of each output phase of the first read."""
-    return [f"meas tran out_level{phase.row} find v(out) at={seconds(phase.end)}"
-            for phase in schedule.phases(1) if phase.name == "output"]
+def instance():
+    nets = {"VSS": "0"}
+    ports = [nets.get(port, port) for port in topology.pixel_column_ports()]
+    return wrapped(["Xdut"] + ports + ["pixel_column"])
 
 
-def measures(schedule):
-    lines = output_levels(schedule)
-    last = schedule.row_start(1, topology.PIXELS_PER_COLUMN - 1)
-    lines.append(f"meas tran supply_mean avg i(vsupply) from={seconds(last)} "
-                 f"to={seconds(last + schedule.row(1))}")
+def held_row():
+    """The sixth row on COL, with its own REF and one reference segment."""
+    nets = {"VSS": "0", "VBREF": "IREF", "COL": "COL", "VPD": "VPD", "VDD": "VDD"}
+    ports = [nets.get(port, f"{port}{HOLD_ROW}") for port in topology.PIXEL_PORTS]
+    return wrapped([f"Xrow{HOLD_ROW}"] + ports + ["log_pixel"])
+
+
+def output_levels(schedule, order="ascending"):
+    """OUT at the end of each output phase of the first read, by decade."""
+    ends = {phase.row: phase.end for phase in schedule.phases(1) if phase.name == "output"}
+    return [f"meas tran out_level{decade} find v(out) at={seconds(ends[slot_of(order, decade)])}"
+            for decade in range(len(PHOTOCURRENTS))]
+
+
+def alter_order(order):
+    return [f"alterparam iph{row}={current:g}"
+            for row, current in enumerate(photocurrents(order))]
+
+
+def measures(schedule, order):
+    lines = output_levels(schedule, order)
+    brightest = schedule.row_start(1, slot_of(order, len(PHOTOCURRENTS) - 1))
+    lines.append(f"meas tran supply_mean avg i(vsupply) from={seconds(brightest)} "
+                 f"to={seconds(brightest + schedule.row(1))}")
     return lines
 
 
-def control(nominal, stretched):
+def order_file(name, order):
+    return f"readout_{name}_{order}.txt"
+
+
+def order_control(nominal, stretched, order):
     rows = topology.PIXELS_PER_COLUMN
     lead = nominal.phase / 5
     _, reference, output = stretched.lengths(2)
-    lines = [".control",
-             "set wr_singlescale",
-             "set wr_vecnames",
-             "option numdgt=8",
-             "",
-             "* First read with shot noise",
+    lines = [f"* {order.capitalize()} order of photocurrent",
+             *alter_order(order),
+             "alterparam shot=1",
+             f"alterparam tref2={seconds(nominal.phase)}",
+             f"alterparam tout2={seconds(nominal.phase)}",
+             "reset",
              f"tran {READ_STEP:g} {seconds(nominal.end(1))} 0 {READ_STEP:g}"]
-    lines += measures(nominal)
-    lines += [f"let swing_mv = 1e3*abs(out_level0-out_level{rows - 1})",
+    lines += measures(nominal, order)
+    lines += ["let swing_mv = 1e3*abs(out_level0-out_level4)",
               "let column_current_ua = -1e6*supply_mean",
               "print swing_mv column_current_ua",
               "",
@@ -226,7 +285,7 @@ def control(nominal, stretched):
               "reset",
               f"tran {READ_STEP:g} {seconds(nominal.end(2))} "
               f"{seconds(nominal.row_start(2, -1) - lead)} {FRAME_STEP:g}",
-              "wrdata readout_second.txt v(col) v(out)",
+              f"wrdata {order_file('second', order)} v(col) v(out)",
               "",
               "* Second read with long reference and output phases, for the final values of OUT",
               f"alterparam tref2={seconds(reference)}",
@@ -234,7 +293,7 @@ def control(nominal, stretched):
               "reset",
               f"tran {READ_STEP:g} {seconds(stretched.end(2))} "
               f"{seconds(stretched.row_start(2, -1) - lead)} {FRAME_STEP:g}",
-              "wrdata readout_long.txt v(out)",
+              f"wrdata {order_file('long', order)} v(out)",
               "",
               "* Column operating point with each row selected and MODE high"]
     for row in range(rows):
@@ -244,24 +303,50 @@ def control(nominal, stretched):
                   "reset",
                   "op",
                   f"let col_final{row} = v(col)",
-                  f"print col_final{row} {'>' if row == 0 else '>>'} readout_final.txt"]
+                  f"print col_final{row} {'>' if row == 0 else '>>'} {order_file('final', order)}"]
+    lines.append(f"alterparam sel{rows - 1}=0")
+    return lines
+
+
+# Tightening this tenfold moved settle_us by less than 5 % at tt and fs
+READOUT_RELTOL = 1e-4
+
+
+def tolerance(reltol):
+    """Solver tolerance as a deck line, since reset drops one set by option."""
+    return ["* Solver tolerance", f".options reltol={reltol:g}", ""]
+
+
+def control(nominal, stretched):
+    lines = [".control",
+             "set wr_singlescale",
+             "set wr_vecnames",
+             "option numdgt=8"]
+    for order in ORDERS:
+        lines += [""] + order_control(nominal, stretched, order)
     lines.append(".endc")
     return lines
 
 
-def preamble(design, result, title, header="", shot=1):
-    """Title, parameters, sources and the pixel_column instance of a bench."""
+def preamble(design, result, title, header="", shot=1, lead_in=True):
+    """Title, parameters, sources and the pixel_column instance of a bench.
+
+    With lead_in, the sixth row sits on COL and opens each pass."""
     nominal = timing(design)
     signal, reference, output = nominal.lengths(1)
     rows = topology.PIXELS_PER_COLUMN
     biases = result.biases
+    currents = [f"iph{row}={current:g}" for row, current in enumerate(PHOTOCURRENTS)]
+    if lead_in:
+        currents.append(f"iph{HOLD_ROW}={HOLD_CURRENT:g}")
     parameters = [
         ".param vdd=1.8",
         f".param shot={shot} q={CHARGE:.10g} tnoise={NOISE_STEP:g}",
-        ".param " + " ".join(f"iph{row}={current:g}" for row, current in enumerate(PHOTOCURRENTS)),
+        ".param " + " ".join(currents),
         f".param ibias={biases['ibias_a']:.6g} iref={biases['iref_a']:.6g} "
         f"vclamp={biases['vclamp_v']:.4f}",
-        f".param start={START:g} frame={seconds(nominal.frame)}",
+        f".param start={seconds(nominal.start if lead_in else IDLE)} "
+        f"frame={seconds(nominal.frame)}",
         f".param tsig={seconds(signal)} tref1={seconds(reference)} tout1={seconds(output)}",
         f".param tref2={seconds(reference)} tout2={seconds(output)}",
         ".param rowt1={tsig+tref1+tout1} rowt2={tsig+tref2+tout2}",
@@ -282,19 +367,20 @@ def preamble(design, result, title, header="", shot=1):
         "Vclamp  VCLAMP 0 {vclamp}",
         "",
         "* Photocurrents with shot noise",
-        *photocurrent_sources(),
+        *photocurrent_sources(lead_in),
         "",
         "* Row controls",
-        *control_sources(),
+        *control_sources(lead_in),
         "",
         "* Rest of the column and the next stage",
         f"Ccol COL 0 {design.targets['column_load_cap']:g}",
         f"Cout OUT 0 {design.targets['output_load_cap']:g}",
         "",
         instance(),
-        "",
     ]
-    return text
+    if lead_in:
+        text += ["", "* Sixth row, standing for the rest of the column", held_row()]
+    return text + [""]
 
 
 def run_header(folder, result, corner):
@@ -309,6 +395,7 @@ def run_header(folder, result, corner):
 def deck(design, result, header=""):
     title = (TITLE, "* readout.sp  Readout testbench of pixel_column")
     text = preamble(design, result, title, header)
+    text += tolerance(READOUT_RELTOL)
     text += [*control(timing(design), timing(design, STRETCH)), ".end"]
     return "\n".join(text) + "\n"
 
@@ -317,21 +404,20 @@ def deck(design, result, header=""):
 # Slope bench
 # ----------------------------------------------------------------------------
 
-SLOPE_TITLE  = "* slope  Five rows read once without shot noise, for the decade slopes"
+SLOPE_TITLE  = "* slope  Five rows read once without shot noise, in both orders"
 SLOPE_RELTOL = 1e-5
 
 
 def slope_control(nominal):
-    rows = topology.PIXELS_PER_COLUMN
-    # The darkest decade at ff_hot spans about 10 mV on OUT, so the solver
-    # tolerance is tightened where it would move that step by a few percent
     lines = [".control",
-             "option numdgt=8",
-             f"option reltol={SLOPE_RELTOL:g}",
-             f"tran {READ_STEP:g} {seconds(nominal.end(1))} 0 {READ_STEP:g}"]
-    lines += output_levels(nominal)
-    for row in range(rows):
-        lines.append(f"print out_level{row} {'>' if row == 0 else '>>'} {slope.LEVELS}")
+             "option numdgt=8"]
+    for order in ORDERS:
+        lines += ["", f"* {order.capitalize()} order of photocurrent", *alter_order(order),
+                  "reset", f"tran {READ_STEP:g} {seconds(nominal.end(1))} 0 {READ_STEP:g}"]
+        lines += output_levels(nominal, order)
+        for decade in range(len(PHOTOCURRENTS)):
+            lines.append(f"print out_level{decade} {'>' if decade == 0 else '>>'} "
+                         f"{slope.levels_file(order)}")
     lines.append(".endc")
     return lines
 
@@ -339,5 +425,8 @@ def slope_control(nominal):
 def slope_deck(design, result, header=""):
     title = (SLOPE_TITLE, "* slope.sp  Log slope testbench of pixel_column")
     text = preamble(design, result, title, header, shot=0)
+    # The darkest decade at ff_hot spans about 10 mV on OUT, so the solver
+    # tolerance is tightened where it would move that step by a few percent
+    text += tolerance(SLOPE_RELTOL)
     text += [*slope_control(timing(design)), ".end"]
     return "\n".join(text) + "\n"

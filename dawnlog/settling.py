@@ -9,12 +9,9 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from . import design as design_module
-from . import readout
+from . import readout, runlog
 
 TOLERANCE = 1e-3                # V, settled band around the final value
-WAVEFORMS = "readout_second.txt"
-LONG      = "readout_long.txt"
-FINALS    = "readout_final.txt"
 
 
 class SettlingError(Exception):
@@ -137,13 +134,13 @@ def settle_time(times, values, start, end, final, tolerance=TOLERANCE):
     return time0 + share * (time1 - time0) - start, True
 
 
-def settle(folder, schedule, stretched):
-    """Every phase of the second read, each against its own final value."""
+def settle(folder, schedule, stretched, order="ascending"):
+    """Every phase of the second read in one order, each against its own final value."""
     folder = Path(folder)
-    waves = read_table(folder / WAVEFORMS, ("time", "v(col)", "v(out)"))
-    long = read_table(folder / LONG, ("time", "v(out)"))
+    waves = read_table(folder / readout.order_file("second", order), ("time", "v(col)", "v(out)"))
+    long = read_table(folder / readout.order_file("long", order), ("time", "v(out)"))
     rows = max(phase.row for phase in schedule.phases(2)) + 1
-    finals = read_finals(folder / FINALS, rows)
+    finals = read_finals(folder / readout.order_file("final", order), rows)
     results = []
     for phase, long_phase in zip(schedule.phases(2), stretched.phases(2)):
         values = waves[f"v({phase.node})"]
@@ -181,19 +178,24 @@ def main(argv=None):
     try:
         if not folder:
             raise SettlingError("no run folder given and SIGNOFF_DIR is not set")
+        runlog.check(folder)
         design = design_module.load(argv[0])
-        results = settle(folder, readout.timing(design), readout.timing(design, readout.STRETCH))
-    except (SettlingError, design_module.DesignError) as error:
+        nominal, stretched = readout.timing(design), readout.timing(design, readout.STRETCH)
+        results = {order: settle(folder, nominal, stretched, order) for order in readout.ORDERS}
+    except (SettlingError, runlog.RunLogError, design_module.DesignError) as error:
         print(f"settling: {error}", file=sys.stderr)
         return 1
-    for result in results:
-        phase = result.phase
-        state = "" if result.settled else "  not settled"
-        print(f"* row {phase.row} {phase.name:<9} {phase.node} {result.time * 1e6:7.3f} us  "
-              f"final {result.final:.5f} V  error at end {result.error * 1e3:+.3f} mV{state}")
-    worst = slowest(results)
-    print(f"* slowest: row {worst.phase.row} {worst.phase.name}")
-    print(f"settle_us = {worst.time * 1e6:.4f}")
+    worst = {order: slowest(found) for order, found in results.items()}
+    for order, found in results.items():
+        for result in found:
+            phase = result.phase
+            state = "" if result.settled else "  not settled"
+            print(f"* {order:<10} row {phase.row} {phase.name:<9} {phase.node} "
+                  f"{result.time * 1e6:7.3f} us  final {result.final:.5f} V  "
+                  f"error at end {result.error * 1e3:+.3f} mV{state}")
+        print(f"* slowest in {order} order: row {worst[order].phase.row} {worst[order].phase.name}")
+    chosen = slowest([worst[order] for order in readout.ORDERS])
+    print(f"settle_us = {chosen.time * 1e6:.4f}")
     return 0
 
 

@@ -8,10 +8,16 @@ import sys
 import tomllib
 from pathlib import Path
 
+from . import runlog
+
 DECADES   = 4
-LEVELS    = "slope_levels.txt"
+ORDERS    = ("ascending", "descending")
 LEVEL_KEY = "out_level"
 NAMES     = ("10 pA to 100 pA", "100 pA to 1 nA", "1 nA to 10 nA", "10 nA to 100 nA")
+
+
+def levels_file(order):
+    return f"slope_levels_{order}.txt"
 
 
 class SlopeError(Exception):
@@ -119,21 +125,32 @@ def main(argv=None):
             raise SlopeError("no run folder given and SIGNOFF_DIR is not set")
         if not corner:
             raise SlopeError("SIGNOFF_CORNER is not set")
+        check_run(Path(folder))
         predicted = read_prediction(argv[0], corner)
-        simulated = decade_slopes(read_levels(Path(folder) / LEVELS))
+        simulated = {order: decade_slopes(read_levels(Path(folder) / levels_file(order)))
+                     for order in ORDERS}
     except SlopeError as error:
         print(f"slope: {error}", file=sys.stderr)
         return 1
-    misses = errors(predicted, simulated)
-    for index, (pred, sim, miss) in enumerate(zip(predicted, simulated, misses)):
-        print(f"* decade {index + 1} {NAMES[index]:<16} predicted {pred:7.2f} mV  "
-              f"ngspice {sim:7.2f} mV  error {miss:6.2f} %")
-    chosen = worst(misses)
-    print(f"* worst: decade {chosen + 1} at {corner}")
-    for index, sim in enumerate(simulated):
+    misses = {order: errors(predicted, slopes) for order, slopes in simulated.items()}
+    for order in ORDERS:
+        for index, (pred, sim, miss) in enumerate(zip(predicted, simulated[order], misses[order])):
+            print(f"* {order:<10} decade {index + 1} {NAMES[index]:<16} predicted {pred:7.2f} mV  "
+                  f"ngspice {sim:7.2f} mV  error {miss:6.2f} %")
+    worst_order = ORDERS[worst([max(misses[order]) for order in ORDERS])]
+    chosen = worst(misses[worst_order])
+    print(f"* worst: decade {chosen + 1} in {worst_order} order at {corner}")
+    for index, sim in enumerate(simulated[worst_order]):
         print(f"slope_decade{index + 1}_mv = {sim:.4f}")
-    print(f"slope_error_pct = {misses[chosen]:.4f}")
+    print(f"slope_error_pct = {misses[worst_order][chosen]:.4f}")
     return 0
+
+
+def check_run(folder):
+    try:
+        runlog.check(folder)
+    except runlog.RunLogError as error:
+        raise SlopeError(str(error)) from None
 
 
 if __name__ == "__main__":

@@ -12,11 +12,12 @@ import numpy as np
 
 from dawnlog import design, ekv, kit, models, pixel
 
-ROOT   = Path(__file__).resolve().parents[1]
-CASES  = ROOT / "tests" / "cases"
-TABLE  = ROOT / "dawnlog" / "data" / "devices.toml"
-DESIGN = ROOT / "designs" / "logpixel.toml"
-LIMITS = ROOT / "signoff" / "logpixel.limits.toml"
+ROOT     = Path(__file__).resolve().parents[1]
+CASES    = ROOT / "tests" / "cases"
+FIXTURES = ROOT / "tests" / "fixtures"
+TABLE    = ROOT / "dawnlog" / "data" / "devices.toml"
+DESIGN   = ROOT / "designs" / "logpixel.toml"
+LIMITS   = ROOT / "signoff" / "logpixel.limits.toml"
 
 
 @pytest.fixture(scope="session")

@@ -85,7 +85,7 @@ def test_plan_takes_the_fastest_and_the_slowest_corner(order):
     assert entry.step == noise.round_down(math.pi * 5e-6 / noise.BANDWIDTH)
     assert entry.window == noise.round_up(noise.WINDOW * 10.1e-6)
     assert entry.settle == noise.round_up(noise.SETTLE * 10.1e-6)
-    assert entry.start == pytest.approx(readout.START + entry.settle)
+    assert entry.start == pytest.approx(readout.IDLE + entry.settle)
 
 
 def test_plan_without_time_constants_fails():
@@ -117,7 +117,7 @@ def test_title_line_first(deck):
 def test_deck_is_the_bench_preamble_and_its_own_control(block, deck):
     loaded, _, result = block
     title = tuple(deck.splitlines()[:3:2])
-    preamble = "\n".join(readout.preamble(loaded, result, title)) + "\n"
+    preamble = "\n".join(readout.preamble(loaded, result, title, lead_in=False)) + "\n"
     assert deck.startswith(preamble)
     assert deck[len(preamble):].startswith(f"* Solver tolerance\n.options reltol={noise.RELTOL:g}\n\n"
                                            ".control\n")

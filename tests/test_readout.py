@@ -8,7 +8,7 @@ import re
 import numpy as np
 import pytest
 
-from dawnlog import design, kit, readout, topology
+from dawnlog import design, kit, readout, slope, topology
 from dawnlog.kit import CHARGE, run_ngspice
 
 from conftest import write_design
@@ -125,13 +125,74 @@ def test_title_line_first(deck):
     assert deck.splitlines()[0].startswith("*")
 
 
+def falling_edges(points):
+    return [t0 for (t0, v0), (t1, v1) in zip(points, points[1:]) if v1 < v0]
+
+
 def test_select_edges_follow_schedule(deck, loaded):
     schedule = readout.timing(loaded)
-    edges = rising_edges(pwl_points(deck, "rs0"))
-    assert edges == pytest.approx([schedule.row_start(1, 0), schedule.row_start(2, 0)])
-    last = rising_edges(pwl_points(deck, "rs4"))
-    assert last == pytest.approx([schedule.row_start(1, 4), schedule.row_start(2, -1),
-                                  schedule.row_start(2, 4)])
+    for row in range(topology.PIXELS_PER_COLUMN):
+        edges = rising_edges(pwl_points(deck, f"rs{row}"))
+        assert edges == pytest.approx([schedule.row_start(1, row), schedule.row_start(2, row)])
+
+
+def test_sixth_row_opens_each_pass_and_holds_the_frame(deck, loaded):
+    schedule = readout.timing(loaded)
+    rows = topology.PIXELS_PER_COLUMN
+    points = pwl_points(deck, f"rs{readout.HOLD_ROW}")
+    assert rising_edges(points) == pytest.approx([schedule.row_start(1, -1),
+                                                  schedule.row_start(1, rows)])
+    assert falling_edges(points) == pytest.approx(
+        [schedule.row_start(1, 0) - readout.ROW_END, schedule.row_start(2, 0) - readout.ROW_END])
+    mode = pwl_points(deck, f"mode{readout.HOLD_ROW}")
+    assert falling_edges(mode) == pytest.approx(
+        [schedule.row_start(pass_, -1) + schedule.phase + readout.MODE_DELAY for pass_ in (1, 2)])
+
+
+def test_no_measured_pixel_read_outside_its_passes(deck, loaded):
+    schedule = readout.timing(loaded)
+    for row in range(topology.PIXELS_PER_COLUMN):
+        edges = rising_edges(pwl_points(deck, f"rs{row}"))
+        assert len(edges) == 2
+        assert edges[1] - edges[0] == pytest.approx(schedule.frame)
+
+
+def test_sixth_row_on_column_with_own_reference(deck):
+    line = [line for line in deck.splitlines() if line.startswith(f"Xrow{readout.HOLD_ROW} ")]
+    assert len(line) == 1
+    words = line[0].split()
+    nets = dict(zip(topology.PIXEL_PORTS, words[1:-1]))
+    assert words[-1] == "log_pixel"
+    assert nets["COL"] == "COL" and nets["VBREF"] == "IREF"
+    assert nets["REF"] == f"REF{readout.HOLD_ROW}"
+    assert parameters(deck)[f"iph{readout.HOLD_ROW}"] == pytest.approx(1e-9)
+
+
+@pytest.mark.parametrize("order, expected", [
+    ("ascending",  [10e-12, 100e-12, 1e-9, 10e-9, 100e-9]),
+    ("descending", [100e-9, 10e-9, 1e-9, 100e-12, 10e-12]),
+])
+def test_both_orders_altered_in_turn(deck, order, expected):
+    control = deck[deck.index(".control"):]
+    section = control.split(f"* {order.capitalize()} order of photocurrent", 1)[1]
+    values = [float(value) for value in re.findall(r"alterparam iph\d=(\S+)", section)[:5]]
+    assert values == pytest.approx(expected)
+
+
+@pytest.mark.parametrize("order", readout.ORDERS)
+def test_levels_taken_by_decade_in_each_order(loaded, order):
+    schedule = readout.timing(loaded)
+    ends = {phase.row: phase.end for phase in schedule.phases(1) if phase.name == "output"}
+    lines = readout.output_levels(schedule, order)
+    for decade, line in enumerate(lines):
+        slot = decade if order == "ascending" else 4 - decade
+        assert line.startswith(f"meas tran out_level{decade} ")
+        assert float(line.split("at=")[1]) == pytest.approx(ends[slot])
+
+
+def test_unknown_order_fails():
+    with pytest.raises(ValueError, match="unknown photocurrent order"):
+        readout.photocurrents("sideways")
 
 
 def test_output_edges_follow_schedule(deck, loaded):
@@ -166,8 +227,31 @@ def test_instance_ports_in_order(deck):
     assert words[start + 1:end] == ports
 
 
-def test_frame_wait_runs_without_shot_noise(deck):
+@pytest.mark.parametrize("order", readout.ORDERS)
+def test_frame_wait_runs_without_shot_noise(deck, order):
     control = deck[deck.index(".control"):]
-    first, rest = control.split("alterparam shot=0", 1)
+    section = control.split(f"* {order.capitalize()} order of photocurrent", 1)[1]
+    section = section.split(" order of photocurrent", 1)[0]
+    first, rest = section.split("alterparam shot=0", 1)
     assert first.count("\ntran ") == 1
     assert rest.count("\ntran ") == 2
+
+
+# ----------------------------------------------------------------------------
+# Slope testbench
+# ----------------------------------------------------------------------------
+
+def test_slope_deck_writes_each_order_by_decade(loaded, sized):
+    deck = readout.slope_deck(loaded, sized())
+    assert f"Xrow{readout.HOLD_ROW} " in deck
+    assert re.search(r"^\.options reltol=1e-05$", deck, re.M)
+    for order in readout.ORDERS:
+        written = re.findall(rf"^print out_level(\d) >>? {slope.levels_file(order)}$", deck, re.M)
+        assert written == ["0", "1", "2", "3", "4"]
+
+
+def test_tolerance_survives_reset(deck):
+    # An 'option' line in the control section is dropped by reset
+    control = deck[deck.index(".control"):]
+    assert "reltol" not in control
+    assert re.search(rf"^\.options reltol={readout.READOUT_RELTOL:g}$", deck, re.M)

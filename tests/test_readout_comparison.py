@@ -26,11 +26,15 @@ def with_control(deck, lines):
     return body + ".control\n" + "\n".join(lines) + "\n.endc\n.end\n"
 
 
+ORDER = "ascending"
+
+
 def with_probes(deck):
-    """The bench, also writing LOG of pixel 0 over the second read and its level."""
-    deck = deck.replace("wrdata readout_second.txt v(col) v(out)",
-                        "wrdata readout_second.txt v(col) v(out)\n"
-                        "wrdata readout_log.txt v(xdut.xpixel0.log)")
+    """The bench in ascending order only, also writing LOG of pixel 0 over the
+    second read and its level."""
+    deck = deck[:deck.index("* Descending order of photocurrent")] + ".endc\n.end\n"
+    second = f"wrdata {readout.order_file('second', ORDER)} v(col) v(out)"
+    deck = deck.replace(second, second + "\nwrdata readout_log.txt v(xdut.xpixel0.log)")
     return deck.replace("let col_final0 = v(col)",
                         "let col_final0 = v(xdut.xpixel0.log)\n"
                         "echo log_level0 = $&col_final0\n"
@@ -49,8 +53,9 @@ def run_bench(tmp_path, name, result, loaded, corner):
 def second_read_errors(folder, loaded):
     """COL minus its operating point 2 us after each select edge of the second read."""
     schedule = readout.timing(loaded)
-    waves = settling.read_table(folder / settling.WAVEFORMS, ("time", "v(col)", "v(out)"))
-    finals = settling.read_finals(folder / settling.FINALS, 5)
+    waves = settling.read_table(folder / readout.order_file("second", ORDER),
+                                ("time", "v(col)", "v(out)"))
+    finals = settling.read_finals(folder / readout.order_file("final", ORDER), 5)
     errors = []
     for phase in schedule.phases(2):
         if phase.name == "signal":

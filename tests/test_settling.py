@@ -4,13 +4,14 @@
 
 import math
 import re
+import shutil
 
 import pytest
 
-from dawnlog import design, readout, settling
+from dawnlog import design, readout, runlog, settling
 from dawnlog.settling import SettlingError
 
-from conftest import write_design
+from conftest import FIXTURES, write_design
 
 TAU  = 0.2e-6
 STEP = 5e-9
@@ -113,8 +114,12 @@ def schedules(tmp_path):
     return readout.timing(loaded), readout.timing(loaded, readout.STRETCH)
 
 
-def write_run(folder, schedule, stretched, offset=0.01, finals=None):
-    """A settled second read: COL and OUT step to their levels in every phase."""
+CLEAN_LOG = "Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n"
+
+
+def write_run(folder, schedule, stretched, offset=0.01, finals=None, order="ascending",
+              log=CLEAN_LOG):
+    """A settled second read in one order: COL and OUT step to their levels in every phase."""
     rows = []
     times = []
     time = schedule.row_start(2, -1)
@@ -135,7 +140,8 @@ def write_run(folder, schedule, stretched, offset=0.01, finals=None):
 
     for time in times:
         rows.append(f"{time:.9e} {level(time, phases, 'col'):.9e} {level(time, phases, 'out'):.9e}")
-    (folder / settling.WAVEFORMS).write_text(" time v(col) v(out)\n" + "\n".join(rows) + "\n")
+    (folder / readout.order_file("second", order)).write_text(
+        " time v(col) v(out)\n" + "\n".join(rows) + "\n")
 
     long_phases = stretched.phases(2)
     long_times = [stretched.row_start(2, -1) + 10e-9 * step
@@ -147,25 +153,45 @@ def write_run(folder, schedule, stretched, offset=0.01, finals=None):
             if phase.start + 50e-9 < time and phase.node == "out":
                 value = levels[index]
         long_rows.append(f"{time:.9e} {value:.9e}")
-    (folder / settling.LONG).write_text(" time v(out)\n" + "\n".join(long_rows) + "\n")
+    (folder / readout.order_file("long", order)).write_text(
+        " time v(out)\n" + "\n".join(long_rows) + "\n")
 
     finals = finals or [levels[3 * row] for row in range(5)]
-    (folder / settling.FINALS).write_text(
+    (folder / readout.order_file("final", order)).write_text(
         "".join(f"col_final{row} = {value:.8e}\n" for row, value in enumerate(finals)))
+    (folder / runlog.LOG).write_text(log)
+
+
+def write_runs(folder, schedule, stretched, offsets=(0.01, 0.01)):
+    for order, offset in zip(readout.ORDERS, offsets):
+        write_run(folder, schedule, stretched, offset, order=order)
+
+
+def settle_figure(out):
+    line = [line for line in out.splitlines() if line.startswith("settle_us")]
+    assert len(line) == 1
+    return float(line[0].split("=")[1])
 
 
 def test_post_reads_a_run(tmp_path, capsys):
     schedule, stretched = schedules(tmp_path)
-    write_run(tmp_path, schedule, stretched)
+    write_runs(tmp_path, schedule, stretched)
     path = write_design(tmp_path)
     assert settling.main([str(path), str(tmp_path)]) == 0
-    line = [line for line in capsys.readouterr().out.splitlines() if line.startswith("settle_us")]
-    assert float(line[0].split("=")[1]) == pytest.approx(time_for(0.01) * 1e6, rel=0.02)
+    assert settle_figure(capsys.readouterr().out) == pytest.approx(time_for(0.01) * 1e6, rel=0.02)
+
+
+@pytest.mark.parametrize("offsets", [(0.01, 0.2), (0.2, 0.01)])
+def test_post_takes_worse_order(tmp_path, capsys, offsets):
+    schedule, stretched = schedules(tmp_path)
+    write_runs(tmp_path, schedule, stretched, offsets)
+    assert settling.main([str(write_design(tmp_path)), str(tmp_path)]) == 0
+    assert settle_figure(capsys.readouterr().out) == pytest.approx(time_for(0.2) * 1e6, rel=0.02)
 
 
 def test_post_takes_folder_from_signoff(tmp_path, capsys, monkeypatch):
     schedule, stretched = schedules(tmp_path)
-    write_run(tmp_path, schedule, stretched)
+    write_runs(tmp_path, schedule, stretched)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert settling.main([str(write_design(tmp_path))]) == 0
 
@@ -176,38 +202,73 @@ def test_post_without_folder_fails(tmp_path, monkeypatch, capsys):
     assert "SIGNOFF_DIR" in capsys.readouterr().err
 
 
-@pytest.mark.parametrize("name", [settling.WAVEFORMS, settling.LONG, settling.FINALS])
+@pytest.mark.parametrize("order", readout.ORDERS)
+def test_missing_order_fails(tmp_path, capsys, order):
+    schedule, stretched = schedules(tmp_path)
+    write_runs(tmp_path, schedule, stretched)
+    for name in ("second", "long", "final"):
+        (tmp_path / readout.order_file(name, order)).unlink()
+    assert settling.main([str(write_design(tmp_path)), str(tmp_path)]) == 1
+    assert order in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("name", ["second", "long", "final"])
 def test_missing_file_fails(tmp_path, capsys, name):
     schedule, stretched = schedules(tmp_path)
-    write_run(tmp_path, schedule, stretched)
-    (tmp_path / name).unlink()
+    write_runs(tmp_path, schedule, stretched)
+    (tmp_path / readout.order_file(name, "descending")).unlink()
     assert settling.main([str(write_design(tmp_path)), str(tmp_path)]) == 1
     assert "missing" in capsys.readouterr().err
 
 
 @pytest.mark.parametrize("name, text, message", [
-    (settling.WAVEFORMS, " time v(col) v(out)\n1e-6 0.5 abc\n2e-6 0.5 0.5\n", "cannot be read"),
-    (settling.WAVEFORMS, " time v(col)\n1e-6 0.5\n2e-6 0.5\n", "no column v\\(out\\)"),
-    (settling.WAVEFORMS, " time v(col) v(out)\n2e-6 0.5 0.5\n1e-6 0.5 0.5\n", "fall"),
-    (settling.WAVEFORMS, "", "empty"),
-    (settling.LONG, " time v(out)\n1e-6 nan\n2e-6 0.5\n", "cannot be read"),
-    (settling.FINALS, "col_final0 = 0.5\n", "no operating point for row 1"),
-    (settling.FINALS, "col_final0 = half\n", "cannot be read"),
-    (settling.FINALS, "something else\n", "cannot be read"),
+    ("second", " time v(col) v(out)\n1e-6 0.5 abc\n2e-6 0.5 0.5\n", "cannot be read"),
+    ("second", " time v(col)\n1e-6 0.5\n2e-6 0.5\n", "no column v\\(out\\)"),
+    ("second", " time v(col) v(out)\n2e-6 0.5 0.5\n1e-6 0.5 0.5\n", "fall"),
+    ("second", "", "empty"),
+    ("long", " time v(out)\n1e-6 nan\n2e-6 0.5\n", "cannot be read"),
+    ("final", "col_final0 = 0.5\n", "no operating point for row 1"),
+    ("final", "col_final0 = half\n", "cannot be read"),
+    ("final", "something else\n", "cannot be read"),
 ])
 def test_garbled_file_fails(tmp_path, capsys, name, text, message):
     schedule, stretched = schedules(tmp_path)
-    write_run(tmp_path, schedule, stretched)
-    (tmp_path / name).write_text(text)
+    write_runs(tmp_path, schedule, stretched)
+    (tmp_path / readout.order_file(name, "ascending")).write_text(text)
     assert settling.main([str(write_design(tmp_path)), str(tmp_path)]) == 1
     assert re.search(message, capsys.readouterr().err)
 
 
 def test_unsettled_phase_reports_whole_window(tmp_path, capsys):
     schedule, stretched = schedules(tmp_path)
-    write_run(tmp_path, schedule, stretched, finals=[0.5 + 0.002, 0.65, 0.8, 0.95, 1.1])
+    write_runs(tmp_path, schedule, stretched)
+    write_run(tmp_path, schedule, stretched, finals=[0.5 + 0.002, 0.65, 0.8, 0.95, 1.1],
+              order="descending")
     assert settling.main([str(write_design(tmp_path)), str(tmp_path)]) == 0
     out = capsys.readouterr().out
     assert "not settled" in out
-    value = float([line for line in out.splitlines() if line.startswith("settle_us")][0].split("=")[1])
-    assert value == pytest.approx(2.5)
+    assert settle_figure(out) == pytest.approx(2.5)
+
+
+# ----------------------------------------------------------------------------
+# Failed operating points in the run's log
+# ----------------------------------------------------------------------------
+
+def test_fallen_back_operating_point_fails(tmp_path, capsys):
+    schedule, stretched = schedules(tmp_path)
+    write_runs(tmp_path, schedule, stretched)
+    shutil.copy(FIXTURES / "readout_op_fallback.txt", tmp_path / runlog.LOG)
+    assert settling.main([str(write_design(tmp_path)), str(tmp_path)]) == 1
+    assert "operating point" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("log", [None, ""])
+def test_missing_or_empty_log_fails(tmp_path, capsys, log):
+    schedule, stretched = schedules(tmp_path)
+    write_runs(tmp_path, schedule, stretched)
+    if log is None:
+        (tmp_path / runlog.LOG).unlink()
+    else:
+        (tmp_path / runlog.LOG).write_text(log)
+    assert settling.main([str(write_design(tmp_path)), str(tmp_path)]) == 1
+    assert runlog.LOG in capsys.readouterr().err

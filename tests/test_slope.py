@@ -4,7 +4,7 @@
 
 import pytest
 
-from dawnlog import slope
+from dawnlog import runlog, slope
 from dawnlog.slope import SlopeError
 
 PREDICTED = [60.0, 70.0, 75.0, 80.0]
@@ -16,18 +16,24 @@ def write_prediction(folder, slopes=PREDICTED, corner="tt"):
     return path
 
 
-def write_levels(folder, slopes, start=1.2):
+LEVELS = slope.levels_file("ascending")
+
+
+def write_levels(folder, slopes, start=1.2, order="ascending"):
     """OUT falling by each decade's slope, in the deck's print format."""
     levels = [start]
     for step in slopes:
         levels.append(levels[-1] - step * 1e-3)
     lines = [f"out_level{row} = {value:.9e}" for row, value in enumerate(levels)]
-    (folder / slope.LEVELS).write_text("\n".join(lines) + "\n")
+    (folder / slope.levels_file(order)).write_text("\n".join(lines) + "\n")
+    (folder / runlog.LOG).write_text("Note: Dynamic gmin stepping completed\n")
 
 
-def run(tmp_path, monkeypatch, capsys, simulated, predicted=PREDICTED, corner="tt"):
+def run(tmp_path, monkeypatch, capsys, simulated, predicted=PREDICTED, corner="tt",
+        descending=None):
     prediction = write_prediction(tmp_path, predicted)
     write_levels(tmp_path, simulated)
+    write_levels(tmp_path, descending or simulated, order="descending")
     monkeypatch.setenv("SIGNOFF_CORNER", corner)
     status = slope.main([str(prediction), str(tmp_path)])
     captured = capsys.readouterr()
@@ -129,14 +135,15 @@ def test_prediction_with_a_bad_slope_fails(tmp_path, text):
 
 def test_missing_levels_file_fails(tmp_path, monkeypatch, capsys):
     prediction = write_prediction(tmp_path)
+    (tmp_path / runlog.LOG).write_text("Note: Dynamic gmin stepping completed\n")
     monkeypatch.setenv("SIGNOFF_CORNER", "tt")
     assert slope.main([str(prediction), str(tmp_path)]) == 1
-    assert "slope_levels.txt is missing" in capsys.readouterr().err
+    assert "slope_levels_ascending.txt is missing" in capsys.readouterr().err
 
 
 def test_levels_with_a_row_missing_fail(tmp_path):
     write_levels(tmp_path, PREDICTED)
-    path = tmp_path / slope.LEVELS
+    path = tmp_path / LEVELS
     path.write_text("\n".join(path.read_text().splitlines()[:-1]) + "\n")
     with pytest.raises(SlopeError, match="no level for row 4"):
         slope.read_levels(path)
@@ -145,7 +152,7 @@ def test_levels_with_a_row_missing_fail(tmp_path):
 @pytest.mark.parametrize("line", ["out_level2 = high", "swing_mv = 3.0", "out_level2 1.0"])
 def test_garbled_levels_fail(tmp_path, line):
     write_levels(tmp_path, PREDICTED)
-    path = tmp_path / slope.LEVELS
+    path = tmp_path / LEVELS
     lines = path.read_text().splitlines()
     lines[2] = line
     path.write_text("\n".join(lines) + "\n")
@@ -156,6 +163,46 @@ def test_garbled_levels_fail(tmp_path, line):
 def test_unset_corner_fails(tmp_path, monkeypatch, capsys):
     prediction = write_prediction(tmp_path)
     write_levels(tmp_path, PREDICTED)
+    write_levels(tmp_path, PREDICTED, order="descending")
     monkeypatch.delenv("SIGNOFF_CORNER", raising=False)
     assert slope.main([str(prediction), str(tmp_path)]) == 1
     assert "SIGNOFF_CORNER is not set" in capsys.readouterr().err
+
+
+# ----------------------------------------------------------------------------
+# Both orders of photocurrent and the run's log
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("worse", slope.ORDERS)
+def test_worse_order_counts(tmp_path, monkeypatch, capsys, worse):
+    good = [60.0, 70.0, 75.0, 80.0 * 1.02]
+    bad = [60.0, 70.0 * 1.12, 75.0, 80.0]
+    ascending, descending = (bad, good) if worse == "ascending" else (good, bad)
+    status, figures, captured = run(tmp_path, monkeypatch, capsys, ascending,
+                                    descending=descending)
+    assert status == 0
+    assert figures["slope_error_pct"] == pytest.approx(12.0, abs=1e-3)
+    assert figures["slope_decade2_mv"] == pytest.approx(78.4, abs=1e-3)
+    assert f"{worse} order" in captured.out
+
+
+@pytest.mark.parametrize("order", slope.ORDERS)
+def test_missing_order_fails(tmp_path, monkeypatch, capsys, order):
+    prediction = write_prediction(tmp_path)
+    for each in slope.ORDERS:
+        write_levels(tmp_path, PREDICTED, order=each)
+    (tmp_path / slope.levels_file(order)).unlink()
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
+    assert slope.main([str(prediction), str(tmp_path)]) == 1
+    assert f"slope_levels_{order}.txt is missing" in capsys.readouterr().err
+
+
+def test_fallen_back_operating_point_fails(tmp_path, monkeypatch, capsys):
+    prediction = write_prediction(tmp_path)
+    for each in slope.ORDERS:
+        write_levels(tmp_path, PREDICTED, order=each)
+    (tmp_path / runlog.LOG).write_text("Note: Transient op started\n"
+                                       "Note: Transient op finished successfully\n")
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
+    assert slope.main([str(prediction), str(tmp_path)]) == 1
+    assert "replaced by a transient one" in capsys.readouterr().err
