@@ -16,7 +16,7 @@ SIZES    = build/logpixel/sizes.tcl
 CELLS    = log_pixel scds_column pixel_column
 GDS      = $(foreach cell,$(CELLS),build/gds/$(cell).gds)
 
-.PHONY: all build cells layouts test characterise noise clean
+.PHONY: all build cells layouts test characterise noise tolerance clean
 
 all: build layouts
 
@@ -74,6 +74,36 @@ build/gds/scds_column.gds: layout/scds_column.tcl layout/common.tcl $(SIZES)
 
 build/gds/pixel_column.gds: layout/pixel_column.tcl layout/common.tcl build/gds/log_pixel.gds build/gds/scds_column.gds
 	$(call magic_layout,pixel_column)
+
+# ----------------------------------------------------------------------------
+# Solver tolerance study
+# ----------------------------------------------------------------------------
+
+# The readout testbench on the extracted column at its own tolerance and one
+# tenfold tighter, outside CI; settle_us of each run in build/tolerance/report.txt
+TOLERANCES        = 1e-4 1e-5
+TOLERANCE_CORNERS = tt fs
+
+tolerance: all
+	rm -rf build/tolerance
+	mkdir -p build/tolerance
+	for reltol in $(TOLERANCES); do \
+	    sed 's/^\.options reltol=.*/.options reltol='$$reltol'/' build/benches/readout.sp \
+	        > build/tolerance/readout_$$reltol.sp; \
+	done
+	# signoff sim exits non-zero on a missed row, which is still a figure here,
+	# so a run counts as failed only where its settling figure is missing
+	for reltol in $(TOLERANCES); do for corner in $(TOLERANCE_CORNERS); do \
+	    echo $$reltol $$corner; done; done | xargs -P $(JOBS) -n 2 sh -c \
+	    'signoff sim studies/logpixel_tolerance.toml readout --corner $$1 -D reltol=$$0 \
+	        --out build/tolerance/$$0-$$1 > build/tolerance/$$0-$$1.txt || true'
+	for reltol in $(TOLERANCES); do for corner in $(TOLERANCE_CORNERS); do \
+	    grep "^settling," build/tolerance/$$reltol-$$corner/spec/values.csv \
+	        > build/tolerance/$$reltol-$$corner.csv || \
+	        { echo "no settling figure in build/tolerance/$$reltol-$$corner" >&2; exit 1; }; \
+	    sed "s/^/reltol $$reltol, /" build/tolerance/$$reltol-$$corner.csv; \
+	done; done > build/tolerance/report.txt
+	cat build/tolerance/report.txt
 
 # ----------------------------------------------------------------------------
 # Tests and sign-off
