@@ -15,28 +15,29 @@ class DesignError(Exception):
 
 # Targets of the pixel block, from the specification and the design review
 PIXEL_TARGETS = {
-    "photocurrent_min":    10e-12,     # A
-    "photocurrent_max":    100e-9,     # A
-    "load_ic_max":         0.1,
-    "reference_ratio":     2.0,        # total reference over the largest load current
-    "reference_ratio_min": 1.5,
-    "reference_ratio_max": 3.0,
-    "headroom_min":        0.1,        # V below VDD in the reference phase
-    "chain_swing_min":     0.216,      # V at OUT over four decades, every corner
-    "hold_ratio_min":      20.0,       # CH over Cx
-    "leakage_max":         0.5e-12,    # A into LOG at ff_hot
-    "column_current_max":  10e-6,      # A at 1.8 V
-    "settle_time":         2e-6,       # s
-    "settle_error":        1e-3,       # V
-    "phase_time":          2.5e-6,     # s
-    "column_load_cap":     1e-12,      # F on COL
-    "output_load_cap":     0.5e-12,    # F on OUT
-    "bias_ratio_min":      5.0,
-    "detector_area":       16.0,       # um2 of gate
-    "buffer_area_min":     10.0,       # um2 of gate
-    "frame_rows":          480,
-    "select_drop_max":     0.02,       # V across the row select
-    "clamp_margin":        0.05,       # V inside the clamp window
+    "photocurrent_min":      10e-12,         # A
+    "photocurrent_max":      100e-9,         # A
+    "load_ic_max":           0.1,
+    "reference_ratio":       2.0,            # total reference over the largest load current
+    "reference_ratio_min":   1.5,
+    "reference_ratio_max":   3.0,
+    "headroom_min":          0.1,            # V below VDD in the reference phase
+    "chain_swing_min":       0.216,          # V at OUT over four decades, every corner
+    "hold_ratio_min":        20.0,           # CH over Cx
+    "leakage_max":           0.5e-12,        # A into LOG at ff_hot
+    "column_current_max":    10e-6,          # A at 1.8 V
+    "settle_time":           2e-6,           # s
+    "settle_error":          1e-3,           # V
+    "second_read_error_max": 0.7e-3,         # V on COL 2 us into the second read
+    "phase_time":            2.5e-6,         # s
+    "column_load_cap":       1e-12,          # F on COL
+    "output_load_cap":       0.5e-12,        # F on OUT
+    "bias_ratio_min":        5.0,
+    "detector_area":         16.0,           # um2 of gate
+    "buffer_area_min":       10.0,           # um2 of gate
+    "frame_rows":            480,
+    "select_drop_max":       0.02,           # V across the row select
+    "clamp_margin":          0.05,           # V inside the clamp window
 }
 
 # Lengths, kinds and currents picked by the designer

@@ -7,15 +7,24 @@ import math
 import numpy as np
 
 from . import readout
-from .block import OVERLAP_CAP, OXIDE_CAP, fingers, gate_area, grid_root, total_width
+from .block import (JUNCTION_CAP, OVERLAP_CAP, OXIDE_CAP, fingers, gate_area, grid_root,
+                    total_width)
+from .topology import PIXELS_PER_COLUMN
 
-COMPENSATION_STEPS = tuple(round(0.05 * step, 2) for step in range(13))   # um over MN6
+COMPENSATION_STEPS = tuple(round(0.02 * step, 2) for step in range(-30, 31))  # um, MN5 over MN6
 CAPACITOR_AREAS    = (0.063, 1, 2, 3, 4, 6, 8, 10, 13, 16, 20, 25, 30, 40)  # um2 of CLOG
+LEAST_WIDTH        = 0.42        # um, MN5 and MN6
 CHARGE_POINTS      = 32
 LEAST_SOURCE       = 1e-3        # V, SF is never taken below this when idle
 GATE_RANGE_LOW     = -0.45       # V of MP3 source-gate voltage, inside the fitted range
 SETTLE_POINT       = 2e-6        # s after the select edge where the sum is budgeted
 ERROR_GRAIN        = 50e-6       # V, errors this close count as equal so CLOG stays small
+HELD_PHOTOCURRENT  = 1e-9        # A, the row that holds COL through the frame wait
+ORDERS             = ("ascending", "descending")
+
+# A tenth more C_LOG raises the dark leftover by half or more, so LOG's
+# routing in the first extracted layout is counted beside the devices' own
+ROUTING_CAP        = 14e-15      # F on LOG
 
 # Saturated channel's two thirds of Cox, lifted by the gate's fringe to source
 # and well. A charge sweep of pfet_01v8_lvt 0.42/0.35 um gave 0.75 to 0.79.
@@ -28,48 +37,111 @@ def capacitor_size(area, finger):
     return dict(fingers(area / length, finger), l=length)
 
 
+def compensation_sizes(step):
+    """MN5 and MN6 for a width step of MN5 over MN6; a negative step widens MN6."""
+    least = {"w": LEAST_WIDTH, "l": 0.15, "nf": 1}
+    return (dict(least, w=round(LEAST_WIDTH + max(step, 0.0), 2)),
+            dict(least, w=round(LEAST_WIDTH + max(-step, 0.0), 2)))
+
+
 class Kick:
-    """Charge that selecting a row moves into LOG, and LOG one frame after a read."""
+    """Charge that selecting a row moves into LOG, and LOG one frame after a read.
+
+    Another row holds COL through the frame wait, as one does in a column of
+    480 rows, so COL never rises to VDD and no pixel's SF is lifted by it."""
 
     def __init__(self, block, front, follower):
         self.block = block
         self.front = front
         self.follower = follower
+        self.memory = {}
 
     @property
     def currents(self):
         low = self.block.targets["photocurrent_min"]
-        return tuple(low * 10 ** step for step in range(5))
+        return tuple(low * 10 ** step for step in range(PIXELS_PER_COLUMN))
+
+    # Schedule -------------------------------------------------------------------
+
+    def slot(self, photocurrent, order):
+        """Read slot of a photocurrent, ascending or descending."""
+        if order not in ORDERS:
+            raise ValueError(f"read order {order!r} is neither of {', '.join(ORDERS)}")
+        step = round(math.log10(photocurrent / self.block.targets["photocurrent_min"]))
+        return step if order == "ascending" else PIXELS_PER_COLUMN - 1 - step
+
+    def since_lead_in(self, photocurrent, order):
+        """Time from the start of the held row's last read to this photocurrent's
+        second read."""
+        return (self.slot(photocurrent, order) + 1) * readout.timing(self.block.design).row(1)
+
+    def idle_time(self):
+        """Time from a pixel's first read to its second, with its select gate off."""
+        schedule = readout.timing(self.block.design)
+        return schedule.frame - schedule.row(1)
+
+    def held_column(self, corner):
+        """COL through the frame wait, at the held row's signal level."""
+        return self.follower.column(corner, self.front.log_level(corner, HELD_PHOTOCURRENT))
+
+    def previous_column(self, corner, photocurrent, order):
+        """COL before the select edge, at the reference level of the row read before.
+
+        The held row's REF carries one segment, the measured rows' all five."""
+        if self.slot(photocurrent, order) > 0:
+            return self.follower.column(corner, self.front.log_reference(corner))
+        current = self.front.reference_segment
+        log = self.front.remembered(("level", corner, current), lambda: (
+            self.block.gate_voltage("MN2", corner, current)))
+        return self.follower.column(corner, log)
 
     # MP3's gate charge -------------------------------------------------------
 
-    def leak_into_source(self, corner, sources, column):
-        """MP4's channel leakage from COL into SF with the select gate off.
+    def source_capacitance(self):
+        """SF with the select gate off: the source diffusions and overlaps on it."""
+        sizes = self.block.sizes
+        capacitance = 0.0
+        for device, kind in (("MP3", "p"), ("MP4", "p"), ("MN4", "n")):
+            width = total_width(sizes[device])
+            capacitance += OVERLAP_CAP[kind] * width + JUNCTION_CAP * width / 2.0
+        return capacitance
 
-        MN4 sees a negative gate-source voltage and leaks far less, so it is left
-        out. Where COL sits so far below VDD that MP4's gate voltage leaves the
-        fitted range, the leakage is taken as none."""
+    def leak_into_source(self, corner, sources, column):
+        """Channel leakage of MP4 and MN4 from COL into SF with the select gate off.
+
+        A bias that leaves the fitted gate range is deep in weak inversion, and
+        its leakage is taken as none."""
         block = self.block
         supply = block.corners[corner].vdd
-        vsg = column - supply
-        if vsg < block.table.model.gate_range[0]:
-            return np.zeros_like(np.asarray(sources, dtype=float))
-        return block.current("MP4", corner, vsg, column - sources, supply - column)
+        low = block.table.model.gate_range[0]
+        sources = np.atleast_1d(np.asarray(sources, dtype=float))
+        total = np.zeros_like(sources)
+        if column - supply >= low:
+            total += block.current("MP4", corner, column - supply, column - sources,
+                                   supply - column)
+        inside = -sources >= low
+        if np.any(inside):
+            total[inside] += block.current("MN4", corner, -sources[inside],
+                                           column - sources[inside], sources[inside])
+        return total
 
-    def idle_source(self, corner, log, column):
-        """SF of an unselected pixel, where MP3 sinks what the select gate leaks in.
+    def idle_source(self, corner, log, column, time):
+        """SF of an unselected pixel a time after its row was deselected.
 
-        Without leakage SF falls until only the junctions of its well hold it,
-        taken as LEAST_SOURCE or the lowest fitted MP3 bias."""
+        MP3 discharges SF from its selected level. Where nothing leaks in, SF
+        falls as n UT ln t, its current C n UT / t; where the select gate leaks
+        more, SF rests where MP3 sinks that leak. SF is never taken below the
+        lowest fitted MP3 bias or LEAST_SOURCE."""
         block = self.block
         selected = self.follower.source(corner, log)
         low = max(LEAST_SOURCE, log + GATE_RANGE_LOW)
+        slope = block.model("MP3", corner).parameters(selected, 0.0)[1]
+        decay = self.source_capacitance() * slope * block.corners[corner].ut / time
 
         def balance(sources):
             sink = np.asarray(block.current("MP3", corner, sources - log, sources, 0.0))
-            leak = np.maximum(self.leak_into_source(corner, sources, column), 1e-30)
-            with np.errstate(divide="ignore"):
-                return np.log(np.maximum(sink, 1e-30)) - np.log(leak)
+            drawn = self.leak_into_source(corner, sources, column) + decay
+            return np.log(np.maximum(sink, 1e-30)) - np.log(drawn)
 
         ends = balance(np.array([low, selected]))
         if ends[0] >= 0.0:
@@ -99,18 +171,25 @@ class Kick:
         width = (end - start) / CHARGE_POINTS
         return width * (sum(values) - 0.5 * (values[0] + values[-1]))
 
-    def follower_charges(self, corner, photocurrent):
-        """MP3's gate charge from its idle SF in the frame wait to selected, and
-        the part of it that SF gave up when the lead-in read pulled COL down.
+    def follower_charges(self, corner, photocurrent, order):
+        """MP3's gate charge from SF at the end of the frame wait to selected, and
+        the part of it that SF moves while the rows before it are read.
 
-        COL sits at VDD through the bench's frame wait, and MP4 leaks SF up. From
-        the lead-in read on, COL stays near the reference level, MP4 no longer
-        leaks and SF falls, pulling LOG down, which a bright pixel recovers
-        before its read and a dark one does not."""
+        Through the wait COL sits at the held row's signal level; from the
+        held row's last read on, it sits near the reference levels."""
+        key = (corner, photocurrent, order) + tuple(
+            tuple(sorted(self.block.sizes[name].items())) for name in ("MN2", "MP3", "MP4", "MN4"))
+        if key not in self.memory:
+            self.memory[key] = self.solve_charges(corner, photocurrent, order)
+        return self.memory[key]
+
+    def solve_charges(self, corner, photocurrent, order):
         log = self.front.log_level(corner, photocurrent)
-        waiting = self.idle_source(corner, log, self.block.corners[corner].vdd)
-        column = self.follower.column(corner, self.front.log_reference(corner))
-        reading = self.idle_source(corner, log, column)
+        idle = self.idle_time()
+        since = self.since_lead_in(photocurrent, order)
+        waiting = self.idle_source(corner, log, self.held_column(corner), idle - since)
+        reading = self.idle_source(corner, log, self.previous_column(corner, photocurrent, order),
+                                   idle)
         selected = self.follower.source(corner, log)
         return (self.gate_charge(corner, log, waiting, selected),
                 self.gate_charge(corner, log, reading, waiting))
@@ -141,32 +220,27 @@ class Kick:
 
     # Sizing ----------------------------------------------------------------------
 
-    def parts(self, corner, photocurrent):
+    def parts(self, corner, photocurrent, order):
         """Charges, LOG capacitance without CLOG and transfer to COL at one point."""
         block = self.block
         saved = block.sizes.pop("CLOG", None)
         try:
-            capacitance = self.front.log_capacitance(corner, photocurrent)
+            capacitance = self.front.log_capacitance(corner, photocurrent) + ROUTING_CAP
         finally:
             if saved is not None:
                 block.sizes["CLOG"] = saved
         log = self.front.log_level(corner, photocurrent)
-        return (*self.follower_charges(corner, photocurrent), capacitance,
-                self.follower.transfer(corner, log))
+        return (*self.follower_charges(corner, photocurrent, order), capacitance,
+                self.follower.transfer(corner, log), self.since_lead_in(photocurrent, order))
 
-    def since_lead_in(self, photocurrent):
-        """Time from the lead-in read to this photocurrent's row on the second read."""
-        low = self.block.targets["photocurrent_min"]
-        slot = round(math.log10(photocurrent / low))
-        return (slot + 1) * readout.timing(self.block.design).row(2)
-
-    def error(self, corner, photocurrent, sizes=None, parts=None):
+    def error(self, corner, photocurrent, order, sizes=None, parts=None):
         """COL minus its level at the settle point of the second read."""
         sizes = sizes or self.block.sizes
-        charge, fallen, parasitic, transfer = parts or self.parts(corner, photocurrent)
+        charge, fallen, parasitic, transfer, since = (parts
+                                                      or self.parts(corner, photocurrent, order))
         capacitance = parasitic + self.front.capacitor(sizes["CLOG"])
         tau = self.time_constant(corner, photocurrent, capacitance)
-        charge += fallen * (1.0 - math.exp(-self.since_lead_in(photocurrent) / tau))
+        charge += fallen * (1.0 - math.exp(-since / tau))
         kick = (charge - self.compensation_charge(corner, sizes)) / capacitance
         kick *= math.exp(-SETTLE_POINT / tau)
         return transfer * (kick + self.leftover(corner, photocurrent, capacitance))
@@ -176,39 +250,40 @@ class Kick:
         return capacitance * voltage / self.front.load_current(corner, photocurrent)
 
     def run(self):
-        """MN6 at the least size, MN5 wider by the step that centres the error."""
+        """MN5 and MN6 from the least size, one widened by the step that centres
+        the error, with the CLOG of the least worst error over both orders."""
         block = self.block
-        choices = block.choices
-        least = {"w": 0.42, "l": 0.15, "nf": 1}
-        finger = choices["capacitor_finger"]
-        block.place("MN6", dict(least))
-        if block.fixed("MN5"):
-            block.place("MN5", dict(least))
-        else:
-            block.sizes["MN5"] = dict(least)
-        if block.fixed("MN5") and block.fixed("CLOG"):
+        finger = block.choices["capacitor_finger"]
+        fixed = block.fixed("MN5") or block.fixed("MN6")
+        least = compensation_sizes(0.0)
+        for name, size in zip(("MN5", "MN6"), least):
+            if fixed:
+                block.place(name, dict(size))
+            else:
+                block.sizes[name] = dict(size)
+        if fixed and block.fixed("CLOG"):
             block.place("CLOG", {})
             return
-        parts = {(name, current): self.parts(name, current)
-                 for name in block.corners for current in self.currents}
-        steps = [0.0] if block.fixed("MN5") else COMPENSATION_STEPS
+        parts = {(name, current, order): self.parts(name, current, order)
+                 for name in block.corners for current in self.currents for order in ORDERS}
+        steps = [None] if fixed else COMPENSATION_STEPS
         areas = [None] if block.fixed("CLOG") else CAPACITOR_AREAS
         best = None
         for step in steps:
             for area in areas:
                 sizes = dict(block.sizes)
-                if not block.fixed("MN5"):
-                    sizes["MN5"] = dict(least, w=round(0.42 + step, 2))
+                if step is not None:
+                    sizes["MN5"], sizes["MN6"] = compensation_sizes(step)
                 sizes["CLOG"] = (dict({"nf": 1}, **block.design.fixed["CLOG"]) if area is None
                                  else capacitor_size(area, finger))
-                worst = max(abs(self.error(name, current, sizes, parts[(name, current)]))
-                            for name, current in parts)
-                key = (round(worst / ERROR_GRAIN), gate_area(sizes["CLOG"]), step)
+                worst = max(abs(self.error(*point, sizes, parts[point])) for point in parts)
+                key = (round(worst / ERROR_GRAIN), gate_area(sizes["CLOG"]), abs(step or 0.0))
                 if best is None or key < best[0]:
-                    best = (key, sizes["MN5"], sizes["CLOG"])
-        if not block.fixed("MN5"):
+                    best = (key, sizes["MN5"], sizes["MN6"], sizes["CLOG"])
+        if not fixed:
             block.place("MN5", dict(best[1]))
-        block.place("CLOG", dict(best[2]))
+            block.place("MN6", dict(best[2]))
+        block.place("CLOG", dict(best[3]))
 
     # Budgets ---------------------------------------------------------------------
 
@@ -216,17 +291,24 @@ class Kick:
         block = self.block
         for name in block.corners:
             figures = block.figures[name]
+            parts = {(current, order): self.parts(name, current, order)
+                     for current in self.currents for order in ORDERS}
             low = self.currents[0]
-            charge, _, parasitic, transfer = self.parts(name, low)
+            charge, _, parasitic, transfer, _ = parts[(low, ORDERS[0])]
             capacitance = parasitic + self.front.capacitor(block.sizes["CLOG"])
             log = self.front.log_level(name, low)
-            figures["idle_source_v"] = self.idle_source(name, log, block.corners[name].vdd)
+            figures["idle_source_v"] = self.idle_source(name, log, self.held_column(name),
+                                                        self.idle_time())
             figures["follower_charge_c"] = charge
             figures["compensation_charge_c"] = self.compensation_charge(name)
             figures["kick_v"] = transfer * (charge - self.compensation_charge(name)) / capacitance
             figures["leftover_v"] = transfer * self.leftover(name, low, capacitance)
-            errors = [self.error(name, current) for current in self.currents]
-            figures["second_read_errors_v"] = errors
-            worst = max(errors, key=abs)
-            block.add("recovery", name, abs(worst), block.targets["settle_error"], "max", "V",
-                      "kick and leftover on COL 2 us into the second read, 10 pA to 100 nA")
+            errors = {order: [self.error(name, current, order, parts=parts[(current, order)])
+                              for current in self.currents] for order in ORDERS}
+            for order in ORDERS:
+                figures[f"second_read_{order}_v"] = errors[order]
+            figures["second_read_errors_v"] = [max(pair, key=abs) for pair in zip(*errors.values())]
+            worst = max(figures["second_read_errors_v"], key=abs)
+            block.add("recovery", name, abs(worst), block.targets["second_read_error_max"], "max",
+                      "V", "kick and leftover on COL 2 us into the second read, 10 pA to 100 nA, "
+                      "both orders")

@@ -1,0 +1,126 @@
+# ============================================================================
+# test_kick_probe.py  Held-row probe deck and the kick model against ngspice
+# ============================================================================
+
+import pytest
+
+from dawnlog import design, kit, pixel, readout
+
+import kick_probe
+from kick_probe import ROWS, ProbeError
+
+from conftest import write_design
+
+
+@pytest.fixture
+def loaded(tmp_path):
+    return design.load(write_design(tmp_path))
+
+
+# ----------------------------------------------------------------------------
+# Schedule
+# ----------------------------------------------------------------------------
+
+def test_each_pixel_read_one_frame_after_its_first_read(loaded):
+    plan = kick_probe.schedule(loaded)
+    frame = readout.timing(loaded).frame
+    assert plan.lead == pytest.approx(1e-6)
+    assert plan.first[0] == pytest.approx(plan.lead + 7.5e-6)
+    assert all(later - first == pytest.approx(frame) for first, later in zip(plan.first, plan.second))
+    assert plan.held == pytest.approx(plan.second[0] - 7.5e-6)
+
+
+def test_held_row_holds_col_through_the_wait(loaded):
+    plan = kick_probe.schedule(loaded)
+    select, low = kick_probe.windows(plan)
+    wait = (plan.first[-1] + plan.row, plan.held)
+    held = select[ROWS]
+    assert held[1][0] == pytest.approx(wait[0])
+    assert held[1][1] == pytest.approx(plan.second[0] - readout.ROW_END)
+    # MODE low in the held row's reference phases only
+    assert [start for start, _ in low[ROWS]] == pytest.approx(
+        [plan.lead + plan.phase + readout.MODE_DELAY, plan.held + plan.phase + readout.MODE_DELAY])
+    for row in range(ROWS):
+        assert all(end < wait[0] or start > wait[1] for start, end in select[row])
+
+
+@pytest.mark.parametrize("order, first", [("ascending", 10e-12), ("descending", 100e-9)])
+def test_deck_reads_the_order_and_the_held_row(loaded, sized, corners, order, first):
+    tt = next(corner for corner in corners if corner.name == "tt")
+    text = kick_probe.deck(loaded, sized(), tt, order, "* models")
+    assert f"Iph0 PDW0 PDD0 dc {first:g}" in text
+    assert f"Iph{ROWS} PDW{ROWS} PDD{ROWS} dc 1e-09" in text
+    assert f"IREF REF{ROWS} COL log_pixel" in text
+    assert text.count("\nop\n") == ROWS
+    assert "v(xdut.xpixel0.log)" in text
+
+
+# ----------------------------------------------------------------------------
+# Bad inputs
+# ----------------------------------------------------------------------------
+
+def test_unknown_order_fails():
+    with pytest.raises(ProbeError, match="read order"):
+        kick_probe.photocurrents("random")
+
+
+def test_missing_figure_fails():
+    text = "\n".join(f"{name}{slot} = 0.5" for slot in range(ROWS)
+                     for name in kick_probe.NAMES if (name, slot) != ("log_final", 3))
+    with pytest.raises(ProbeError, match="log_final3"):
+        kick_probe.read_figures(text)
+
+
+def test_missing_extraction_fails(tmp_path, sized, corners):
+    with pytest.raises(ProbeError, match="holds no pixel_column.spice"):
+        kick_probe.header(tmp_path, sized(), corners[0], tmp_path / "absent")
+
+
+@pytest.mark.parametrize("status, output, message", [
+    (1, "Error: unknown subckt\n", "ngspice failed"),
+    (0, "Note: Transient op started\n", "did not converge"),
+])
+def test_failed_run_fails(tmp_path, loaded, sized, corners, monkeypatch, status, output, message):
+    monkeypatch.setattr(kit, "launch", lambda text, folder, name: (status, output))
+    with pytest.raises(ProbeError, match=message):
+        kick_probe.probe(loaded, sized(), corners[0], "ascending", tmp_path)
+
+
+# ----------------------------------------------------------------------------
+# Against ngspice on the schematic
+# ----------------------------------------------------------------------------
+
+VARIANTS = {
+    "design": "",
+    "bare":   "\n[device.MN5]\nw = 0.42\nl = 0.15\n",
+    "slow":   "\n[device.MN5]\nw = 0.42\nl = 0.15\n\n[device.CLOG]\nw = 5.0\nl = 4.0\n",
+}
+AGREEMENT = 1.33      # a model off by a factor of 2 falls outside
+
+
+@pytest.mark.parametrize("corner_name", ["tt", "fs"])
+def test_second_read_against_ngspice(tmp_path, corners, table, ngspice, corner_name):
+    corner = next(corner for corner in corners if corner.name == corner_name)
+    predicted, simulated = {}, {}
+    for name, extra in VARIANTS.items():
+        folder = tmp_path / name
+        folder.mkdir()
+        variant = design.load(write_design(folder, extra))
+        result = pixel.size(variant, corners, table)
+        orders = ("ascending", "descending") if name == "design" else ("ascending",)
+        for order in orders:
+            rows = kick_probe.probe(variant, result, corner, order, folder / order)
+            simulated[(name, order)] = [row["error"] for row in rows]
+            predicted[(name, order)] = result.figures[corner_name][f"second_read_{order}_v"]
+
+    # The sized design within its budget in both orders, every photocurrent
+    for order in ("ascending", "descending"):
+        assert max(abs(error) for error in simulated[("design", order)]) <= 0.7e-3
+
+    # The dark row read first: kick alone, compensation, and kick with a slow leftover
+    bare = simulated[("bare", "ascending")][0] / predicted[("bare", "ascending")][0]
+    change = ((simulated[("bare", "ascending")][0] - simulated[("design", "ascending")][0])
+              / (predicted[("bare", "ascending")][0] - predicted[("design", "ascending")][0]))
+    slow = simulated[("slow", "ascending")][0] / predicted[("slow", "ascending")][0]
+    for ratio in (bare, change, slow):
+        assert 1.0 / AGREEMENT < ratio < AGREEMENT
