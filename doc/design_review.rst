@@ -14,7 +14,8 @@ come from the first review of the plan. DR11 and DR12 come from a second
 review that read the plan and the specification without simulating. DR13 to
 DR18 come from probes of the first layout's schematic and a review of the
 changed plan. DR19 to DR22 come from the slope, leakage and noise testbenches
-and their probes. DM1 is the check of the device model on points that its fit
+and their probes. DR25 comes from a third review, which ran the extracted
+readout with a row held through the frame wait. DM1 is the check of the device model on points that its fit
 never saw. A run that does not exist yet is named as not built. Figures of a
 sizing are Dawnlog's predictions from ``dawnlog size designs/logpixel.toml``
 with the committed device table, not simulations.
@@ -199,8 +200,8 @@ with the committed device table, not simulations.
      - Kick and recovery leftover add on COL, and no CLOG from 20 to
        50 um2 brought their sum under 1 mV.
      - serious
-     - MP3 shrank to the least lvt size, and MN5 (0.72/0.15 um, diffusions
-       on RSB) and MN6 (0.42/0.15 um, on RS) with gates on LOG return the
+     - Sizes since chosen again for DR25. MP3 shrank to the least lvt
+       size, and MN5 (0.72/0.15 um, diffusions on RSB) and MN6 (0.42/0.15 um, on RS) with gates on LOG return the
        select charge through their overlaps. The layout routes RS and RSB
        as a pair, so their wiring to LOG matches (0.072 and 0.071 fF in
        the extraction). Dawnlog budgets the sum 2 us into the second read at
@@ -311,6 +312,33 @@ with the committed device table, not simulations.
        The slope and noise testbenches run at 1e-5.
      - The noise testbench's runs without shot noise, in the pixel
        datasheet. No test holds the readout testbench's tolerance.
+   * - DR25
+     - With a row holding COL through the frame wait, as in a column of 480
+       rows, the dark pixel's second read sat 1.00 mV from its operating
+       point at tt and 1.08 mV at fs on the extracted ``pixel_column``,
+       against 0.42 and 0.45 mV with COL at VDD. The kick model counted COL
+       at VDD in the frame wait as a credit.
+     - serious
+     - The kick model takes no credit for COL at VDD. An unselected
+       pixel's SF is taken where MP3 has discharged it for a frame against
+       the leakage of MP4 and MN4 from COL at the held row's 1 nA signal
+       level, and from the held row's last read on at the reference level
+       of the row read before, in ascending and descending order. LOG's
+       routing from the extraction (14 fF) is counted. The sum is budgeted
+       at 0.7 mV at every corner, photocurrent and order. MN5 and MN6 may
+       each be widened, and with CLOG were chosen again: MN5 0.74/0.15 um,
+       CLOG 10 um2, at most 0.36 mV predicted (ss_cold and ff_hot). The
+       held-row probe gave 0.08 and 0.07 mV at tt and fs on the schematic
+       (0.15 and 0.13 mV predicted), and at most 0.68 mV on the extraction
+       (ss_cold, 100 pA, descending), up to 0.35 mV of it from the shared
+       REF's swing, which Dawnlog does not model (pixel datasheet,
+       section 8).
+     - ``test_design_budget[recovery]``, ``test_kick.py`` (the budget just
+       past 0.7 mV, the worse of two unequal orders, no credit for COL at
+       VDD), ``test_second_read_against_ngspice`` at tt and fs, and
+       ``tests/kick_probe.py`` on the extraction, run outside the test
+       suite. The readout testbench with the held row is not on this
+       branch.
    * - DM1
      - The first device model missed the kit's currents at points its fit
        never saw. With 0.3 V of source-body bias it predicted 0.01 to 0.37

@@ -164,7 +164,7 @@ following table, with w the width of one finger.
      - row select, n side
    * - MN5
      - nfet_01v8
-     - 0.72 / 0.15
+     - 0.74 / 0.15
      - kick compensation on RSB
    * - MN6
      - nfet_01v8
@@ -172,18 +172,19 @@ following table, with w the width of one finger.
      - kick compensation on RS
    * - CLOG
      - pfet_01v8
-     - 4.48 / 4.47
+     - 3.17 / 3.16
      - MOS capacitor on LOG
    * - CH
      - cap_mim_m3_1
      - 6.9 / 6.9
      - hold capacitor, about 100 fF
 
-The column cell's devices are in ``cells/scds_column.spice``. The areas are
-326.5 um2 for ``log_pixel`` (stretch row 150 um2, missed), 475.0 um2 for
-``scds_column`` and 2313.1 um2 for ``pixel_column``. MN3's 16 um channel runs
-along the bottom of the pixel, and the load row moves right to make room
-for it.
+The column cell's devices are in ``cells/scds_column.spice``. The areas
+that ``signoff run signoff/logpixel.toml --only drc,lvs,pex`` gave at commit
+aca0c74 are 280.2 um2 for ``log_pixel`` (stretch row 150 um2, missed),
+475.0 um2 for ``scds_column`` and 2039.9 um2 for ``pixel_column``. MN3's
+16 um channel runs along the bottom of the pixel, and the load row moves
+right to make room for it.
 
 5 Readout figures
 -----------------
@@ -312,8 +313,10 @@ the law by 5 %.
 
 Dawnlog's other predictions from the sizing and the figures of the same
 sign-off run are compared in the following table, as predicted over
-simulated. The COL levels are operating points with the row selected. The
-second-read error is COL minus that level 2 us after the select edge, kick
+simulated. The table is of the sizes at commit db95c87, with MN5 at 0.72 um
+and CLOG at 20 um2, and of the readout testbench of that commit, whose COL
+rose to VDD through the frame wait. The COL levels are operating points
+with the row selected. The second-read error is COL minus that level 2 us after the select edge, kick
 and recovery leftover together, the worst of the five photocurrents. The
 predicted settling is a slew and single-pole estimate of each phase.
 
@@ -379,8 +382,9 @@ phase is often the output phase of the first row after the lead-in read,
 where OUT rises by about 0.3 V, and the single-pole estimate does not follow
 it.
 
-The pieces of the kick were compared with the testbench's transient on the
+The pieces of the kick were compared with that testbench's transient on the
 schematic at tt (``test_kick_compensation_and_leftover_against_ngspice``).
+Section 8 gives the second read of the present sizes.
 ``test_column_levels_against_ngspice`` holds the COL levels at tt within
 15 mV of an operating point. In the reference phase MN3 carries the five
 segments' 249 nA from REF down to LOG. The sizing keeps REF at least 0.1 V
@@ -388,7 +392,184 @@ below the segments' saturation edge (the reference drive, 0.87 V of margin at
 ss_cold), and ``test_reference_drive_against_ngspice`` holds the predicted
 REF within 30 mV of an operating point of MN3 at ss_cold and tt.
 
-8 Off-switch leakage
+8 Second read with a row held
+-----------------------------
+
+In a column of 480 rows another row is selected whenever a pixel is not, so
+COL never rises to VDD, and the kick model takes no credit for it. Through
+the frame wait COL sits at the signal level of a row at 1 nA. From that
+row's last read on it sits near the reference level of the row read before,
+which for the first slot is the held row's, lower because its REF carries one
+segment. An unselected pixel's SF falls as MP3 discharges it, with a current
+of C n UT / t a time t after the read, until it meets the channel leakage of
+MP4 and MN4 from COL. Its level one frame after the first read sets the
+charge that MP3's gate moves into LOG when the row is selected again. MN5
+and MN6 return part of it through their overlaps, and the reference phase
+of one frame earlier leaves its leftover on top. The model counts 14 fF of
+routing on LOG from the extraction of the first layout, because a tenth more
+C_LOG raises the dark leftover by half.
+
+The sum on COL 2 us after the select edge of the second read is budgeted at
+0.7 mV (``second_read_error_max``) at every corner and photocurrent and in
+both read orders, so that the solver and the extraction leave room inside
+the 1 mV settling band. The sizing chooses MN5 against MN6 in steps of
+0.02 um either way and CLOG from 0.06 to 40 um2 for the least worst error.
+MN5 at 0.74/0.15 um over MN6 at 0.42/0.15 um with a 10 um2 CLOG gives at
+most 0.36 mV, of opposite signs at ss_cold and ff_hot, where MP3's charge
+and the compensation, which follows VDD, part most. The figures of
+``dawnlog size designs/logpixel.toml`` at 10 pA are given in the following
+table, with the kick and the leftover referred to COL.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 14 14 14 14 14
+
+   * - Corner
+     - SF idle (mV)
+     - MP3 charge (aC)
+     - MN5, MN6 (aC)
+     - kick (mV)
+     - leftover (mV)
+     - worst (mV)
+   * - tt
+     - 1.0
+     - 287
+     - 288
+     - -0.004
+     - 0.152
+     - 0.161
+   * - ss_cold
+     - 205.9
+     - 344
+     - 259
+     - +0.339
+     - 0.022
+     - 0.360
+   * - ff_hot
+     - 1.0
+     - 208
+     - 317
+     - -0.366
+     - 0.000
+     - 0.356
+   * - sf
+     - 18.2
+     - 310
+     - 288
+     - +0.097
+     - 0.031
+     - 0.165
+   * - fs
+     - 1.0
+     - 260
+     - 288
+     - -0.116
+     - 0.250
+     - 0.134
+
+The worst is over the five photocurrents and both orders. At ss_cold MP3
+does not discharge SF to VSS within a frame, and at sf MN4's leakage from
+COL holds it at 18 mV. The readout testbench with the held row is rebuilt
+outside this change, so ``tests/kick_probe.py`` builds its own deck of the
+same schedule. A sixth ``log_pixel`` on COL, with its own REF fed by its one
+segment and VBREF on IREF, is read at 1 us, the five pixels follow in slots
+0 to 4, the sixth stays selected through the frame wait and is read once
+more, and the five are read again, each one frame after its first read. The
+probe takes COL minus its operating point 2 us after each select edge of
+the second pass, LOG minus its operating point just before the edge, and
+LOG's change over the 2 us. The figures at 10 pA of ``PYTHONPATH=$PWD
+.venv/bin/python tests/kick_probe.py`` at commit aca0c74 on the schematic
+are given in the following table, in mV, as predicted over simulated. The
+bare pixel has MN5 at MN6's size with the CLOG that the sizing then picks
+(10 um2), and the slow one a 20 um2 CLOG as well.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Pixel and order
+     - tt
+     - fs
+   * - sized, ascending
+     - +0.148 / +0.083
+     - +0.134 / +0.067
+   * - sized, descending
+     - +0.148 / -0.054
+     - +0.134 / -0.001
+   * - bare, ascending
+     - +1.360 / +1.454
+     - +1.331 / +1.365
+   * - slow, ascending
+     - +1.525 / +1.522
+     - +1.735 / +1.531
+
+Where the kick or the leftover dominates, the prediction lies within 15 %
+of the schematic. The sized figures are small differences of the kick and
+its compensation and agree within 0.2 mV.
+``test_second_read_against_ngspice`` runs the same at tt and fs, and holds
+the bare error, the compensation (bare less sized) and the slow error within
+a factor of 1.33 of the prediction, so that a model off by a factor of 2
+fails, and the sized errors within 0.7 mV in both orders.
+
+The same probe on the extraction of ``signoff run signoff/logpixel.toml
+--only drc,lvs,pex`` at commit aca0c74 (``--extracted
+build/signoff/logpixel/netlists``) gave the worst errors over the five
+photocurrents in the following table, in mV, beside the worst predicted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 14 14 14 14 16
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+     - sf
+     - fs
+   * - predicted
+     - +0.161
+     - +0.360
+     - -0.356
+     - +0.165
+     - +0.134
+   * - extracted, ascending
+     - +0.487
+     - +0.611
+     - -0.352
+     - +0.520
+     - +0.415
+   * - extracted, descending
+     - +0.466
+     - +0.682
+     - -0.220
+     - +0.505
+     - +0.401
+
+At 10 pA in the first slot the extraction lies within 0.15 mV of the
+prediction, but at 100 pA and 1 nA it lies 0.25 to 0.35 mV above it, which
+Dawnlog does not model. Each reference phase swings the group's REF by about
+1.3 V, and in the extraction REF couples into PDW and PDD of every pixel of
+the group (0.16 and 0.08 fF each). The swing pulls LOG of the other pixels
+down by about 0.7 mV at 100 pA and tt, their detectors recover part of it
+within the phase, and REF's return to VDD then leaves LOG high when the next
+row is selected. In a short run of the extracted ``pixel_column`` at tt,
+with a deck outside the repository in which only pixel 0 went through a
+reference phase, LOG of the 100 pA pixel fell by 0.66 mV as REF fell, and
+by none (+0.09 mV) with those two capacitances taken out of the netlist. The
+dark row recovers too slowly, and the 10 nA and 100 nA rows recover within
+the 2 us, so neither is touched much. The worst, 0.68 mV at ss_cold and
+100 pA in descending order, stays inside the 1 mV band.
+
+On the schematic REF carries no junction capacitance, and the channel charge
+that MN3 sheds when MODEB falls at the end of a reference phase pulls REF
+below VSS, to -0.35 V at ff_hot, where the other pixels' MN3 conduct from
+their LOG. There the dark row read last in descending order was -1.32 mV off
+at ff_hot, and 100 pA -1.10 mV, against -0.05 mV at tt. In the extraction
+the junctions and routing on REF hold it above -0.15 V at tt, and the same
+row was -0.22 mV off at ff_hot. The schematic figures at ss_cold, ff_hot and
+sf come from the same command with ``--corner``.
+
+9 Off-switch leakage
 --------------------
 
 In the signal phase REF idles at VDD whenever no pixel of the group is in its
@@ -433,8 +614,8 @@ leakage, with MODE at VDD over a drain near VSS in the VDD well, which is why
 neither its length nor its threshold touched it. A gmin of 1e-16 S in place
 of 1e-15 S moved the switch current by at most 2 fA.
 
-9 Planted faults
-----------------
+10 Planted faults
+-----------------
 
 ``tests/faults/small_hold_capacitor.patch`` fixes CH at 2 by 2 um, about
 9.5 fF, and ``tests/faults/load_strong_inversion.patch`` fixes the load at
@@ -446,7 +627,7 @@ load failed the log_slope_error row at every corner, from 42.2 % at ff_hot to
 84.5 % at ss_cold, each in its top decade. The faulted testbench's top decade
 at tt was 117.3 mV against a predicted 76.3 mV.
 
-10 Crossing corners
+11 Crossing corners
 -------------------
 
 The slope and readout testbenches were run once outside CI on the extracted
@@ -493,7 +674,7 @@ end of the signal phase, the worst of the five photocurrents.
      - 0.50
      - 0.51
 
-11 Shot noise
+12 Shot noise
 -------------
 
 The noise testbench ``benches/noise.sp`` is characterisation and no row of
@@ -515,7 +696,7 @@ the testbench on the schematic cells at every corner and writes
 The hand figure is the load current's shot noise through the load's
 small-signal resistance n UT / I, filtered by C_LOG. It gives
 n kT / (2 C_LOG) on LOG at any current, with C_LOG from ``log_capacitance``
-(283 to 284 fF at tt) and n the load's fitted slope factor (1.40 to 1.41 at
+(201 to 203 fF at tt) and n the load's fitted slope factor (1.40 to 1.41 at
 tt). The load's own channel noise would double the variance, and a transient
 does not simulate it. At 10 pA LOG sits at 62 mV at tt, below 4 UT, and the
 load's drain term lowers its resistance to 1.23 UT / I. The second hand
@@ -530,7 +711,7 @@ sample carries none. The noise on OUT is therefore COL's noise times the
 hold and buffer gains of the sizing result, 0.96 at every corner.
 
 The figures of one run of ``dawnlog noise designs/logpixel.toml --jobs 3`` at
-commit db95c87 are given in the following table, in mV rms, with the hand
+commit aca0c74 are given in the following table, in mV rms, with the hand
 figures beside them.
 
 .. list-table::
@@ -547,124 +728,124 @@ figures beside them.
      - OUT
    * - tt
      - 10 pA
-     - 0.099
-     - 0.101
-     - 0.095
-     - 0.091
-     - 0.086
-     - 0.088
-   * - tt
-     - 1 nA
-     - 0.104
-     - 0.101
-     - 0.101
-     - 0.098
-     - 0.095
-     - 0.094
-   * - tt
-     - 100 nA
-     - 0.104
-     - 0.101
-     - 0.104
-     - 0.072
-     - 0.072
-     - 0.070
-   * - ss_cold
-     - 10 pA
-     - 0.104
-     - 0.089
-     - 0.089
-     - 0.091
-     - 0.077
-     - 0.088
-   * - ss_cold
-     - 1 nA
-     - 0.117
-     - 0.089
-     - 0.089
-     - 0.108
-     - 0.082
-     - 0.104
-   * - ss_cold
-     - 100 nA
-     - 0.100
-     - 0.089
-     - 0.093
-     - 0.067
-     - 0.061
-     - 0.065
-   * - ff_hot
-     - 10 pA
-     - 0.030
-     - 0.111
-     - 0.033
-     - 0.024
-     - 0.024
-     - 0.023
-   * - ff_hot
-     - 1 nA
-     - 0.134
-     - 0.111
-     - 0.108
-     - 0.116
-     - 0.091
-     - 0.111
-   * - ff_hot
-     - 100 nA
-     - 0.106
-     - 0.111
-     - 0.113
-     - 0.070
-     - 0.076
-     - 0.067
-   * - sf
-     - 10 pA
-     - 0.095
-     - 0.101
-     - 0.085
-     - 0.089
-     - 0.079
-     - 0.086
-   * - sf
-     - 1 nA
-     - 0.107
-     - 0.101
-     - 0.101
-     - 0.104
      - 0.097
+     - 0.120
+     - 0.113
+     - 0.089
+     - 0.102
+     - 0.086
+   * - tt
+     - 1 nA
+     - 0.102
+     - 0.120
+     - 0.120
+     - 0.096
+     - 0.112
+     - 0.092
+   * - tt
+     - 100 nA
+     - 0.116
+     - 0.120
+     - 0.123
+     - 0.080
+     - 0.078
+     - 0.077
+   * - ss_cold
+     - 10 pA
+     - 0.136
+     - 0.106
+     - 0.105
+     - 0.119
+     - 0.091
+     - 0.115
+   * - ss_cold
+     - 1 nA
+     - 0.118
+     - 0.106
+     - 0.106
+     - 0.108
+     - 0.096
+     - 0.104
+   * - ss_cold
+     - 100 nA
+     - 0.108
+     - 0.106
+     - 0.110
+     - 0.073
+     - 0.066
+     - 0.070
+   * - ff_hot
+     - 10 pA
+     - 0.034
+     - 0.131
+     - 0.039
+     - 0.028
+     - 0.028
+     - 0.026
+   * - ff_hot
+     - 1 nA
+     - 0.130
+     - 0.131
+     - 0.129
+     - 0.113
+     - 0.108
+     - 0.108
+   * - ff_hot
+     - 100 nA
+     - 0.147
+     - 0.131
+     - 0.134
+     - 0.098
+     - 0.083
+     - 0.094
+   * - sf
+     - 10 pA
      - 0.100
+     - 0.120
+     - 0.101
+     - 0.094
+     - 0.094
+     - 0.091
+   * - sf
+     - 1 nA
+     - 0.125
+     - 0.120
+     - 0.120
+     - 0.121
+     - 0.115
+     - 0.117
    * - sf
      - 100 nA
-     - 0.104
-     - 0.101
-     - 0.104
-     - 0.075
+     - 0.112
+     - 0.120
+     - 0.123
      - 0.073
-     - 0.072
+     - 0.080
+     - 0.070
    * - fs
      - 10 pA
-     - 0.107
-     - 0.101
-     - 0.099
-     - 0.094
-     - 0.089
-     - 0.090
+     - 0.116
+     - 0.120
+     - 0.117
+     - 0.102
+     - 0.106
+     - 0.098
    * - fs
      - 1 nA
-     - 0.099
-     - 0.101
-     - 0.101
-     - 0.091
-     - 0.091
-     - 0.087
+     - 0.092
+     - 0.120
+     - 0.120
+     - 0.084
+     - 0.108
+     - 0.081
    * - fs
      - 100 nA
-     - 0.109
-     - 0.101
-     - 0.104
-     - 0.076
-     - 0.070
-     - 0.073
+     - 0.131
+     - 0.120
+     - 0.123
+     - 0.088
+     - 0.075
+     - 0.085
 
 ngspice does not seed ``trnoise``, so each run draws other noise, and an
 rms from a window of N correlation times moves by about 1 / sqrt(2 N).
@@ -674,9 +855,10 @@ at 100 nA. ``test_log_noise_against_hand_figure`` runs the testbench at tt and
 holds the mean over the three currents of the LOG variance over the load R
 figure between 0.6 and 1.5, so a factor of 2 fails it.
 
-At ss_cold LOG lies 1.31 times above the load R figure at 1 nA. The load
-carries 1.46 times the photocurrent there, because the detector's channel
-amplifies it, and the channel amplifies the shot noise with it. At ff_hot
+At ss_cold LOG lies 1.29 times above the load R figure at 10 pA and 1.11
+times at 1 nA. The load carries 1.18 and 1.46 times the photocurrent there,
+because the detector's channel amplifies it, and the channel amplifies the
+shot noise with it. At ff_hot
 and 10 pA LOG sits at 4 mV and the load's resistance is 0.12 UT / I, so the
 noise there is a quarter of n kT / 2C.
 
@@ -684,7 +866,7 @@ The noise of the load's channel, the follower, the column and the clamp's
 kT/C was not simulated, and the testbench was not run on the extracted
 ``pixel_column``.
 
-12 Not run
+13 Not run
 ----------
 
 Mismatch was not simulated, and the FPN testbench is not built. The crossing
@@ -694,4 +876,8 @@ runs. The readout testbench runs at ngspice's default relative tolerance of
 1e-3, at which the noise testbench's runs without shot noise found COL
 wandering by up to 0.044 mV rms, so its second-read errors may hold a part of
 that. The charge that MN3 returns to LOG when MODEB falls is not modelled by
-Dawnlog; the second read on the testbench includes it.
+Dawnlog; the second read on the testbench includes it. Nor does Dawnlog
+model the swing of the group's REF on the other pixels of the group, on the
+extraction or the schematic (section 8). The readout testbench with the held
+row was not run here, and the held-row probe ran on the extraction once,
+outside the test suite.
