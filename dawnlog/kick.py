@@ -19,8 +19,6 @@ LEAST_SOURCE       = 1e-3        # V, SF is never taken below this when idle
 GATE_RANGE_LOW     = -0.45       # V of MP3 source-gate voltage, inside the fitted range
 SETTLE_POINT       = 2e-6        # s after the select edge where the sum is budgeted
 ERROR_GRAIN        = 50e-6       # V, errors this close count as equal so CLOG stays small
-HELD_PHOTOCURRENT  = 1e-9        # A, the row that holds COL through the frame wait
-ORDERS             = ("ascending", "descending")
 
 # A tenth more C_LOG raises the dark leftover by half or more, so LOG's
 # routing in the first extracted layout is counted beside the devices' own
@@ -65,10 +63,8 @@ class Kick:
 
     def slot(self, photocurrent, order):
         """Read slot of a photocurrent, ascending or descending."""
-        if order not in ORDERS:
-            raise ValueError(f"read order {order!r} is neither of {', '.join(ORDERS)}")
         step = round(math.log10(photocurrent / self.block.targets["photocurrent_min"]))
-        return step if order == "ascending" else PIXELS_PER_COLUMN - 1 - step
+        return readout.slot_of(order, step)
 
     def since_lead_in(self, photocurrent, order):
         """Time from the start of the held row's last read to this photocurrent's
@@ -82,7 +78,7 @@ class Kick:
 
     def held_column(self, corner):
         """COL through the frame wait, at the held row's signal level."""
-        return self.follower.column(corner, self.front.log_level(corner, HELD_PHOTOCURRENT))
+        return self.follower.column(corner, self.front.log_level(corner, readout.HOLD_CURRENT))
 
     def previous_column(self, corner, photocurrent, order):
         """COL before the select edge, at the reference level of the row read before.
@@ -265,7 +261,7 @@ class Kick:
             block.place("CLOG", {})
             return
         parts = {(name, current, order): self.parts(name, current, order)
-                 for name in block.corners for current in self.currents for order in ORDERS}
+                 for name in block.corners for current in self.currents for order in readout.ORDERS}
         steps = [None] if fixed else COMPENSATION_STEPS
         areas = [None] if block.fixed("CLOG") else CAPACITOR_AREAS
         best = None
@@ -292,9 +288,9 @@ class Kick:
         for name in block.corners:
             figures = block.figures[name]
             parts = {(current, order): self.parts(name, current, order)
-                     for current in self.currents for order in ORDERS}
+                     for current in self.currents for order in readout.ORDERS}
             low = self.currents[0]
-            charge, _, parasitic, transfer, _ = parts[(low, ORDERS[0])]
+            charge, _, parasitic, transfer, _ = parts[(low, readout.ORDERS[0])]
             capacitance = parasitic + self.front.capacitor(block.sizes["CLOG"])
             log = self.front.log_level(name, low)
             figures["idle_source_v"] = self.idle_source(name, log, self.held_column(name),
@@ -304,8 +300,8 @@ class Kick:
             figures["kick_v"] = transfer * (charge - self.compensation_charge(name)) / capacitance
             figures["leftover_v"] = transfer * self.leftover(name, low, capacitance)
             errors = {order: [self.error(name, current, order, parts=parts[(current, order)])
-                              for current in self.currents] for order in ORDERS}
-            for order in ORDERS:
+                              for current in self.currents] for order in readout.ORDERS}
+            for order in readout.ORDERS:
                 figures[f"second_read_{order}_v"] = errors[order]
             figures["second_read_errors_v"] = [max(pair, key=abs) for pair in zip(*errors.values())]
             worst = max(figures["second_read_errors_v"], key=abs)

@@ -5,107 +5,29 @@
 import argparse
 import re
 import sys
-from dataclasses import dataclass
 from pathlib import Path
 
 from dawnlog import design as design_module
-from dawnlog import kit, models, pixel, readout, topology
-from dawnlog.kick import HELD_PHOTOCURRENT, ORDERS, SETTLE_POINT
+from dawnlog import kit, models, pixel, readout, runlog, topology
+from dawnlog.kick import SETTLE_POINT
 
 ROWS       = topology.PIXELS_PER_COLUMN
 RELTOL     = 1e-5
 BEFORE     = 1e-9        # s before a select edge where LOG is read
 TABLE      = Path(__file__).resolve().parents[1] / "dawnlog" / "data" / "devices.toml"
+TITLE      = ("* kick probe  Second read with the sixth row held through the frame",
+              "* kick_probe.sp  Kick and leftover probe of pixel_column")
 
 
 class ProbeError(Exception):
     pass
 
 
-# ----------------------------------------------------------------------------
-# Schedule
-# ----------------------------------------------------------------------------
-
-@dataclass(frozen=True)
-class Schedule:
-    first:    tuple      # s, the row start of each slot on the first pass
-    second:   tuple      # s, the same one frame later
-    lead:     float      # s, the held row's lead-in read
-    held:     float      # s, the held row's read just before the second pass
-    row:      float      # s
-    phase:    float      # s
-
-    @property
-    def starts(self):
-        """Every read's row start, in time order."""
-        return (self.lead,) + self.first + (self.held,) + self.second
-
-    @property
-    def end(self):
-        return self.second[-1] + self.row
-
-
-def schedule(design):
-    timing = readout.timing(design)
-    row = timing.row(1)
-    first = tuple(readout.START + row * (slot + 1) for slot in range(ROWS))
-    second = tuple(start + timing.frame for start in first)
-    return Schedule(first=first, second=second, lead=readout.START, held=second[0] - row,
-                    row=row, phase=timing.phase)
-
-
 def photocurrents(order):
-    if order not in ORDERS:
-        raise ProbeError(f"read order {order!r} is neither of {', '.join(ORDERS)}")
-    return readout.PHOTOCURRENTS if order == "ascending" else readout.PHOTOCURRENTS[::-1]
-
-
-# ----------------------------------------------------------------------------
-# Controls
-# ----------------------------------------------------------------------------
-
-def windows(plan):
-    """Select and MODE-low windows of each row, the held row last (index ROWS)."""
-    select, low = {}, {}
-    for row in range(ROWS + 1):
-        reads = (plan.lead, plan.held) if row == ROWS else (plan.first[row], plan.second[row])
-        select[row] = [(start, start + plan.row - readout.ROW_END) for start in reads]
-        low[row] = [(start + plan.phase + readout.MODE_DELAY, start + plan.row - readout.MODE_END)
-                    for start in reads]
-    # Held from the end of the first pass to the end of its own last read
-    select[ROWS] = [select[ROWS][0], (plan.first[-1] + plan.row, select[ROWS][1][1])]
-    return select, low
-
-
-def points(spans, active):
-    """PWL of a control that is active inside the spans, with readout's edges."""
-    on, off = ("{vdd}", "0") if active else ("0", "{vdd}")
-    text = [f"0 {off}"]
-    for start, end in spans:
-        text += [f"{start:.9g} {off}", f"{start + readout.EDGE:.9g} {on}",
-                 f"{end:.9g} {on}", f"{end + readout.EDGE:.9g} {off}"]
-    return text
-
-
-def source(name, node, spans, active, dc):
-    return readout.source(name, node, points(spans, active), dc)
-
-
-def controls(plan):
-    select, low = windows(plan)
-    lines = []
-    for row in range(ROWS + 1):
-        lines += [source(f"rs{row}", f"RS{row}", select[row], True, f"{{vdd*sel{row}}}"),
-                  source(f"rsb{row}", f"RSB{row}", select[row], False, f"{{vdd*(1-sel{row})}}"),
-                  source(f"mode{row}", f"MODE{row}", low[row], False, "{vdd}"),
-                  source(f"modeb{row}", f"MODEB{row}", low[row], True, "0")]
-    starts = plan.starts
-    lines.append(source("clamp_gate", "CLAMP", [(start, start + plan.phase) for start in starts],
-                        True, "0"))
-    lines.append(source("select_gate", "SEL",
-                        [(start + 2 * plan.phase, start + plan.row - readout.SELECT_END)
-                         for start in starts], True, "0"))
-    return lines
+    try:
+        return readout.photocurrents(order)
+    except ValueError as error:
+        raise ProbeError(str(error)) from None
 
 
 # ----------------------------------------------------------------------------
@@ -129,37 +51,19 @@ def header(folder, result, corner, extracted=None):
 
 
 def deck(design, result, corner, order, head, extracted=False):
-    plan = schedule(design)
-    biases = result.biases
-    currents = photocurrents(order)
-    rows = list(range(ROWS)) + [ROWS]
-    lines = ["* kick probe  Second read of five pixels with a row held through the frame",
-             head.rstrip("\n"),
-             f".param vdd={corner.vdd:g}",
-             f".param ibias={biases['ibias_a']:.6g} iref={biases['iref_a']:.6g} "
-             f"vclamp={biases['vclamp_v']:.4f}",
-             ".param " + " ".join(f"sel{row}=0" for row in rows),
-             "",
-             "Vsupply VDD    0 {vdd}",
-             "Vpd     VPD    0 {vdd}",
-             "Ibias   IBIAS  0 {ibias}",
-             "Iref    IREF   0 {iref}",
-             "Vclamp  VCLAMP 0 {vclamp}",
-             ""]
-    lines += [f"Iph{row} PDW{row} PDD{row} dc {current:g}" for row, current in enumerate(currents)]
-    lines.append(f"Iph{ROWS} PDW{ROWS} PDD{ROWS} dc {HELD_PHOTOCURRENT:g}")
-    lines += ["", *controls(plan), "",
-              f"Ccol COL 0 {design.targets['column_load_cap']:g}",
-              f"Cout OUT 0 {design.targets['output_load_cap']:g}",
-              readout.instance(),
-              f"Xheld VPD VDD 0 PDW{ROWS} PDD{ROWS} MODE{ROWS} MODEB{ROWS} RS{ROWS} RSB{ROWS} "
-              f"IREF REF{ROWS} COL log_pixel",
-              "",
-              ".control",
-              "option numdgt=8",
-              f"option reltol={RELTOL:g}",
-              f"tran {readout.READ_STEP:g} {plan.end:.9g} 0 {readout.FRAME_STEP:g}"]
-    for slot, start in enumerate(plan.second):
+    """The readout testbench's circuit and schedule, without shot noise, in one order."""
+    photocurrents(order)
+    timing = readout.timing(design)
+    text = readout.preamble(design, result, TITLE, head, shot=0)
+    text += readout.tolerance(RELTOL)
+    text = "\n".join(text).replace(".param vdd=1.8", f".param vdd={corner.vdd:g}").split("\n")
+    lines = [".control",
+             "option numdgt=8",
+             *readout.alter_order(order),
+             "reset",
+             f"tran {readout.READ_STEP:g} {timing.end(2):.9g} 0 {readout.FRAME_STEP:g}"]
+    for slot in range(ROWS):
+        start = timing.row_start(2, slot)
         log = log_node(slot, extracted)
         lines += [f"meas tran col_settle{slot} find v(col) at={start + SETTLE_POINT:.9g}",
                   f"meas tran log_before{slot} find v({log}) at={start - BEFORE:.9g}",
@@ -171,7 +75,7 @@ def deck(design, result, corner, order, head, extracted=False):
                   f"echo col_final{slot} = $&v(col)",
                   f"echo log_final{slot} = $&v({log_node(slot, extracted)})"]
     lines += [".endc", ".end"]
-    return "\n".join(lines) + "\n"
+    return "\n".join(text + lines) + "\n"
 
 
 # ----------------------------------------------------------------------------
@@ -214,8 +118,7 @@ def probe(design, result, corner, order, folder, extracted=None):
     status, output = kit.launch(text, folder, "probe")
     if status != 0 or re.search(r"^\s*(Error|Fatal)", output, re.M):
         raise ProbeError(f"ngspice failed on {folder / 'probe.sp'} (see probe.out)")
-    # ngspice replaces an operating point that failed by a transient one and goes on
-    if re.search(r"transient op started|source stepping failed", output, re.I):
+    if runlog.failures(output):
         raise ProbeError(f"an operating point of {folder / 'probe.sp'} did not converge")
     return pieces(read_figures(output), order)
 
@@ -246,7 +149,7 @@ def main(argv=None):
         epilog="example: PYTHONPATH=$PWD .venv/bin/python tests/kick_probe.py --corner tt")
     parser.add_argument("--design", type=Path, default=Path("designs/logpixel.toml"))
     parser.add_argument("--corner", action="append", help="a corner, tt and fs when none is given")
-    parser.add_argument("--order", action="append", choices=ORDERS,
+    parser.add_argument("--order", action="append", choices=readout.ORDERS,
                         help="a read order, both when none is given")
     parser.add_argument("--extracted", type=Path,
                         help="folder of extracted pixel_column.spice and log_pixel.spice")
@@ -262,7 +165,7 @@ def main(argv=None):
         result = pixel.size(design, list(corners.values()), models.load(TABLE))
         view = "extracted" if arguments.extracted else "schematic"
         for name in names:
-            for order in arguments.order or ORDERS:
+            for order in arguments.order or readout.ORDERS:
                 rows = probe(design, result, corners[name], order,
                              arguments.folder / f"{view}_{name}_{order}", arguments.extracted)
                 print(f"{view} pixel_column at {name}, {order} order, COL minus its operating "

@@ -6,7 +6,7 @@ import copy
 
 import pytest
 
-from dawnlog import design, kick, pixel
+from dawnlog import design, kick, pixel, readout
 
 from conftest import budget, write_design
 
@@ -65,7 +65,7 @@ def test_uncompensated_pixel_breaks_the_budget(sized):
 def test_design_meets_the_budget_in_both_orders(sizer):
     for name in sizer.block.corners:
         figures = sizer.block.figures[name]
-        for order in kick.ORDERS:
+        for order in readout.ORDERS:
             assert max(abs(value) for value in figures[f"second_read_{order}_v"]) <= 0.7e-3
 
 
@@ -109,7 +109,7 @@ def test_orders_give_unequal_errors(sizer):
 
 
 def test_unknown_order_fails(sizer):
-    with pytest.raises(ValueError, match="read order"):
+    with pytest.raises(ValueError, match="unknown photocurrent order"):
         sizer.kick.slot(LOW, "random")
 
 
@@ -141,7 +141,7 @@ def test_idle_source_is_taken_at_the_held_row(sizer):
         held = model.idle_source(name, log, model.held_column(name), model.idle_time())
         assert sizer.block.figures[name]["idle_source_v"] == pytest.approx(held)
         assert model.held_column(name) == pytest.approx(
-            sizer.follower.column(name, sizer.front.log_level(name, kick.HELD_PHOTOCURRENT)))
+            sizer.follower.column(name, sizer.front.log_level(name, readout.HOLD_CURRENT)))
 
 
 def test_select_gate_leak_at_vdd_would_lift_the_idle_source(sizer):

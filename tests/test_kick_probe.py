@@ -18,41 +18,22 @@ def loaded(tmp_path):
 
 
 # ----------------------------------------------------------------------------
-# Schedule
+# Deck
 # ----------------------------------------------------------------------------
-
-def test_each_pixel_read_one_frame_after_its_first_read(loaded):
-    plan = kick_probe.schedule(loaded)
-    frame = readout.timing(loaded).frame
-    assert plan.lead == pytest.approx(1e-6)
-    assert plan.first[0] == pytest.approx(plan.lead + 7.5e-6)
-    assert all(later - first == pytest.approx(frame) for first, later in zip(plan.first, plan.second))
-    assert plan.held == pytest.approx(plan.second[0] - 7.5e-6)
-
-
-def test_held_row_holds_col_through_the_wait(loaded):
-    plan = kick_probe.schedule(loaded)
-    select, low = kick_probe.windows(plan)
-    wait = (plan.first[-1] + plan.row, plan.held)
-    held = select[ROWS]
-    assert held[1][0] == pytest.approx(wait[0])
-    assert held[1][1] == pytest.approx(plan.second[0] - readout.ROW_END)
-    # MODE low in the held row's reference phases only
-    assert [start for start, _ in low[ROWS]] == pytest.approx(
-        [plan.lead + plan.phase + readout.MODE_DELAY, plan.held + plan.phase + readout.MODE_DELAY])
-    for row in range(ROWS):
-        assert all(end < wait[0] or start > wait[1] for start, end in select[row])
-
 
 @pytest.mark.parametrize("order, first", [("ascending", 10e-12), ("descending", 100e-9)])
 def test_deck_reads_the_order_and_the_held_row(loaded, sized, corners, order, first):
     tt = next(corner for corner in corners if corner.name == "tt")
     text = kick_probe.deck(loaded, sized(), tt, order, "* models")
-    assert f"Iph0 PDW0 PDD0 dc {first:g}" in text
-    assert f"Iph{ROWS} PDW{ROWS} PDD{ROWS} dc 1e-09" in text
+    assert text.startswith(kick_probe.TITLE[0])
+    assert f"alterparam iph0={first:g}" in text
+    assert f"iph{ROWS}=1e-09" in text
     assert f"IREF REF{ROWS} COL log_pixel" in text
+    assert ".param shot=0 " in text
     assert text.count("\nop\n") == ROWS
     assert "v(xdut.xpixel0.log)" in text
+    second = readout.timing(loaded).row_start(2, 0)
+    assert f"find v(col) at={second + 2e-6:.9g}" in text
 
 
 # ----------------------------------------------------------------------------
@@ -60,7 +41,7 @@ def test_deck_reads_the_order_and_the_held_row(loaded, sized, corners, order, fi
 # ----------------------------------------------------------------------------
 
 def test_unknown_order_fails():
-    with pytest.raises(ProbeError, match="read order"):
+    with pytest.raises(ProbeError, match="unknown photocurrent order"):
         kick_probe.photocurrents("random")
 
 
