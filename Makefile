@@ -79,30 +79,31 @@ build/gds/pixel_column.gds: layout/pixel_column.tcl layout/common.tcl build/gds/
 # Solver tolerance study
 # ----------------------------------------------------------------------------
 
-# The readout testbench on the extracted column at its own tolerance and one
-# tenfold tighter, outside CI; settle_us of each run in build/tolerance/report.txt
+# The readout and slope testbenches on the extracted column at their own
+# tolerance and one tenfold tighter, outside CI; report in build/tolerance
 TOLERANCES        = 1e-4 1e-5
-TOLERANCE_CORNERS = tt fs
+TOLERANCE_CORNERS = tt fs ff_hot
+TOLERANCE_RUNS    = $(foreach reltol,$(TOLERANCES),$(foreach corner,$(TOLERANCE_CORNERS),\
+                        $(foreach bench,readout slope,$(reltol):$(corner):$(bench))))
 
 tolerance: all
 	rm -rf build/tolerance
 	mkdir -p build/tolerance
-	for reltol in $(TOLERANCES); do \
-	    sed 's/^\.options reltol=.*/.options reltol='$$reltol'/' build/benches/readout.sp \
-	        > build/tolerance/readout_$$reltol.sp; \
-	done
+	for reltol in $(TOLERANCES); do for bench in readout slope; do \
+	    sed 's/^\.options reltol=.*/.options reltol='$$reltol'/' build/benches/$$bench.sp \
+	        > build/tolerance/$${bench}_$$reltol.sp; \
+	done; done
 	# signoff sim exits non-zero on a missed row, which is still a figure here,
-	# so a run counts as failed only where its settling figure is missing
-	for reltol in $(TOLERANCES); do for corner in $(TOLERANCE_CORNERS); do \
-	    echo $$reltol $$corner; done; done | xargs -P $(JOBS) -n 2 sh -c \
-	    'signoff sim studies/logpixel_tolerance.toml readout --corner $$1 -D reltol=$$0 \
-	        --out build/tolerance/$$0-$$1 > build/tolerance/$$0-$$1.txt || true'
-	for reltol in $(TOLERANCES); do for corner in $(TOLERANCE_CORNERS); do \
-	    grep "^settling," build/tolerance/$$reltol-$$corner/spec/values.csv \
-	        > build/tolerance/$$reltol-$$corner.csv || \
-	        { echo "no settling figure in build/tolerance/$$reltol-$$corner" >&2; exit 1; }; \
-	    sed "s/^/reltol $$reltol, /" build/tolerance/$$reltol-$$corner.csv; \
-	done; done > build/tolerance/report.txt
+	# so a run counts as failed only where its figure is missing
+	echo $(TOLERANCE_RUNS) | tr ' ' '\n' | tr ':' ' ' | xargs -P $(JOBS) -n 3 sh -c \
+	    'signoff sim studies/logpixel_tolerance.toml $$2 --corner $$1 -D reltol=$$0 \
+	        --out build/tolerance/$$0-$$1-$$2 > build/tolerance/$$0-$$1-$$2.txt || true'
+	for run in $(TOLERANCE_RUNS); do \
+	    folder=build/tolerance/$$(echo $$run | tr ':' '-'); \
+	    grep -E "^(settling|log_slope_error)," $$folder/spec/values.csv > $$folder.csv || \
+	        { echo "no figure in $$folder" >&2; exit 1; }; \
+	    sed "s/^/reltol $${run%%:*}, /" $$folder.csv; \
+	done > build/tolerance/report.txt
 	cat build/tolerance/report.txt
 
 # ----------------------------------------------------------------------------

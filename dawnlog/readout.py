@@ -308,8 +308,9 @@ def order_control(nominal, stretched, order):
     return lines
 
 
-# Tightening this tenfold moved settle_us by less than 5 % at tt and fs
-READOUT_RELTOL = 1e-4
+# Tightening this tenfold moved settle_us and slope_error_pct by less than
+# 5 %, while at 1e-5 some operating points fell back to transient ones
+RELTOL = 1e-4
 
 
 def tolerance(reltol):
@@ -395,7 +396,7 @@ def run_header(folder, result, corner):
 def deck(design, result, header=""):
     title = (TITLE, "* readout.sp  Readout testbench of pixel_column")
     text = preamble(design, result, title, header)
-    text += tolerance(READOUT_RELTOL)
+    text += tolerance(RELTOL)
     text += [*control(timing(design), timing(design, STRETCH)), ".end"]
     return "\n".join(text) + "\n"
 
@@ -405,7 +406,6 @@ def deck(design, result, header=""):
 # ----------------------------------------------------------------------------
 
 SLOPE_TITLE  = "* slope  Five rows read once without shot noise, in both orders"
-SLOPE_RELTOL = 1e-5
 
 
 def slope_control(nominal):
@@ -425,8 +425,6 @@ def slope_control(nominal):
 def slope_deck(design, result, header=""):
     title = (SLOPE_TITLE, "* slope.sp  Log slope testbench of pixel_column")
     text = preamble(design, result, title, header, shot=0)
-    # The darkest decade at ff_hot spans about 10 mV on OUT, so the solver
-    # tolerance is tightened where it would move that step by a few percent
-    text += tolerance(SLOPE_RELTOL)
+    text += tolerance(RELTOL)
     text += [*slope_control(timing(design)), ".end"]
     return "\n".join(text) + "\n"

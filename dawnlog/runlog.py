@@ -8,14 +8,13 @@ from pathlib import Path
 LOG = "run.log"
 
 # ngspice goes on after these and prints figures from whatever it reached,
-# so each one voids the run
+# so each one voids the run. A singular matrix or an iteration limit on the
+# way is only a warning while a later method still converges.
 FAILURES = (
     ("Transient op started",   "an operating point was replaced by a transient one"),
     ("source stepping failed", "an operating point did not converge"),
     ("Transient op failed",    "an operating point did not converge"),
     ("timestep too small",     "the time step fell below its least value"),
-    ("iteration limit reached", "an iteration limit was reached"),
-    ("singular matrix",        "the matrix was singular"),
 )
 PATTERN = re.compile("|".join(re.escape(text) for text, _ in FAILURES), re.I)
 

@@ -282,7 +282,11 @@ foreach nfet $nfet_row pfet $pfet_row {
     set x [expr {$x + [ring_width $nfet]}]
 }
 
-place CH   0 $cap_bottom
+# COL's trunk comes down onto the bottom plate, so a small capacitor moves
+# right until the trunk lands on it
+set trunk_col [expr {($mirror_left + $mirror_split) / 2.0}]
+set cap_x     [on_grid [expr {max(0.0, $trunk_col + 1.0 - [instance_width CH])}]]
+place CH   $cap_x $cap_bottom
 place MBUF $mbuf_left $cap_bottom
 
 # MSRC and MBIAS share the bottom row, MLOAD rows above, MREF at the top
@@ -344,7 +348,6 @@ line metal2 $strap_width [strip_x MREF 1] [center_y MREF] [strip_x MREF 1] [sour
 bridge_strip_to_gate MREF 0 top
 
 # COL and BUF drain straps
-set trunk_col [expr {($mirror_left + $mirror_split) / 2.0}]
 foreach name $load_names {
     via2 $trunk_col [drain_strap_y $name]
 }
@@ -404,8 +407,9 @@ foreach name {MCIN MSIN MCIP MSIP} {
     tie_strip_to_ring $name 1 right
 }
 
-# X to the transmission gate
-line metal2 0.3 $x_strip $x_wire_y $mbuf_x $x_wire_y flush
+# X to the transmission gate, from the island where a small plate leaves it
+# left of the switch
+line metal2 0.3 [expr {min($island_x, $x_strip)}] $x_wire_y $mbuf_x $x_wire_y flush
 line metal2 $narrow $x_strip $x_wire_y $x_strip [center_y MCLP] flush
 
 # Drain and source columns between the rows

@@ -244,7 +244,7 @@ def test_frame_wait_runs_without_shot_noise(deck, order):
 def test_slope_deck_writes_each_order_by_decade(loaded, sized):
     deck = readout.slope_deck(loaded, sized())
     assert f"Xrow{readout.HOLD_ROW} " in deck
-    assert re.search(r"^\.options reltol=1e-05$", deck, re.M)
+    assert re.search(rf"^\.options reltol={readout.RELTOL:g}$", deck, re.M)
     for order in readout.ORDERS:
         written = re.findall(rf"^print out_level(\d) >>? {slope.levels_file(order)}$", deck, re.M)
         assert written == ["0", "1", "2", "3", "4"]
@@ -254,4 +254,4 @@ def test_tolerance_survives_reset(deck):
     # An 'option' line in the control section is dropped by reset
     control = deck[deck.index(".control"):]
     assert "reltol" not in control
-    assert re.search(rf"^\.options reltol={readout.READOUT_RELTOL:g}$", deck, re.M)
+    assert re.search(rf"^\.options reltol={readout.RELTOL:g}$", deck, re.M)
