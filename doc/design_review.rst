@@ -14,9 +14,12 @@ come from the first review of the plan. DR11 and DR12 come from a second
 review that read the plan and the specification without simulating. DR13 to
 DR18 come from probes of the first layout's schematic and a review of the
 changed plan. DR19 to DR22 come from the slope, leakage and noise testbenches
-and their probes. DR25 comes from a third review, which ran the extracted
-readout with a row held through the frame wait. DM1 is the check of the device model on points that its fit
-never saw. A run that does not exist yet is named as not built. Figures of a
+and their probes. DR23 to DR28 come from a third review, which probed the
+FPN plan on the schematic with 40 ``pixel_column`` instances, ran the
+extracted readout at more corners, in both photocurrent orders and with a
+row held through the frame wait, and checked the device table at other
+sizes. DM1 is the check of the device model on points that its fit never
+saw. A run that does not exist yet is named as not built. Figures of a
 sizing are Dawnlog's predictions from ``dawnlog size designs/logpixel.toml``
 with the committed device table, not simulations.
 
@@ -307,11 +310,39 @@ with the committed device table, not simulations.
        wandering by up to 0.044 mV rms at that tolerance and by less than
        0.1 uV at 1e-5, and X by about 1 mV at ss_cold.
      - moderate
-     - Not changed in the readout testbench, whose second-read errors
-       (at most 0.68 mV against the 1 mV budget) may hold a part of it.
-       The slope and noise testbenches run at 1e-5.
-     - The noise testbench's runs without shot noise, in the pixel
-       datasheet. No test holds the readout testbench's tolerance.
+     - Settled with DR28. The readout and slope testbenches run at 1e-4,
+       set by an ``.options`` line because ``reset`` drops a tolerance
+       set with ``option`` in the control section. The noise testbench
+       runs at 1e-5.
+     - ``test_tolerance_survives_reset`` and ``make tolerance`` (pixel
+       datasheet, section 5).
+   * - DR23
+     - The column's bias masters set most of the corrected FPN. In a
+       schematic probe of 40 ``pixel_column`` instances with their own
+       IBIAS and IREF sources the ratio was 0.247 to 0.333, over the 0.3
+       row at ff_hot with seed 2. One reference master the size of one
+       segment sets VBREF for all five segments, so its mismatch is not
+       divided.
+     - serious
+     - Not fixed yet. The masters are to grow in the column or move to one
+       bias cell shared by every column, and Dawnlog is to predict every
+       column term.
+     - Not built yet. The 40-pixel FPN testbench and its runs belong to
+       the FPN work, and ``fpn_ratio`` stays in ``signoff/pending``.
+   * - DR24
+     - The readout testbench passed in one photocurrent order only. Its
+       lead-in read was of pixel 4, which the second pass read again about
+       30 us later. With 10 pA there the second pass settled at no corner.
+     - serious
+     - The lead-in read and the frame wait use a sixth ``log_pixel`` on
+       COL at 1 nA with its own REF, which no pass measures. The readout
+       and slope testbenches read the five pixels in ascending and in
+       descending order of photocurrent. ``settle_us`` is the worse
+       order, and ``slope_error_pct`` the worst decade of either.
+     - ``test_readout.py`` (the schedule, the sixth row, both orders),
+       ``test_post_takes_worse_order``, ``test_missing_order_fails`` and
+       ``test_worse_order_counts``, and ``signoff run`` at commit 030dee3,
+       settling 0.60 to 0.73 us with both orders at the five corners.
    * - DR25
      - With a row holding COL through the frame wait, as in a column of 480
        rows, the dark pixel's second read sat 1.00 mV from its operating
@@ -337,8 +368,48 @@ with the committed device table, not simulations.
        past 0.7 mV, the worse of two unequal orders, no credit for COL at
        VDD), ``test_second_read_against_ngspice`` at tt and fs, and
        ``tests/kick_probe.py`` on the extraction, run outside the test
-       suite. The readout testbench with the held row is not on this
-       branch.
+       suite. The settling row of ``signoff run`` at commit 030dee3 holds
+       with the held row in both orders, the 10 pA row's COL 0.22 to
+       0.44 mV from its operating point at the end of its signal phase.
+   * - DR26
+     - The darkest decade flattens at every hot corner. The step on OUT
+       from 10 pA to 100 pA was 17.6 mV at ff_hot and 16.0 to 36.2 mV at
+       the other 85 C crossings, against 58 to 71 mV at 27 C and -40 C.
+     - moderate
+     - The pixel datasheet gives the step predicted beside simulated at
+       the five corners and four hot crossings, with each mechanism's
+       share from the prediction's terms, and weighs a higher dark level
+       at 85 C against headroom and swing at ss_cold. No size is changed.
+     - DARK_COVER
+   * - DR27
+     - At sf and fs the kit shifts a device by its total width, so a
+       device of several fingers does not carry that multiple of one
+       finger's current. The table was 0.874 at sf and 1.088 at fs for
+       MLOAD's ten fingers of 2/2 um.
+     - moderate
+     - Not fixed yet. Each multi-finger device is to be fitted at its own
+       finger count, with held-out cases at sf and fs.
+     - Not built yet. The held-out cases at the block's finger counts
+       belong to the FPN work.
+   * - DR28
+     - A failed operating point passed as a figure. At a relative
+       tolerance of 1e-5 with the held row, three of the column operating
+       points at ss_cold and sf did not converge, ngspice replaced them by
+       transient ones without an error, and the post script printed
+       errors of hundreds of mV. The settling figure also moved by about
+       a fifth between 1e-3 and tighter tolerances.
+     - serious
+     - Both post scripts and Dawnlog's own ngspice runs fail a run whose
+       log shows an operating point that did not converge (source
+       stepping failed, transient op started or failed, time step too
+       small). The readout and slope testbenches run at 1e-4, where no
+       operating point of the five corners or of either planted fault
+       fell back, and a tenfold tighter tolerance moves their figures by
+       less than 5 %.
+     - ``test_fallen_back_readout_run_fails`` on the committed log of the
+       ss_cold run at 1e-5, ``test_fallen_back_operating_point_fails`` for
+       both post scripts, ``test_own_runs_fail_on_a_fallen_back_operating_point``,
+       and ``make tolerance`` (pixel datasheet, section 5).
    * - DM1
      - The first device model missed the kit's currents at points its fit
        never saw. With 0.3 V of source-body bias it predicted 0.01 to 0.37

@@ -189,20 +189,40 @@ right to make room for it.
 5 Readout figures
 -----------------
 
-The readout testbench ``benches/readout.sp`` reads the five pixels in turn
-at 10 pA, 100 pA, 1 nA, 10 nA and 100 nA with shot noise, then waits one
-frame without shot noise, reads pixel 4 once more (the lead-in read) so that
-COL and OUT come to the first row from a read, and reads the five again. The swing and the column current come
-from the first pass and the settling from the second. The settling of COL is
-taken against its operating point with the row selected, and that of OUT
-against a second run whose reference and output phases last 25 us. The
-figures of ``signoff run signoff/logpixel.toml`` at commit db95c87 on the
-extracted ``pixel_column`` are given in the following table, with the column
-current taken at 1.8 V at every process and temperature.
+5.1 Testbench
+~~~~~~~~~~~~~
+
+The readout testbench ``benches/readout.sp`` puts a sixth ``log_pixel`` on
+COL beside ``pixel_column``. It stands for the rest of a 480-row column, at
+a fixed 1 nA, with its own REF fed by its one reference segment. The sixth
+row is read first (the lead-in read), so that COL and OUT come to the first
+measured row from a read. The five pixels are then read in turn with shot
+noise. From the end of that pass the sixth row stays selected through the
+frame wait, which runs without shot noise, and it is read once more just
+before the second pass. Each pixel's second read comes exactly one frame
+after its first, and no pixel that a pass measures is read in between.
+
+One run reads the pixels in ascending order of photocurrent (10 pA first)
+and then in descending order (100 nA first), each with its own shot-noise
+pass, its own second pass and its own operating points. The swing and the
+column current come from each first pass, so sign-off judges both orders.
+The settling comes from the second pass, against COL's operating point with
+the row selected and OUT at the end of a run whose reference and output
+phases last 25 us, and ``settle_us`` is the worse of the two orders. The
+post script fails the run when ngspice's log shows an operating point that
+did not converge or was replaced by a transient one.
+
+5.2 Figures
+~~~~~~~~~~~
+
+The figures of ``signoff run signoff/logpixel.toml`` at commit 030dee3 on
+the extracted ``pixel_column`` are given in the following table. The swing
+and the column current are the lesser and the greater of the two orders,
+with the column current taken at 1.8 V at every process and temperature.
 
 .. list-table::
    :header-rows: 1
-   :widths: 22 14 14 14 12 12 12
+   :widths: 26 12 12 12 12 12 14
 
    * - Figure
      - tt
@@ -214,31 +234,95 @@ current taken at 1.8 V at every process and temperature.
    * - swing (mV)
      - 300.1
      - 230.8
-     - 250.9
-     - 297.9
-     - 294.2
+     - 252.0
+     - 298.9
+     - 294.5
      - at least 180
    * - column current (uA)
-     - 3.44
+     - 3.43
      - 3.40
      - 3.49
      - 3.43
      - 3.44
      - at most 10
-   * - settling (us)
-     - 0.75
-     - 0.48
-     - 0.55
-     - 0.74
+   * - settling, ascending (us)
      - 0.69
+     - 0.52
+     - 0.60
+     - 0.66
+     - 0.71
      - at most 2
-   * - slowest phase
-     - output, 10 pA
-     - signal, 100 pA
-     - signal, 1 nA
-     - output, 10 pA
-     - output, 10 pA
+   * - settling, descending (us)
+     - 0.64
+     - 0.61
+     - 0.59
+     - 0.63
+     - 0.73
+     - at most 2
+   * - 10 pA COL error at 2.5 us, ascending (mV)
+     - +0.28
+     - +0.35
+     - -0.35
+     - +0.22
+     - +0.29
      -
+   * - 10 pA COL error at 2.5 us, descending (mV)
+     - +0.34
+     - +0.44
+     - -0.22
+     - +0.29
+     - +0.34
+     -
+
+The slowest phase is the signal phase of a middle row at every corner. The
+dark row's COL ends its signal phase 0.22 to 0.44 mV from its operating
+point, the standing sum of the row-select kick and the recovery leftover
+that section 8 predicts. It is larger in descending order, where the dark
+row is read after the other pixels of its group (section 8).
+
+5.3 Solver tolerance
+~~~~~~~~~~~~~~~~~~~~
+
+The readout and slope testbenches run at a relative tolerance of 1e-4, set
+by an ``.options`` line in the deck, because ``reset`` drops a tolerance set
+with ``option`` in the control section. ``make tolerance`` at commit 030dee3
+ran both testbenches on the extracted column at 1e-4 and at 1e-5, at tt, fs
+and ff_hot. Their figures are given in the following table. Tightening the
+tolerance tenfold moved ``settle_us`` by at most 1.7 % and
+``slope_error_pct`` by at most 3.5 %, inside the 5 % that the choice asks.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 14 14 14 14 14
+
+   * - Figure
+     - tt, 1e-4
+     - tt, 1e-5
+     - fs, 1e-4
+     - fs, 1e-5
+     - ff_hot, 1e-4
+     - ff_hot, 1e-5
+   * - settle_us
+     - 0.694
+     - 0.690
+     - 0.731
+     - 0.719
+     - 0.603
+     - 0.603
+   * - slope_error_pct
+     - 3.71
+     - 3.58
+     - 3.18
+     - 3.26
+     - 7.04
+     - 7.13
+
+A tighter tolerance is not used, because at 1e-5 three of the column
+operating points at ss_cold and sf did not converge and ngspice replaced
+them by transient ones (DR28), as did the slope testbench's operating point
+at tt with the load_strong_inversion fault planted. At 1e-6 the same
+happened at tt. The log of the ss_cold run is kept as the fixture
+``tests/fixtures/readout_op_fallback.txt``.
 
 6 Log slope
 -----------
