@@ -317,11 +317,12 @@ tolerance tenfold moved ``settle_us`` by at most 1.7 % and
      - 7.04
      - 7.13
 
-A tighter tolerance is not used, because at 1e-5 three of the column
-operating points at ss_cold and sf did not converge and ngspice replaced
-them by transient ones (DR28), as did the slope testbench's operating point
-at tt with the load_strong_inversion fault planted. At 1e-6 the same
-happened at tt. The log of the ss_cold run is kept as the fixture
+A tighter tolerance is not used. With the sizes before section 8's change,
+three of the column operating points at ss_cold and at sf did not converge
+at 1e-5 and ngspice replaced them by transient ones (DR28), and at 1e-6 the
+same happened at tt. The slope testbench's operating point at tt with the
+load_strong_inversion fault planted fell back in the same way at 1e-5 and
+converged at 1e-4. The log of the ss_cold run is kept as the fixture
 ``tests/fixtures/readout_op_fallback.txt``.
 
 6 Log slope
