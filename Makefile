@@ -16,7 +16,7 @@ SIZES    = build/logpixel/sizes.tcl
 CELLS    = log_pixel scds_column pixel_column
 GDS      = $(foreach cell,$(CELLS),build/gds/$(cell).gds)
 
-.PHONY: all build cells layouts test characterise noise clean
+.PHONY: all build cells layouts test characterise noise crossings clean
 
 all: build layouts
 
@@ -46,6 +46,11 @@ cells: $(SIZES)
 characterise: $(VENV)/stamp
 	OPENBLAS_NUM_THREADS=1 $(DAWNLOG) characterise designs/logpixel.toml \
 	    --limits signoff/linebuf.limits.toml --jobs $(JOBS)
+
+# Slope testbench on the extracted column at the locked and crossing corners,
+# outside CI, beside its prediction in build/crossings/report.txt
+crossings: all
+	$(PYTHON) -m dawnlog.crossings --jobs $(JOBS)
 
 # Shot noise of one pixel at every corner, reported in build/noise/report.txt
 noise: $(SIZES)

@@ -32,6 +32,7 @@ class Result:
     biases:      dict                     # bench currents and voltages
     warnings:    list = field(default_factory=list)
     notes:       list = field(default_factory=list)
+    crossings:   dict = field(default_factory=dict)   # corner -> name -> value, predicted only
 
 
 # ----------------------------------------------------------------------------

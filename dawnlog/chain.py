@@ -10,7 +10,8 @@ from .block import SizingError
 from .models import ModelError
 from .slope import decade_slopes
 
-DECADES = 5                               # photocurrents, 10 pA to 100 nA
+DECADES     = 5                           # photocurrents, 10 pA to 100 nA
+UNLIT_FLOOR = 1e-12                       # V, least LOG the law is solved at
 
 
 class Chain:
@@ -45,20 +46,52 @@ class Chain:
             high = self.block.table.model.gate_range[1]
             levels = [anchor]
             for current in currents[1:]:
-                error = lambda level: (device.weak_log_current(level, level) + offset
-                                       - math.log(current))
-                if error(high) < 0.0:
-                    raise SizingError(f"the load's weak-inversion law cannot carry "
-                                      f"{current:.3g} A within the swept gate range at {corner}")
-                levels.append(brentq(error, levels[-1], high, xtol=1e-7))
+                levels.append(self.law_level(corner, device, offset, current, levels[-1], high))
         except ModelError as error:
             raise SizingError(f"MN2: {error}") from None
         return levels
+
+    @staticmethod
+    def law_level(corner, device, offset, current, low, high):
+        """LOG between two levels at which the anchored law carries a current."""
+        error = lambda level: device.weak_log_current(level, level) + offset - math.log(current)
+        if error(high) < 0.0 or error(low) > 0.0:
+            raise SizingError(f"the load's weak-inversion law cannot carry {current:.3g} A "
+                              f"between {low:.3g} and {high:.3g} V at {corner}")
+        return brentq(error, low, high, xtol=1e-7)
 
     def outputs(self, corner, levels):
         columns = [self.follower.column(corner, level) for level in levels]
         return columns, [self.column.output(corner, self.column.clamp_voltage, level)
                          for level in columns]
+
+    def dark_terms(self, corner, currents, levels, outputs):
+        """The darkest decade's currents at 10 pA and the unlit level, from the law's terms.
+
+        The load's forward current is the photocurrent with the detector's gain,
+        the detector's current at zero photocurrent, MN3's channel leak and the
+        load's own reverse current. Junctions on LOG are not in the model."""
+        detector = self.front.detectors[corner]
+        low = self.photocurrents()[0]
+        unlit = detector.unlit_load()
+        switch = self.front.leakage(corner)
+        ut = self.block.corners[corner].ut
+        device = self.block.model("MN2", corner)
+        try:
+            offset = math.log(currents[0]) - device.weak_log_current(levels[0], levels[0])
+            unlit_level = self.law_level(corner, device, offset, unlit + switch,
+                                         UNLIT_FLOOR, levels[0])
+        except ModelError as error:
+            raise SizingError(f"MN2: {error}") from None
+        unlit_output = self.outputs(corner, [unlit_level])[1][0]
+        return {"step_mv":       float(decade_slopes(outputs)[0]),
+                "unlit_step_mv": float(decade_slopes([unlit_output, outputs[0]])[0]),
+                "log_level_v":   levels[0],
+                "unlit_level_v": unlit_level,
+                "light_a":       detector.load(low) - unlit,
+                "currents_a":    {"reverse":  currents[0] / math.expm1(levels[0] / ut),
+                                  "switch":   switch,
+                                  "detector": unlit}}
 
     def evaluate(self):
         for name in self.block.corners:
@@ -66,6 +99,7 @@ class Chain:
             currents = self.load_currents(name)
             levels = self.log_levels(name, currents)
             columns, outputs = self.outputs(name, levels)
+            figures["dark_decade"] = self.dark_terms(name, currents, levels, outputs)
             detector = self.front.detectors[name]
             figures["detector_exponents"] = [detector.decade_exponent(current)
                                              for current in self.photocurrents()[:-1]]

@@ -438,8 +438,11 @@ def detector_lines(detector):
     return lines + [""]
 
 
-def characterise(device_corners, detector_corners, detector, folder, table, sources, workers=2):
-    """One ngspice run at a time per worker, each corner in its own folder; fits in processes."""
+def characterise(device_corners, detector_corners, detector, folder, table, sources, workers=2,
+                 screened=None):
+    """One ngspice run at a time per worker, each corner in its own folder; fits in processes.
+
+    Only the fits at the screened corners, by default all, carry the screen's verdict."""
     corners = model_corners(device_corners)
     with ThreadPoolExecutor(max_workers=workers) as pool:
         sweeps = list(pool.map(lambda corner: sweep_corner(corner, folder), corners))
@@ -452,7 +455,7 @@ def characterise(device_corners, detector_corners, detector, folder, table, sour
                          gate, drain, body, currents[:, index]))
     with ProcessPoolExecutor(max_workers=workers) as pool:
         fits = list(pool.map(fit_entry, jobs, chunksize=4))
-    mark_refused(fits, corners, folder, workers)
+    mark_refused(fits, model_corners(screened or device_corners), folder, workers)
     # A size that neither fits nor is refused by the screen is a fault of the fit
     lost = [f"{fit['kind']} w={fit['width']:g} l={fit['length']:g} at {fit['process']} "
             f"{fit['temp']:g} C: {fit['unfit']}" for fit in fits

@@ -18,15 +18,31 @@ TABLE = Path(__file__).parent / "data" / "devices.toml"
 # Commands
 # ----------------------------------------------------------------------------
 
+def corner_sets(design):
+    """The locked corners, which the sizing meets, and the crossing corners, predicted only."""
+    corners = kit.read_corners(design.limits)
+    crossings = [] if design.crossings is None else kit.read_corners(design.crossings)
+    names = [corner.name for corner in corners + crossings]
+    repeated = sorted({name for name in names if names.count(name) > 1})
+    if repeated:
+        raise kit.KitError(f"{design.limits} and {design.crossings} name the corner "
+                           f"{', '.join(repeated)} twice")
+    return corners, crossings
+
+
 def command_characterise(arguments):
     design = design_module.load(arguments.design)
-    corners = kit.read_corners(design.limits)
-    limits = [design.limits] + [Path(path) for path in arguments.limits]
-    device_corners = [corner for path in limits for corner in kit.read_corners(path)]
+    corners, crossings = corner_sets(design)
+    locked = [design.limits] + [Path(path) for path in arguments.limits]
+    screened = [corner for path in locked for corner in kit.read_corners(path)]
+    # No size is chosen at a crossing corner, and the screen's process ranks
+    # would compare sf there with ss and ff, so its fits are left unscreened
+    limits = locked + ([design.crossings] if crossings else [])
     detector = pixel.detector_geometry(design)
-    characterise_module.characterise(device_corners, corners, detector,
+    characterise_module.characterise(screened + crossings, corners + crossings, detector,
                                      Path("build") / "characterise", arguments.table,
-                                     [path.name for path in limits], workers=arguments.jobs)
+                                     [path.name for path in limits], workers=arguments.jobs,
+                                     screened=screened)
     print(f"wrote {arguments.table}")
 
 
@@ -44,15 +60,15 @@ def screen_sizes(result, design, corners, folder, workers):
                                  + "\n  ".join(errors))
 
 
-def sized(design, corners, table):
+def sized(design, corners, table, crossings=()):
     sizer = pixel.PixelSizer(design, corners, models.load(table))
-    return sizer, sizer.run()
+    return sizer, sizer.run(crossings)
 
 
 def command_size(arguments):
     design = design_module.load(arguments.design)
-    corners = kit.read_corners(design.limits)
-    sizer, result = sized(design, corners, arguments.table)
+    corners, crossings = corner_sets(design)
+    sizer, result = sized(design, corners, arguments.table, crossings)
     for warning in result.warnings:
         print(f"warning: {warning}", file=sys.stderr)
     screen_sizes(result, design, corners, Path(arguments.folder) / "screen", arguments.jobs)
@@ -75,7 +91,8 @@ def command_build(arguments):
     (benches / "readout.sp").write_text(readout.deck(design, result))
     (benches / "slope.sp").write_text(readout.slope_deck(design, result))
     (benches / "noise.sp").write_text(noise.deck(design, result, noise.plans(sizer)))
-    (folder / "slope.toml").write_text(slope.prediction_text(result.figures))
+    (folder / "slope.toml").write_text(slope.prediction_text({**result.figures,
+                                                              **result.crossings}))
     print(f"wrote {cells}/*.spice, {benches}/readout.sp, slope.sp, noise.sp, "
           f"{folder}/sizes.tcl and {folder}/slope.toml")
 

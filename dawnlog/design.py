@@ -62,10 +62,11 @@ PIXEL_CHOICES = {
 class Design:
     path:     Path
     block:    str
-    limits:   Path
-    targets:  dict
-    choices:  dict
-    fixed:    dict = field(default_factory=dict)
+    limits:    Path
+    targets:   dict
+    choices:   dict
+    fixed:     dict = field(default_factory=dict)
+    crossings: Path | None = None        # more corners, predicted but not sized at
 
 
 def _number(section, key, value, path):
@@ -123,7 +124,7 @@ def _fixed_sizes(data, path):
 def load(path):
     path = Path(path)
     data = read_toml(path, "design file", DesignError)
-    unknown = sorted(set(data) - {"block", "limits", "targets", "choices", "device"})
+    unknown = sorted(set(data) - {"block", "limits", "crossings", "targets", "choices", "device"})
     if unknown:
         raise DesignError(f"{path}: unknown keys {', '.join(unknown)}")
     block = data.get("block")
@@ -132,7 +133,11 @@ def load(path):
     limits = data.get("limits")
     if not isinstance(limits, str):
         raise DesignError(f"{path}: limits must name the locked limits file")
+    crossings = data.get("crossings")
+    if crossings is not None and not isinstance(crossings, str):
+        raise DesignError(f"{path}: crossings must name a limits file of more corners")
     return Design(path=path, block=block, limits=Path(limits),
                   targets=_section(data, "targets", PIXEL_TARGETS, path),
                   choices=_section(data, "choices", PIXEL_CHOICES, path),
-                  fixed=_fixed_sizes(data, path))
+                  fixed=_fixed_sizes(data, path),
+                  crossings=None if crossings is None else Path(crossings))

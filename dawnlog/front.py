@@ -48,6 +48,14 @@ class Front:
         block = self.block
         width, length = detector_geometry(block.design)
         block.place("PD", {"w": width, "l": length, "nf": 1})
+        self.load_detectors()
+        peak = block.targets["photocurrent_max"]
+        self.largest_load = max(detector.load(peak) for detector in self.detectors.values())
+
+    def load_detectors(self):
+        """The table's detector at every corner, of the design's geometry."""
+        block = self.block
+        width, length = detector_geometry(block.design)
         self.detectors = {}
         for name in block.corners:
             try:
@@ -59,8 +67,13 @@ class Front:
                                   f"photodetector, the design a {width:g}/{length:g} um one; "
                                   f"run `dawnlog characterise`")
             self.detectors[name] = detector
-        peak = block.targets["photocurrent_max"]
-        self.largest_load = max(detector.load(peak) for detector in self.detectors.values())
+
+    def hold(self, other):
+        """Detectors at this block's corners, with the currents that another sizing chose."""
+        self.load_detectors()
+        self.largest_load = other.largest_load
+        self.reference_total = other.reference_total
+        self.reference_segment = other.reference_segment
 
     def size_load(self):
         """Widest corner need for IC at the limit; narrow-width effects take a few passes."""

@@ -109,6 +109,12 @@ class Detector:
         """Load current: photocurrent, dark current and channel current."""
         return photocurrent + self.dark_current + self.channel(self.drop(photocurrent))
 
+    def unlit_load(self):
+        """Load current at zero photocurrent, the dark current and the channel it opens."""
+        drop = float(detector_drop(0.0, self.dark_current, self.junction_current,
+                                   self.junction_slope, self.ut))
+        return self.dark_current + self.channel(drop)
+
     def gain_exponent(self, photocurrent):
         """Local gain exponent d ln I_load / d ln I_ph.
 

@@ -42,7 +42,25 @@ class PixelSizer:
         self.column.evaluate()
         self.chain.evaluate()
 
-    def run(self):
+    def predict(self, corners):
+        """The slope prediction at corners the sizing never saw, with its sizes and biases.
+
+        A second block evaluates the locked and the added corners, so that the
+        sizing's own loops never see the added ones."""
+        block = self.block
+        if not corners:
+            return {}
+        held = PixelSizer(block.design, list(block.corners.values()) + list(corners), block.table)
+        held.block.sizes = dict(block.sizes)
+        held.front.hold(self.front)
+        held.column.bias_master = self.column.bias_master
+        held.column.clamp_voltage = self.column.clamp_voltage
+        held.follower.evaluate()
+        held.chain.evaluate()
+        block.notes += [note for note in held.block.notes if note not in block.notes]
+        return {corner.name: held.block.figures[corner.name] for corner in corners}
+
+    def run(self, crossings=()):
         self.size()
         self.evaluate()
         block = self.block
@@ -54,11 +72,11 @@ class PixelSizer:
                   "reference_total_a": self.front.reference_total,
                   "largest_load_a": self.front.largest_load}
         return Result(sizes=sizes, budgets=block.budgets, figures=block.figures, biases=biases,
-                      warnings=warnings, notes=block.notes)
+                      warnings=warnings, notes=block.notes, crossings=self.predict(crossings))
 
 
-def size(design, corners, table):
-    return PixelSizer(design, corners, table).run()
+def size(design, corners, table, crossings=()):
+    return PixelSizer(design, corners, table).run(crossings)
 
 
 def worst_budgets(result):

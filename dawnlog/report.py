@@ -4,12 +4,14 @@
 
 import json
 
+from . import dark
 from .pixel import total_width, worst_budgets
 
 BUDGET_ORDER = ("load_ic", "select_drop", "headroom", "chain_swing", "hold_ratio",
                 "clamp_window", "clamp_switch", "recovery", "leakage", "reference_drive",
                 "column_current",
                 "settling")
+SHARE_HEADS  = {"reverse": "reverse", "switch": "MN3 leak", "detector": "detector"}
 
 
 def text(result):
@@ -41,7 +43,29 @@ def text(result):
         lines.append(f"  {budget.describe()}")
     for note in result.notes:
         lines.append(f"  note: {note}")
-    return "\n".join(lines)
+    return "\n".join(lines + [""] + dark_lines(result))
+
+
+def dark_lines(result):
+    """The darkest decade at every corner, with each mechanism's share of its dark current."""
+    lines = ["Darkest decade, every corner", ""]
+    heads = [SHARE_HEADS[name] for name in dark.MECHANISMS]
+    lines.append(f"  {'corner':<21}{'step':>7}{'unlit':>7}{'LOG':>7}{'dark':>9}"
+                 + "".join(f"{head:>9}" for head in heads) + "  largest")
+    lines.append(f"  {'':<21}{'mV':>7}{'mV':>7}{'mV':>7}{'pA':>9}" + f"{'%':>9}" * len(heads))
+    for decade in dark.decades(result):
+        parts = decade.shares
+        lines.append(f"  {decade.corner:<21}{decade.step_mv:>7.2f}{decade.unlit_step_mv:>7.2f}"
+                     f"{1e3 * decade.log_level_v:>7.2f}{1e12 * decade.dark_a:>9.4f}"
+                     + "".join(f"{100.0 * parts[name]:>9.2f}" for name in dark.MECHANISMS)
+                     + f"  {dark.MECHANISM_NAMES[decade.largest]}")
+    lines += ["",
+              "  step: OUT from 10 pA to 100 pA; unlit: OUT from zero photocurrent to 10 pA;",
+              "  LOG at 10 pA; dark: the load's forward current at 10 pA less the photocurrent",
+              "  and the detector's gain, shared among the load's reverse current, MN3's channel",
+              "  leak and the detector's current at zero photocurrent",
+              f"  not in the model: {', '.join(dark.UNMODELLED)}"]
+    return lines
 
 
 def write(result, folder):
@@ -52,6 +76,7 @@ def write(result, folder):
         "budgets": [{"name": b.name, "corner": b.corner, "value": b.value, "limit": b.limit,
                      "sense": b.sense, "met": b.met} for b in result.budgets],
         "warnings": result.warnings,
+        "crossings": result.crossings,
     }
     (folder / "sizing.json").write_text(json.dumps(data, indent=2) + "\n")
     (folder / "sizing.txt").write_text(text(result) + "\n")

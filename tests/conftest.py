@@ -12,11 +12,12 @@ import numpy as np
 
 from dawnlog import design, ekv, kit, models, pixel
 
-ROOT   = Path(__file__).resolve().parents[1]
-CASES  = ROOT / "tests" / "cases"
-TABLE  = ROOT / "dawnlog" / "data" / "devices.toml"
-DESIGN = ROOT / "designs" / "logpixel.toml"
-LIMITS = ROOT / "signoff" / "logpixel.limits.toml"
+ROOT      = Path(__file__).resolve().parents[1]
+CASES     = ROOT / "tests" / "cases"
+TABLE     = ROOT / "dawnlog" / "data" / "devices.toml"
+DESIGN    = ROOT / "designs" / "logpixel.toml"
+LIMITS    = ROOT / "signoff" / "logpixel.limits.toml"
+CROSSINGS = ROOT / "crossings" / "logpixel_crossings.limits.toml"
 
 
 @pytest.fixture(scope="session")
@@ -31,8 +32,8 @@ def corners():
 
 def write_design(folder, extra="", overrides=None):
     """The project's design file with keys changed and tables appended."""
-    text = DESIGN.read_text().replace('limits = "signoff/logpixel.limits.toml"',
-                                      f'limits = "{LIMITS}"')
+    text = re.sub(r"^limits\s*=.*$", f'limits = "{LIMITS}"', DESIGN.read_text(), flags=re.M)
+    text = re.sub(r"^crossings\s*=.*$", f'crossings = "{CROSSINGS}"', text, flags=re.M)
     for key, value in (overrides or {}).items():
         text, count = re.subn(rf"^{key}\s*=.*$", f"{key} = {value!r}", text, flags=re.M)
         assert count == 1, f"design file has no key {key}"

@@ -1,5 +1,5 @@
 # ============================================================================
-# leakage_probe.py  Leakage paths into LOG at ff_hot in ngspice
+# leakage_probe.py  Leakage paths into LOG of a hot pixel in ngspice
 # ============================================================================
 
 import argparse
@@ -253,21 +253,22 @@ def table(results):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(
-        description="Leakage paths into LOG at ff_hot, from the project's root",
+        description="Leakage paths into LOG at one corner, from the project's root",
         epilog="example: PYTHONPATH=$PWD .venv/bin/python tests/leakage_probe.py "
                "build/signoff/logpixel/netlists/log_pixel.spice")
     parser.add_argument("netlist", type=Path, help="extracted or schematic log_pixel")
     parser.add_argument("--limits", type=Path, default=Path("signoff/logpixel.limits.toml"))
+    parser.add_argument("--corner", default="ff_hot", help="a corner of the limits file")
     parser.add_argument("--folder", type=Path, default=Path("build/leakage_probe"))
     arguments = parser.parse_args(argv)
     try:
         corner = next(corner for corner in kit.read_corners(arguments.limits)
-                      if corner.name == "ff_hot")
-        results = probe(arguments.netlist, corner, arguments.folder)
+                      if corner.name == arguments.corner)
+        results = probe(arguments.netlist, corner, arguments.folder / corner.name)
     except (ProbeError, kit.KitError, StopIteration) as error:
-        print(f"leakage probe: {error or 'no corner ff_hot'}", file=sys.stderr)
+        print(f"leakage probe: {str(error) or 'no corner ' + arguments.corner}", file=sys.stderr)
         return 1
-    print(f"{arguments.netlist} at ff_hot, {PHOTOCURRENT * 1e12:g} pA, signal phase")
+    print(f"{arguments.netlist} at {corner.name}, {PHOTOCURRENT * 1e12:g} pA, signal phase")
     print(table(results))
     return 0
 

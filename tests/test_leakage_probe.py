@@ -92,6 +92,11 @@ def test_main_reports_failure(tmp_path, capsys):
     assert "not found" in capsys.readouterr().err
 
 
+def test_main_refuses_an_unknown_corner(tmp_path, capsys):
+    assert leakage_probe.main([str(written(tmp_path, CELL)), "--corner", "warm"]) == 1
+    assert "no corner warm" in capsys.readouterr().err
+
+
 def test_schematic_split_adds_up(tmp_path, sized, ngspice):
     """The built schematic has no diffusion areas, so REF at LOG leaves only edge leakage."""
     result = sized()

@@ -11,7 +11,7 @@ Two commands do all of the set-up and work, from the project's root.
 | `make` | makes a Python environment in `.venv`, sizes `designs/logpixel.toml`, writes the netlists to `build/cells/` and the layouts to `build/gds/` |
 | `make test` | does all that `make` does, runs the pytest suite, then `signoff run signoff/logpixel.toml` whole, and fails when sign-off fails |
 
-`make cells` copies the built netlists and testbenches over the committed ones in `cells/` and `benches/` after a change of sizes. `make characterise` refits the device table `dawnlog/data/devices.toml` from ngspice sweeps at every process and temperature of both locked limits files, and screens every fitted size. It takes about ten minutes on six workers (`make characterise JOBS=6`). `dawnlog heldout` compares the table with ngspice at the fixed points of `tests/cases/heldout_points.toml`, which the fit never saw. `make noise` runs the shot noise testbench of one pixel at every corner and writes its figures, beside their hand figures, to `build/noise/report.txt`.
+`make cells` copies the built netlists and testbenches over the committed ones in `cells/` and `benches/` after a change of sizes. `make characterise` refits the device table `dawnlog/data/devices.toml` from ngspice sweeps at every process and temperature of both locked limits files and of the design's crossing corners, fits the photodetector at each corner of the pixel block and its crossings, and screens every fitted size. It takes about ten minutes on six workers (`make characterise JOBS=6`). `dawnlog heldout` compares the table with ngspice at the fixed points of `tests/cases/heldout_points.toml`, which the fit never saw. `make noise` runs the shot noise testbench of one pixel at every corner and writes its figures, beside their hand figures, to `build/noise/report.txt`. `make crossings` runs the slope testbench on the extracted `pixel_column` at the locked and crossing corners of `crossings/logpixel_crossings.toml`, outside CI, and writes each darkest decade and row beside its prediction to `build/crossings/report.txt`.
 
 ## 2 Tools the project needs
 
@@ -19,7 +19,7 @@ The project needs the machine's `signoff` command, which is the project's sign-o
 
 ## 3 Flow
 
-A design file holds the targets and any sizes fixed by hand. `dawnlog size` turns it into sizes and budgets, printed at every corner and written to `build/logpixel/sizing.json` and `sizing.txt`. `dawnlog build` also writes the three netlists, the readout, slope and noise testbenches `build/benches/readout.sp`, `slope.sp` and `noise.sp`, the predicted decade slopes `build/logpixel/slope.toml` and `build/logpixel/sizes.tcl`, which the Magic scripts under `layout/` read. Sign-off runs both testbenches on the extracted `pixel_column` at every corner. The readout's post script `python -m dawnlog.settling` reads the waveforms that the deck writes and prints the settling time of the second read. The slope's post script `python -m dawnlog.slope` compares each decade's step on OUT with the prediction for the corner and prints the worst error. The prediction is the weak-inversion law of the load carried through the detector, the off-switch leakage, the follower, the select gate, the SCDS gain and the buffer at their own operating points, so a load driven out of weak inversion shows as a slope error. A size fixed in the design file is built as given, with a warning for each budget that it breaks. Before anything is written, both commands screen every transistor size in ngspice with the kit's model parameter checks on, once for each process and temperature of the limits file, in `build/screen` (`--jobs` runs in parallel, default 2). A size is refused where its model bin fails the check, or where its channel off current at 1.62 V is above 1 fA and above its off current at a corner of faster process and no lower temperature. A refused size that the design file fixes is built as given with a warning, and any other stops the command. The sizer itself steps round the fitted sizes that the same screen refused when the table was made. A design file that is missing, cannot be parsed or names an unknown device stops the command with an error before anything is written.
+A design file holds the targets and any sizes fixed by hand. `dawnlog size` turns it into sizes and budgets, printed at every corner and written to `build/logpixel/sizing.json` and `sizing.txt`. A design file may also name a limits file of crossing corners, where the slope prediction and the darkest decade are given for the sizes and biases that the locked corners set. The sizing itself meets the locked corners only. `dawnlog build` also writes the three netlists, the readout, slope and noise testbenches `build/benches/readout.sp`, `slope.sp` and `noise.sp`, the predicted decade slopes `build/logpixel/slope.toml` and `build/logpixel/sizes.tcl`, which the Magic scripts under `layout/` read. Sign-off runs both testbenches on the extracted `pixel_column` at every corner. The readout's post script `python -m dawnlog.settling` reads the waveforms that the deck writes and prints the settling time of the second read. The slope's post script `python -m dawnlog.slope` compares each decade's step on OUT with the prediction for the corner and prints the worst error. The prediction is the weak-inversion law of the load carried through the detector, the off-switch leakage, the follower, the select gate, the SCDS gain and the buffer at their own operating points, so a load driven out of weak inversion shows as a slope error. A size fixed in the design file is built as given, with a warning for each budget that it breaks. Before anything is written, both commands screen every transistor size in ngspice with the kit's model parameter checks on, once for each process and temperature of the limits file, in `build/screen` (`--jobs` runs in parallel, default 2). A size is refused where its model bin fails the check, or where its channel off current at 1.62 V is above 1 fA and above its off current at a corner of faster process and no lower temperature. A refused size that the design file fixes is built as given with a warning, and any other stops the command. The sizer itself steps round the fitted sizes that the same screen refused when the table was made. A design file that is missing, cannot be parsed or names an unknown device stops the command with an error before anything is written.
 
 ## 4 Repository
 
@@ -33,5 +33,6 @@ The repository is laid out as follows.
 | `benches/` | generated testbenches, held equal to the built ones by sign-off |
 | `layout/` | Magic Tcl layout scripts |
 | `signoff/` | sign-off configuration, the copied locked limits and the pending list |
+| `crossings/` | crossing corners and the sign-off configuration of the crossing run, outside CI |
 | `doc/` | the pixel block's datasheet, the device model's datasheet and the design review |
 | `tests/` | pytest tests, their inputs in `tests/cases/` and the planted faults in `tests/faults/` |
