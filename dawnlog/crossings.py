@@ -144,18 +144,24 @@ def report(corners, result, lit, unlit, limits, command, commit):
              f"  made by `{command}` at commit {commit}",
              "  extracted pixel_column, slope testbench, prediction from the sizing result", "",
              "Step on OUT, predicted beside simulated", "",
-             f"  {'corner':<21} {'conditions':<26}{'10 pA to 100 pA mV':>22}{'error':>8}"
-             f"{'unlit to 10 pA mV':>22}",
-             f"  {'':<21} {'':<26}{'pred':>11}{'sim':>11}{'%':>8}{'pred':>11}{'sim':>11}"]
+             f"  {'corner':<21} {'conditions':<31}{'10 pA to 100 pA mV':>22}{'error':>8}"
+             f"{'unlit to 10 pA mV':>22}{'next row':>10}",
+             f"  {'':<21} {'':<31}{'pred':>11}{'sim':>11}{'%':>8}{'pred':>11}{'sim':>11}"
+             f"{'moved mV':>10}"]
     misses = []
     for corner in corners:
         decade = dark.darkest_decade(result, corner.name)
         simulated = slope.decade_slopes(lit[corner.name]["levels"])[0]
-        unlit_step = 1e3 * abs(unlit[corner.name]["levels"][0] - lit[corner.name]["levels"][0])
+        # OUT falls as light rises, so an unlit pixel reads above the 10 pA one
+        dark_levels, lit_levels = unlit[corner.name]["levels"], lit[corner.name]["levels"]
+        unlit_step = 1e3 * (dark_levels[0] - lit_levels[0])
+        moved = 1e3 * (dark_levels[1] - lit_levels[1])
         error = 100.0 * abs(simulated - decade.step_mv) / decade.step_mv
-        lines.append(f"  {corner.name:<21} {corner_label(corner):<26}{decade.step_mv:>11.2f}"
-                     f"{simulated:>11.2f}{error:>8.1f}{decade.unlit_step_mv:>11.2f}{unlit_step:>11.2f}")
-    lines += ["", "Dark current at 10 pA and each mechanism's share, predicted", "",
+        lines.append(f"  {corner.name:<21} {corner_label(corner):<31}{decade.step_mv:>11.2f}"
+                     f"{simulated:>11.2f}{error:>8.1f}{decade.unlit_step_mv:>11.2f}"
+                     f"{unlit_step:>11.2f}{moved:>+10.2f}")
+    lines += ["", "  Next row moved is the 100 pA row of the unlit run less that of the first run.",
+              "", "Dark current at 10 pA and each mechanism's share, predicted", "",
               f"  {'corner':<21}{'LOG mV':>8}{'dark pA':>10}"
               + "".join(f"{dark.MECHANISM_NAMES[name]:>24}" for name in dark.MECHANISMS)]
     for corner in corners:

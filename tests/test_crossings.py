@@ -3,6 +3,7 @@
 # ============================================================================
 
 import json
+from types import SimpleNamespace
 
 import pytest
 
@@ -145,3 +146,21 @@ def test_crossing_corner_named_as_a_locked_one_fails(tmp_path):
     path.write_text(path.read_text().replace(str(CROSSINGS), str(limits)))
     with pytest.raises(kit.KitError, match="name the corner ff_hot twice"):
         cli.corner_sets(design.load(path))
+
+
+# ----------------------------------------------------------------------------
+# Report
+# ----------------------------------------------------------------------------
+
+def test_report_gives_the_unlit_step_with_its_sign_and_the_misses():
+    corner = kit.Corner("tt_hot", "tt", 1.8, 85)
+    terms = {"step_mv": 27.5, "unlit_step_mv": 4.3, "log_level_v": 0.0058,
+             "unlit_level_v": 0.0008, "light_a": 10e-12,
+             "currents_a": {"reverse": 56e-12, "switch": 0.24e-12, "detector": 1.2e-12}}
+    result = SimpleNamespace(figures={}, crossings={"tt_hot": {"dark_decade": terms}})
+    lit = {"tt_hot": dict(levels(170.0), slope_error_pct=16.0)}
+    unlit = {"tt_hot": levels(170.0, start=1.2 - 3.8e-3)}
+    text, misses = crossings.report([corner], result, lit, unlit, LIMITS, "command", "abc")
+    row = next(line for line in text.splitlines() if line.strip().startswith("tt_hot") and "C" in line)
+    assert "-3.80" in row
+    assert misses == [("tt_hot", "log_slope_error"), ("tt_hot", "output_swing")]
