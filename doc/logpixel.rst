@@ -24,10 +24,13 @@ the charge that selecting a row moves into LOG through MP3's gate.
 The block runs from one 1.8 V supply, with VPD for the photodetectors and two
 bias currents into IBIAS and IREF.
 
-The law holds over the four decades at every corner but one. At ff, 85 C the
-load carries 11 pA at 4 mV of gate voltage, within a few UT of VSS, where its
-reverse current flattens the darkest decade to about 18 mV on OUT against
-about 84 mV a decade above 1 nA. Section 6 gives the slopes.
+The law holds over the four decades at every corner of 27 C and -40 C. At
+85 C the darkest decade flattens at every process and supply. The load then
+carries 10 pA within 3 to 8 mV of VSS, where its own reverse current is 96 to
+98 % of the current that does not come from light, and OUT moves 16 to 36 mV
+from 10 pA to 100 pA, against 58 to 71 mV at the colder corners and 82 to
+92 mV a decade above 1 nA at the same hot corners. Section 6 gives the slopes
+and the darkest decade at every corner run.
 
 2 Pins
 ------
@@ -307,6 +310,343 @@ the reverse term belongs to the weak-inversion law. The top decade at
 ss_cold, where the load's inversion coefficient reaches 0.1, is steeper than
 the law by 5 %.
 
+The slope testbench was run again at the five locked corners and at seven
+crossing corners, on the extracted ``pixel_column``, by ``make crossings
+JOBS=4`` (``python -m dawnlog.crossings --jobs 4``) at commit 622b0ac,
+outside CI. The script calls ``signoff sim`` with the configuration
+``crossings/logpixel_crossings.toml``, which includes the locked limits file
+and the crossing corners of ``crossings/logpixel_crossings.limits.toml``, and
+writes ``build/crossings/report.txt``. A crossing corner takes typical
+passives unless it names others. The design file names the crossing corners,
+so the same ``dawnlog build`` predicts them with the sizes, bias currents and
+VCLAMP that the locked corners set. The sizing itself never sees them. A
+second run of the testbench with the first row's photocurrent at zero gives
+the step from an unlit pixel to 10 pA. The steps on OUT, in mV as predicted
+over simulated, and the two rows that the testbench's OUT levels judge are
+given in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 20 16 16 12 14
+
+   * - Corner
+     - Process, temperature, supply
+     - 10 pA to 100 pA
+     - Unlit to 10 pA
+     - Slope error (%)
+     - Swing (mV)
+   * - tt
+     - tt, 27 C, 1.80 V
+     - 70.2 / 71.3
+     - 54.2 / 53.3
+     - 3.50
+     - 299.8
+   * - ss_cold
+     - ss, -40 C, 1.62 V, high passives
+     - 58.4 / 58.4
+     - 165.6 / 162.0
+     - 5.07
+     - 230.8
+   * - ff_hot
+     - ff, 85 C, 1.98 V, low passives
+     - 17.3 / 17.6
+     - 2.31 / 2.41
+     - 6.84
+     - 251.9
+   * - sf
+     - sf, 27 C, 1.80 V
+     - 67.4 / 68.5
+     - 34.7 / 33.2
+     - 2.45
+     - 298.8
+   * - fs
+     - fs, 27 C, 1.80 V
+     - 71.6 / 70.2
+     - 73.6 / 72.2
+     - 3.15
+     - 294.4
+   * - tt_hot
+     - tt, 85 C, 1.80 V
+     - 27.5 / 25.7
+     - 4.28 / 3.80
+     - 6.64
+     - 278.9
+   * - ff_hot_low_supply
+     - ff, 85 C, 1.62 V
+     - 17.3 / 17.8
+     - 2.33 / 2.47
+     - 7.27
+     - 254.9
+   * - sf_hot_high_supply
+     - sf, 85 C, 1.98 V
+     - 16.7 / 16.0
+     - 2.22 / 2.10
+     - 4.65
+     - 259.5
+   * - ss_hot_low_supply
+     - ss, 85 C, 1.62 V
+     - 37.5 / 36.2
+     - 6.55 / 5.70
+     - 3.59
+     - 304.2
+   * - ss_cold_low_passives
+     - ss, -40 C, 1.62 V, low passives
+     - 58.4 / 57.7
+     - 165.6 / 159.9
+     - 3.48
+     - 227.8
+   * - ss_cold_high_supply
+     - ss, -40 C, 1.98 V
+     - 64.0 / 64.0
+     - 207.9 / none
+     - 4.74
+     - 237.4
+   * - ff_cold_high_supply
+     - ff, -40 C, 1.98 V
+     - 60.9 / 61.6
+     - 173.7 / none
+     - 6.83
+     - 231.7
+
+The slope row (at most 15 %) and the swing row (at least 180 mV, here from the
+slope testbench's OUT levels) were met at every corner run. The predicted
+darkest decade lies within 6.6 % of the testbench, the furthest at tt_hot.
+At -40 C and 1.98 V the unlit run gave no reading. There the unlit row's OUT
+lay 103 and 96 mV below the 10 pA level of the first run, and the 100 pA row
+after it moved by 32 and 28 mV, so the testbench did not settle after an
+unlit row. The cause was not looked into. An unlit pixel lies outside the
+block's range of 10 pA to 100 nA.
+
+The dark current of the decade is the load's forward current at 10 pA less
+the photocurrent and the detector's gain on it. The prediction's own terms
+split it into the load's reverse current, MN3's channel leak with REF at VDD,
+and the detector's current at zero photocurrent, which is its drain's dark
+current and the channel current that it opens. The model has no junction
+current on LOG, because the schematic draws no diffusion on MN1, MN3 and MN2
+and the device fits are made without one. The leakage probe of section 8 was
+therefore run on the extracted ``log_pixel`` at each hot corner, at the same
+commit, and its junction currents of MN1, MN3 and MN2 on LOG are given beside
+the prediction's shares as a share of the same dark current. They flow out of
+LOG, so they count against it. The shares are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 12 12 12 12 12 18
+
+   * - Corner
+     - LOG at 10 pA (mV)
+     - Dark current (pA)
+     - Reverse (%)
+     - MN3 leak (%)
+     - Detector (%)
+     - Junctions on LOG, probe (%)
+   * - tt
+     - 62.3
+     - 1.00
+     - 99.4
+     - 0.2
+     - 0.5
+     - not run
+   * - ss_cold
+     - 234.2
+     - 0.0011
+     - 9.6
+     - 0.0
+     - 90.4
+     - not run
+   * - ff_hot
+     - 4.0
+     - 85.4
+     - 98.1
+     - 0.4
+     - 1.5
+     - -0.6
+   * - sf
+     - 39.1
+     - 2.86
+     - 99.4
+     - 0.4
+     - 0.2
+     - not run
+   * - fs
+     - 89.6
+     - 0.33
+     - 98.5
+     - 0.1
+     - 1.4
+     - not run
+   * - tt_hot
+     - 5.8
+     - 57.6
+     - 97.4
+     - 0.4
+     - 2.2
+     - -1.2
+   * - ff_hot_low_supply
+     - 4.0
+     - 85.4
+     - 98.1
+     - 0.4
+     - 1.5
+     - -0.6
+   * - sf_hot_high_supply
+     - 3.1
+     - 115.6
+     - 98.4
+     - 0.6
+     - 1.1
+     - -0.3
+   * - ss_hot_low_supply
+     - 8.2
+     - 38.8
+     - 96.4
+     - 0.4
+     - 3.2
+     - -2.4
+   * - ss_cold_low_passives
+     - 234.2
+     - 0.0011
+     - 9.6
+     - 0.0
+     - 90.4
+     - not run
+   * - ss_cold_high_supply
+     - 234.2
+     - 0.0018
+     - 5.8
+     - 0.0
+     - 94.3
+     - not run
+   * - ff_cold_high_supply
+     - 205.2
+     - 0.0021
+     - 23.5
+     - 0.0
+     - 76.5
+     - not run
+
+At 85 C the load's reverse current is 96 to 98 % of the dark current at
+every process and supply. The load's W/L of 37.7, chosen for an inversion
+coefficient of 0.1 at ss_cold, lets it carry 10 pA with LOG at 3 to 8 mV,
+within a few UT of VSS. The junctions that the model leaves out would take
+0.3 to 2.4 % off the dark current there. The probe put MN3's channel at
+0.17 to 0.64 pA at the hot corners, within 4 % of the prediction's leak. At
+-40 C the dark current is 1 to 2 fA, mostly the detector's, which there is
+the solver's gmin across its drain junction, and it is negligible beside
+10 pA. The sizing report gives these figures at every corner under the
+darkest decade.
+
+Raising LOG's dark level at 85 C is a design lever to weigh against
+ss_cold, and no row asks for it. A narrower or longer load lifts LOG at every
+corner. A bias current into LOG lifts it too, but adds to the dark current
+itself. ``tests/dark_levers.py`` sizes the design with MN2 fixed at other
+sizes, and with a bias current added where the prediction adds MN3's leak.
+Its figures at commit 622b0ac are given in the following table. The
+decades are the predicted darkest decade on OUT in mV. At ss_cold the load's
+inversion coefficient is taken at the largest load current, the headroom in
+the reference phase, the swing on OUT from 10 pA to 100 nA on the slope
+prediction, and the top decade is the full model's step on LOG from 10 nA to
+100 nA over the weak-inversion law's.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 10 10 12 10 10 12 10 12
+
+   * - Lever
+     - ff_hot
+     - tt_hot
+     - ss_hot_low_supply
+     - ss_cold
+     - Load IC
+     - Headroom (mV)
+     - Swing (mV)
+     - Top decade (%)
+   * - as sized, 4.71/1 um, 8 fingers
+     - 17.3
+     - 27.5
+     - 37.5
+     - 58.4
+     - 0.100
+     - 253
+     - 229
+     - +5.5
+   * - 4 fingers
+     - 28.4
+     - 41.7
+     - 54.6
+     - 58.7
+     - 0.140
+     - 231
+     - 229
+     - +7.8
+   * - 2 fingers
+     - 42.3
+     - 56.9
+     - 70.3
+     - 59.2
+     - 0.191
+     - 209
+     - 230
+     - +10.7
+   * - 1 finger
+     - 56.4
+     - 69.3
+     - 82.2
+     - 59.1
+     - 0.251
+     - 185
+     - 229
+     - +14.2
+   * - 4.71/4 um, 8 fingers
+     - 22.0
+     - 33.8
+     - 45.5
+     - 59.1
+     - 0.140
+     - 236
+     - 231
+     - +8.5
+   * - 4.71/8 um, 8 fingers
+     - 29.4
+     - 43.0
+     - 55.8
+     - 59.6
+     - 0.184
+     - 224
+     - 233
+     - +11.3
+   * - 10 pA into LOG
+     - 16.6
+     - 25.8
+     - 34.4
+     - 45.8
+     - 0.100
+     - 253
+     - 214
+     - +5.6
+   * - 100 pA into LOG
+     - 11.9
+     - 16.3
+     - 20.1
+     - 18.2
+     - 0.100
+     - 253
+     - 175
+     - +5.8
+
+A load of two fingers, a quarter of the width, would lift the darkest decade
+from 17.3 to 42.3 mV at ff_hot and from 37.5 to 70.3 mV at
+ss_hot_low_supply. At ss_cold it would cost 44 mV of the 253 mV of headroom
+and leave the swing at 230 mV, but it would raise the load's inversion
+coefficient to 0.19, above the 0.1 of the plan, and the full model's top
+decade there would run 10.7 % above the law that the prediction follows,
+against 5.5 % as sized and 5.1 % on the testbench. That takes most of the
+slope row's 15 %, so the gain at 85 C is paid in the slope row at ss_cold,
+not in headroom or swing. A longer load gains less for the same W/L. A bias
+current gains nothing, because it is dark current itself. With 10 pA into
+LOG the darkest decade falls at every corner, to 45.8 mV at ss_cold, and
+the swing there to 214 mV.
+
 7 Predictions against simulation
 --------------------------------
 
@@ -400,7 +740,11 @@ predicted, and ``test_reference_switch_leak_against_ngspice`` holds it
 within a factor of 1.25 of an operating point. The split of the current into
 LOG on the extracted pixel at ff_hot and 10 pA, from
 ``tests/leakage_probe.py``, is given in the following table, beside the
-pfet_01v8_hvt switch MP2 that MN3 replaced.
+pfet_01v8_hvt switch MP2 that MN3 replaced. The MN3 column comes from a run
+at commit 622b0ac on the extraction that ``signoff run signoff/logpixel.toml
+--only pex`` leaves in ``build/signoff/logpixel/netlists``. The probe's
+``--limits`` and ``--corner`` options run it at another corner, as section 6
+does at the hot crossing corners.
 
 .. list-table::
    :header-rows: 1
@@ -411,22 +755,22 @@ pfet_01v8_hvt switch MP2 that MN3 replaced.
      - MN3, 0.42/16 um
    * - switch, REF at VDD
      - 2.16 pA
-     - 0.38 pA
+     - 0.350 pA
    * - switch, REF equal to LOG
      - 2.16 pA
-     - -0.01 pA
+     - -0.025 pA
    * - gate-induced drain leakage
      - 1.86 pA
      - 0
    * - the switch's LOG diffusion
      - 0.29 pA
-     - -0.01 pA
+     - -0.025 pA
    * - MN1's junction on LOG
      - -0.02 pA
-     - -0.01 pA
+     - -0.026 pA
    * - MN2's junctions on LOG
      - -0.52 pA
-     - -0.46 pA
+     - -0.453 pA
 
 A negative current flows out of LOG. MP2's leak was mostly gate-induced drain
 leakage, with MODE at VDD over a drain near VSS in the VDD well, which is why
@@ -449,14 +793,14 @@ at tt was 117.3 mV against a predicted 76.3 mV.
 10 Crossing corners
 -------------------
 
-The slope and readout testbenches were run once outside CI on the extracted
+The readout testbench was run once outside CI on the extracted
 ``pixel_column`` at the crossing corners, with ``signoff sim`` on a copy of
-the configuration that adds them. The slope's prediction for those corners
-came from a build of the same sizes, fixed in a copy of the design file, with
-photodetector fits made at the crossing corners. The testbenches kept the
-bias currents and VCLAMP of the design. Every row was met, as the following
-table gives. The second-read error is COL minus its operating point at the
-end of the signal phase, the worst of the five photocurrents.
+the configuration that adds them. The testbench kept the bias currents and
+VCLAMP of the design. Every row was met, as the following table gives. The
+second-read error is COL minus its operating point at the end of the signal
+phase, the worst of the five photocurrents. Section 6 gives the slope
+testbench at these corners and three more, from the committed crossing
+configuration.
 
 .. list-table::
    :header-rows: 1
@@ -467,11 +811,6 @@ end of the signal phase, the worst of the five photocurrents.
      - ff, 85 C, 1.62 V
      - ss, 85 C, 1.62 V
      - ff, -40 C, 1.98 V
-   * - slope error (%)
-     - 3.5
-     - 7.3
-     - 3.6
-     - 6.8
    * - swing (mV)
      - 228.2
      - 254.4
@@ -688,7 +1027,10 @@ kT/C was not simulated, and the testbench was not run on the extracted
 ----------
 
 Mismatch was not simulated, and the FPN testbench is not built. The crossing
-run is not part of CI and has no configuration of its own. Shot noise differs
+runs are not part of CI. The slope testbench's has a committed configuration
+and the readout testbench's has none of its own. The model has no junction
+current on LOG, and the readout testbench was not run with an unlit pixel.
+Shot noise differs
 from run to run, so the swing moves by a few tenths of a millivolt between
 runs. The readout testbench runs at ngspice's default relative tolerance of
 1e-3, at which the noise testbench's runs without shot noise found COL
