@@ -91,8 +91,20 @@ def simulate(config, corners, folder, jobs, at=None):
     return output
 
 
+def span(text):
+    """A printed value, or the least and greatest of 'low..high' where the
+    testbench's two photocurrent orders gave two values."""
+    low, dots, high = text.partition("..")
+    try:
+        values = (float(low), float(high) if dots else float(low))
+    except ValueError:
+        return (math.nan, math.nan)
+    return (min(values), max(values))
+
+
 def run_figures(output, corners):
-    """OUT levels and slope error of each corner, from the lines that `signoff sim` prints."""
+    """OUT levels, least swing and slope error of each corner, from the lines
+    that `signoff sim` prints. A level of two orders counts at its middle."""
     printed = {}
     for line in output.splitlines():
         match = RUN_LINE.match(line.strip())
@@ -101,20 +113,21 @@ def run_figures(output, corners):
         values = {}
         for part in match.group(2).split(","):
             name, equals, value = part.strip().partition("=")
-            try:
-                values[name] = float(value) if equals else math.nan
-            except ValueError:
-                values[name] = math.nan
+            values[name] = span(value) if equals else (math.nan, math.nan)
         printed[match.group(1)] = values
     names = [f"{slope.LEVEL_KEY}{row}" for row in range(slope.DECADES + 1)] + ["slope_error_pct"]
     figures = {}
     for corner in corners:
         values = printed.get(corner, {})
-        if not all(math.isfinite(values.get(name, math.nan)) for name in names):
+        if not all(math.isfinite(bound) for name in names
+                   for bound in values.get(name, (math.nan, math.nan))):
             raise CrossingError(f"the slope testbench printed no OUT levels or slope error "
                                 f"at {corner}")
-        figures[corner] = {"levels": [values[name] for name in names[:-1]],
-                           "slope_error_pct": values["slope_error_pct"]}
+        first, last = values[names[0]], values[names[-2]]
+        least = min(abs(a - b) for a in first for b in last)
+        figures[corner] = {"levels": [sum(values[name]) / 2.0 for name in names[:-1]],
+                           "swing_mv": 1e3 * least,
+                           "slope_error_pct": values["slope_error_pct"][1]}
     return figures
 
 
@@ -124,8 +137,7 @@ def run_figures(output, corners):
 
 def judged(figures, limits):
     """Slope error and swing of one corner, and the rows they miss."""
-    levels = figures["levels"]
-    swing = 1e3 * abs(levels[0] - levels[-1])
+    swing = figures["swing_mv"]
     missed = []
     if not figures["slope_error_pct"] <= limits["slope_error_pct"]:
         missed.append(SLOPE_ROW)

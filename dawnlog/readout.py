@@ -210,10 +210,22 @@ def seconds(value):
     return f"{value:.6g}"
 
 
+def pixel_current(row):
+    """A pixel's photocurrent: decade iphN in slot N, or in reverse when not ascending.
+
+    The decades stay parameters of their own, so that a run can darken one
+    decade in both orders."""
+    if row == HOLD_ROW:
+        return f"iph{row}"
+    last = topology.PIXELS_PER_COLUMN - 1
+    return f"(ascending*iph{row}+(1-ascending)*iph{last - row})"
+
+
 def photocurrent_sources(lead_in=True):
     rows = list(range(topology.PIXELS_PER_COLUMN)) + ([HOLD_ROW] if lead_in else [])
-    return [f"Iph{row} PDW{row} PDD{row} dc {{iph{row}}} "
-            f"trnoise({{shot*sqrt(q*iph{row}/tnoise)}} {{shot*tnoise}} 0 0)" for row in rows]
+    return [f"Iph{row} PDW{row} PDD{row} dc {{{pixel_current(row)}}} "
+            f"trnoise({{shot*sqrt(q*{pixel_current(row)}/tnoise)}} {{shot*tnoise}} 0 0)"
+            for row in rows]
 
 
 def wrapped(words):
@@ -248,8 +260,8 @@ def output_levels(schedule, order="ascending"):
 
 
 def alter_order(order):
-    return [f"alterparam iph{row}={current:g}"
-            for row, current in enumerate(photocurrents(order))]
+    photocurrents(order)
+    return [f"alterparam ascending={int(order == 'ascending')}"]
 
 
 def measures(schedule, order):
@@ -343,7 +355,7 @@ def preamble(design, result, title, header="", shot=1, lead_in=True):
     parameters = [
         ".param vdd=1.8",
         f".param shot={shot} q={CHARGE:.10g} tnoise={NOISE_STEP:g}",
-        ".param " + " ".join(currents),
+        ".param " + " ".join(currents) + " ascending=1",
         f".param ibias={biases['ibias_a']:.6g} iref={biases['iref_a']:.6g} "
         f"vclamp={biases['vclamp_v']:.4f}",
         f".param start={seconds(nominal.start if lead_in else IDLE)} "

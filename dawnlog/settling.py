@@ -11,7 +11,8 @@ from pathlib import Path
 from . import design as design_module
 from . import readout, runlog
 
-TOLERANCE = 1e-3                # V, settled band around the final value
+TOLERANCE    = 1e-3             # V, settled band around the final value
+SECOND_POINT = 2e-6             # s after the select edge, where COL's error is budgeted
 
 
 class SettlingError(Exception):
@@ -25,6 +26,7 @@ class Settled:
     time:     float          # s from the phase's first edge, or the phase's length
     settled:  bool           # False when the node leaves the band before the phase ends
     error:    float          # V, node minus final at the phase's end
+    early:    float          # V, node minus final SECOND_POINT after the first edge
 
 
 # ----------------------------------------------------------------------------
@@ -150,8 +152,22 @@ def settle(folder, schedule, stretched, order="ascending"):
             final = interpolate(long["time"], long["v(out)"], long_phase.end)
         time, settled = settle_time(waves["time"], values, phase.start, phase.end, final)
         error = interpolate(waves["time"], values, phase.end) - final
-        results.append(Settled(phase, final, time, settled, error))
+        early = interpolate(waves["time"], values, phase.start + SECOND_POINT) - final
+        results.append(Settled(phase, final, time, settled, error, early))
     return results
+
+
+def largest_column_error(results):
+    """The signal phase whose COL lies furthest from its level at SECOND_POINT,
+    the first of equals."""
+    signals = [result for result in results if result.phase.name == "signal"]
+    if not signals:
+        raise SettlingError("no signal phase to judge")
+    chosen = signals[0]
+    for result in signals[1:]:
+        if abs(result.early) > abs(chosen.early):
+            chosen = result
+    return chosen
 
 
 def slowest(results):
@@ -195,6 +211,10 @@ def main(argv=None):
                   f"error at end {result.error * 1e3:+.3f} mV{state}")
         print(f"* slowest in {order} order: row {worst[order].phase.row} {worst[order].phase.name}")
     chosen = slowest([worst[order] for order in readout.ORDERS])
+    column = largest_column_error([result for found in results.values() for result in found])
+    print(f"* largest COL error {SECOND_POINT * 1e6:g} us into the second read: "
+          f"row {column.phase.row}")
+    print(f"second_read_error_mv = {column.early * 1e3:.6g}")
     print(f"settle_us = {chosen.time * 1e6:.4f}")
     return 0
 

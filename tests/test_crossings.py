@@ -28,7 +28,8 @@ slope tt iph0=0.0: out_level0=1.2174, out_level1=1.0921, out_level2=1.0177, out_
 
 def levels(swing_mv, start=1.2):
     step = swing_mv / 4e3
-    return {"levels": [start - step * row for row in range(5)], "slope_error_pct": 3.0}
+    return {"levels": [start - step * row for row in range(5)], "swing_mv": swing_mv,
+            "slope_error_pct": 3.0}
 
 
 # ----------------------------------------------------------------------------
@@ -121,10 +122,20 @@ def test_slope_error_either_side_of_its_row(error, missed):
     assert ("log_slope_error" in crossings.judged(figures, LIMITS)[1]) is missed
 
 
-def test_swing_taken_as_a_magnitude():
-    figures = levels(200.0)
-    figures["levels"].reverse()
-    assert crossings.judged(figures, LIMITS) == (pytest.approx(200.0), [])
+@pytest.mark.parametrize("first, last", [("1.2..1.21", "0.99..1.0"), ("0.99..1.0", "1.2..1.21")])
+def test_swing_of_two_orders_is_the_least(first, last):
+    output = (f"slope tt: out_level0={first}, out_level1=1.1, out_level2=1.05, "
+              f"out_level3=1.02, out_level4={last}, slope_error_pct=3.0..5.5\n")
+    figures = crossings.run_figures(output, ["tt"])["tt"]
+    assert figures["swing_mv"] == pytest.approx(200.0)
+    assert figures["slope_error_pct"] == 5.5
+    assert figures["levels"][0] == pytest.approx(1.205 if first.startswith("1.2") else 0.995)
+
+
+def test_garbled_range_fails():
+    output = LIT.replace("out_level3=0.94179", "out_level3=0.94..high")
+    with pytest.raises(CrossingError, match="at tt"):
+        crossings.run_figures(output, ["tt"])
 
 
 # ----------------------------------------------------------------------------

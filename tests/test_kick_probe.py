@@ -21,12 +21,12 @@ def loaded(tmp_path):
 # Deck
 # ----------------------------------------------------------------------------
 
-@pytest.mark.parametrize("order, first", [("ascending", 10e-12), ("descending", 100e-9)])
+@pytest.mark.parametrize("order, first", [("ascending", 1), ("descending", 0)])
 def test_deck_reads_the_order_and_the_held_row(loaded, sized, corners, order, first):
     tt = next(corner for corner in corners if corner.name == "tt")
     text = kick_probe.deck(loaded, sized(), tt, order, "* models")
     assert text.startswith(kick_probe.TITLE[0])
-    assert f"alterparam iph0={first:g}" in text
+    assert f"alterparam ascending={first}" in text
     assert f"iph{ROWS}=1e-09" in text
     assert f"IREF REF{ROWS} COL log_pixel" in text
     assert ".param shot=0 " in text

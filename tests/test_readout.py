@@ -38,7 +38,7 @@ def photocurrent_deck(shot, samples):
     stop = samples * readout.NOISE_STEP
     return "\n".join([
         "* shot noise of the bench's photocurrent source",
-        f".param shot={shot} q={CHARGE:.10g} tnoise={readout.NOISE_STEP:g} iph2=1n",
+        f".param shot={shot} q={CHARGE:.10g} tnoise={readout.NOISE_STEP:g} iph2=1n ascending=1",
         source,
         "rsense sense 0 1",
         ".control",
@@ -175,8 +175,20 @@ def test_sixth_row_on_column_with_own_reference(deck):
 def test_both_orders_altered_in_turn(deck, order, expected):
     control = deck[deck.index(".control"):]
     section = control.split(f"* {order.capitalize()} order of photocurrent", 1)[1]
-    values = [float(value) for value in re.findall(r"alterparam iph\d=(\S+)", section)[:5]]
-    assert values == pytest.approx(expected)
+    ascending = float(re.search(r"alterparam ascending=(\S+)", section).group(1))
+    scope = dict(parameters(deck), ascending=ascending)
+    currents = []
+    for row in range(topology.PIXELS_PER_COLUMN):
+        line = re.search(rf"^Iph{row} PDW{row} PDD{row} dc \{{([^}}]*)\}}", deck, re.M).group(1)
+        currents.append(eval(line, {}, scope))
+    assert currents == pytest.approx(expected)
+
+
+def test_a_darkened_decade_stays_dark_in_both_orders(deck):
+    scope = dict(parameters(deck), iph0=0.0)
+    for ascending, slot in ((1, 0), (0, 4)):
+        line = re.search(rf"^Iph{slot} PDW{slot} PDD{slot} dc \{{([^}}]*)\}}", deck, re.M).group(1)
+        assert eval(line, {}, dict(scope, ascending=ascending)) == 0.0
 
 
 @pytest.mark.parametrize("order", readout.ORDERS)

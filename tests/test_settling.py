@@ -89,15 +89,31 @@ def test_window_outside_waveform_fails():
 # Slowest of several phases, in both orders
 # ----------------------------------------------------------------------------
 
-def result(time, row):
-    phase = readout.Phase(2, row, "signal", 0.0, 2.5e-6)
-    return settling.Settled(phase, 0.5, time, True, 0.0)
+def result(time, row, early=0.0, name="signal"):
+    phase = readout.Phase(2, row, name, 0.0, 2.5e-6)
+    return settling.Settled(phase, 0.5, time, True, 0.0, early)
 
 
 @pytest.mark.parametrize("order", [(0.4e-6, 1.2e-6), (1.2e-6, 0.4e-6)])
 def test_slowest_in_both_orders(order):
     results = [result(time, row) for row, time in enumerate(order)]
     assert settling.slowest(results).time == 1.2e-6
+
+
+@pytest.mark.parametrize("errors", [(0.3e-3, -0.6e-3), (-0.6e-3, 0.3e-3)])
+def test_largest_column_error_in_both_orders(errors):
+    results = [result(1e-6, row, early) for row, early in enumerate(errors)]
+    assert settling.largest_column_error(results).early == -0.6e-3
+
+
+def test_largest_column_error_skips_output_phases():
+    results = [result(1e-6, 0, 0.2e-3), result(1e-6, 1, 5e-3, name="output")]
+    assert settling.largest_column_error(results).early == 0.2e-3
+
+
+def test_largest_column_error_of_nothing_fails():
+    with pytest.raises(SettlingError, match="no signal phase"):
+        settling.largest_column_error([result(1e-6, 0, 0.2e-3, name="output")])
 
 
 def test_slowest_of_nothing_fails():
@@ -178,7 +194,11 @@ def test_post_reads_a_run(tmp_path, capsys):
     write_runs(tmp_path, schedule, stretched)
     path = write_design(tmp_path)
     assert settling.main([str(path), str(tmp_path)]) == 0
-    assert settle_figure(capsys.readouterr().out) == pytest.approx(time_for(0.01) * 1e6, rel=0.02)
+    out = capsys.readouterr().out
+    assert settle_figure(out) == pytest.approx(time_for(0.01) * 1e6, rel=0.02)
+    # COL steps by 10 mV and falls with 0.2 us, so 2 us on it is 10 mV e^-10
+    line = [line for line in out.splitlines() if line.startswith("second_read_error_mv")]
+    assert float(line[0].split("=")[1]) == pytest.approx(10 * math.exp(-10), rel=0.05)
 
 
 @pytest.mark.parametrize("offsets", [(0.01, 0.2), (0.2, 0.01)])
