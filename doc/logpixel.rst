@@ -218,7 +218,7 @@ did not converge or was replaced by a transient one.
 5.2 Figures
 ~~~~~~~~~~~
 
-The figures of ``signoff run signoff/logpixel.toml`` at commit 030dee3 on
+The figures of ``signoff run signoff/logpixel.toml`` at commit 3ed0368 on
 the extracted ``pixel_column`` are given in the following table. The swing
 and the column current are the lesser and the greater of the two orders,
 with the column current taken at 1.8 V at every process and temperature.
@@ -235,11 +235,11 @@ with the column current taken at 1.8 V at every process and temperature.
      - fs
      - Limit
    * - swing (mV)
-     - 300.1
-     - 230.8
-     - 252.0
+     - 300.0
+     - 231.0
+     - 251.9
      - 298.9
-     - 294.5
+     - 294.7
      - at least 180
    * - column current (uA)
      - 3.43
@@ -332,12 +332,13 @@ converged at 1e-4. The log of the ss_cold run is kept as the fixture
 -----------
 
 The slope testbench ``benches/slope.sp`` reads the five pixels once, as the
-readout's first pass, with shot noise off and a relative tolerance of 1e-5.
-Its post script ``python -m dawnlog.slope`` takes each decade's step on OUT
-at the end of the output phases and compares it with Dawnlog's prediction
-for the corner in ``build/logpixel/slope.toml``. The error of a decade is the
-difference over the prediction, and ``slope_error_pct`` is the worst of the
-four.
+readout's first pass with its sixth row, with shot noise off, in ascending
+and then in descending order of photocurrent, at the readout's relative
+tolerance of 1e-4 (section 5.3). Its post script ``python -m dawnlog.slope``
+takes each decade's step on OUT at the end of the output phases and compares
+it with Dawnlog's prediction for the corner in ``build/logpixel/slope.toml``.
+The error of a decade is the difference over the prediction, and
+``slope_error_pct`` is the worst of the four decades of either order.
 
 The prediction carries the load's weak-inversion law, with forward and
 reverse currents and the fitted threshold, slope factor and specific current
@@ -346,8 +347,9 @@ photodetector's fitted law (source-well junction and channel) plus MN3's
 channel leak. The follower, the select gate, the SCDS gain and the buffer are
 taken at their own operating points. The load's law stays exponential
 however far the load is driven, so a load out of weak inversion shows as an
-error. The predicted and simulated decades of the same sign-off run are given
-in the following table, in mV on OUT, as predicted over simulated.
+error. The predicted and simulated decades of the sign-off run at commit
+3ed0368 are given in the following table, in mV on OUT, as predicted over
+simulated, for the order whose error is the worse at each corner.
 
 .. list-table::
    :header-rows: 1
@@ -359,35 +361,41 @@ in the following table, in mV on OUT, as predicted over simulated.
      - ff_hot
      - sf
      - fs
+   * - worse order
+     - descending
+     - descending
+     - ascending
+     - ascending
+     - ascending
    * - 10 pA to 100 pA
-     - 70.1 / 71.3
-     - 58.4 / 58.5
-     - 17.3 / 17.6
-     - 67.4 / 68.6
-     - 71.6 / 70.1
+     - 70.2 / 71.5
+     - 58.4 / 58.7
+     - 17.3 / 17.9
+     - 67.5 / 68.7
+     - 71.6 / 70.3
    * - 100 pA to 1 nA
-     - 73.9 / 74.4
-     - 58.7 / 58.1
-     - 61.6 / 65.8
-     - 75.7 / 75.7
-     - 73.2 / 73.4
+     - 73.9 / 74.5
+     - 58.7 / 57.9
+     - 61.6 / 66.0
+     - 75.7 / 75.8
+     - 73.2 / 73.6
    * - 1 nA to 10 nA
-     - 75.7 / 75.9
-     - 56.6 / 56.5
+     - 75.7 / 75.8
+     - 56.6 / 56.6
      - 82.6 / 82.4
-     - 76.9 / 77.3
-     - 73.4 / 74.5
+     - 76.9 / 77.2
+     - 73.4 / 74.4
    * - 10 nA to 100 nA
-     - 75.6 / 78.2
+     - 75.6 / 78.4
      - 54.9 / 57.7
-     - 83.6 / 86.1
-     - 75.4 / 77.3
+     - 83.6 / 86.2
+     - 75.4 / 77.4
      - 74.1 / 76.4
    * - slope error (%)
-     - 3.5
-     - 5.1
-     - 6.8
-     - 2.5
+     - 3.7
+     - 5.0
+     - 7.0
+     - 2.6
      - 3.2
 
 The limit is 15 %. At ff_hot the darkest decade is flattened by the load's
@@ -398,7 +406,7 @@ the law by 5 %.
 
 The slope testbench was run again at the five locked corners and at seven
 crossing corners, on the extracted ``pixel_column``, by ``make crossings
-JOBS=4`` (``python -m dawnlog.crossings --jobs 4``) at commit 622b0ac,
+JOBS=4`` (``python -m dawnlog.crossings --jobs 4``) at commit 3ed0368,
 outside CI. The script calls ``signoff sim`` with the configuration
 ``studies/logpixel_crossings.toml``, which includes the locked limits file
 and the crossing corners of ``studies/logpixel_crossings.limits.toml``, and
@@ -423,85 +431,86 @@ given in the following table.
      - Swing (mV)
    * - tt
      - tt, 27 C, 1.80 V
-     - 70.2 / 71.3
-     - 54.2 / 53.3
-     - 3.50
-     - 299.8
+     - 70.2 / 71.5
+     - 54.23 / 53.35
+     - 3.71
+     - 300.1
    * - ss_cold
      - ss, -40 C, 1.62 V, high passives
-     - 58.4 / 58.4
-     - 165.6 / 162.0
-     - 5.07
-     - 230.8
+     - 58.4 / 58.6
+     - 165.62 / 161.85
+     - 5.03
+     - 230.7
    * - ff_hot
      - ff, 85 C, 1.98 V, low passives
-     - 17.3 / 17.6
-     - 2.31 / 2.41
-     - 6.84
-     - 251.9
+     - 17.3 / 17.9
+     - 2.31 / 2.30
+     - 7.04
+     - 252.0
    * - sf
      - sf, 27 C, 1.80 V
-     - 67.4 / 68.5
-     - 34.7 / 33.2
-     - 2.45
-     - 298.8
+     - 67.5 / 68.7
+     - 34.69 / 33.30
+     - 2.58
+     - 299.0
    * - fs
      - fs, 27 C, 1.80 V
-     - 71.6 / 70.2
-     - 73.6 / 72.2
-     - 3.15
-     - 294.4
+     - 71.6 / 70.3
+     - 73.61 / 72.30
+     - 3.18
+     - 294.5
    * - tt_hot
      - tt, 85 C, 1.80 V
-     - 27.5 / 25.7
+     - 27.5 / 25.9
      - 4.28 / 3.80
-     - 6.64
+     - 6.05
      - 278.9
    * - ff_hot_low_supply
      - ff, 85 C, 1.62 V
-     - 17.3 / 17.8
-     - 2.33 / 2.47
-     - 7.27
+     - 17.3 / 17.9
+     - 2.33 / 2.57
+     - 7.47
      - 254.9
    * - sf_hot_high_supply
      - sf, 85 C, 1.98 V
      - 16.7 / 16.0
-     - 2.22 / 2.10
-     - 4.65
-     - 259.5
+     - 2.22 / 2.15
+     - 4.95
+     - 259.4
    * - ss_hot_low_supply
      - ss, 85 C, 1.62 V
-     - 37.5 / 36.2
-     - 6.55 / 5.70
-     - 3.59
+     - 37.5 / 36.4
+     - 6.55 / 5.90
+     - 3.72
      - 304.2
    * - ss_cold_low_passives
      - ss, -40 C, 1.62 V, low passives
-     - 58.4 / 57.7
-     - 165.6 / 159.9
-     - 3.48
-     - 227.8
+     - 58.4 / 57.8
+     - 165.62 / 159.80
+     - 4.24
+     - 227.7
    * - ss_cold_high_supply
      - ss, -40 C, 1.98 V
-     - 64.0 / 64.0
-     - 207.9 / none
-     - 4.74
-     - 237.4
+     - 64.0 / 64.2
+     - 207.89 / 173.65
+     - 4.97
+     - 237.1
    * - ff_cold_high_supply
      - ff, -40 C, 1.98 V
-     - 60.9 / 61.6
-     - 173.7 / none
-     - 6.83
-     - 231.7
+     - 60.9 / 61.8
+     - 173.70 / 156.95
+     - 7.00
+     - 231.5
 
 The slope row (at most 15 %) and the swing row (at least 180 mV, here from the
 slope testbench's OUT levels) were met at every corner run. The predicted
-darkest decade lies within 6.6 % of the testbench, the furthest at tt_hot.
-At -40 C and 1.98 V the unlit run gave no reading. There the unlit row's OUT
-lay 103 and 96 mV below the 10 pA level of the first run, and the 100 pA row
-after it moved by 32 and 28 mV, so the testbench did not settle after an
-unlit row. The cause was not looked into. An unlit pixel lies outside the
-block's range of 10 pA to 100 nA.
+darkest decade lies within 6.1 % of the testbench, the furthest at tt_hot.
+The unlit step is predicted within 5 % at 27 C. At 85 C it is a few
+millivolts and is predicted within 13 %. At -40 C the prediction overstates
+it by 2 to 20 %, the most at 1.98 V, where the unlit pixel's LOG sits far
+below the 10 pA level, outside the block's range of 10 pA to 100 nA. In
+the unlit run the next row moved by at most 0.1 mV, so the unlit row does
+not disturb the reading after it.
 
 The dark current of the decade is the load's forward current at 10 pA less
 the photocurrent and the detector's gain on it. The prediction's own terms
@@ -509,7 +518,7 @@ split it into the load's reverse current, MN3's channel leak with REF at VDD,
 and the detector's current at zero photocurrent, which is its drain's dark
 current and the channel current that it opens. The model has no junction
 current on LOG, because the schematic draws no diffusion on MN1, MN3 and MN2
-and the device fits are made without one. The leakage probe of section 8 was
+and the device fits are made without one. The leakage probe of section 9 was
 therefore run on the extracted ``log_pixel`` at each hot corner, at the same
 commit, and its junction currents of MN1, MN3 and MN2 on LOG are given beside
 the prediction's shares as a share of the same dark current. They flow out of
@@ -736,14 +745,14 @@ the swing there to 214 mV.
 7 Predictions against simulation
 --------------------------------
 
-Dawnlog's other predictions from the sizing and the figures of the same
-sign-off run are compared in the following table, as predicted over
-simulated. The table is of the sizes at commit db95c87, with MN5 at 0.72 um
-and CLOG at 20 um2, and of the readout testbench of that commit, whose COL
-rose to VDD through the frame wait. The COL levels are operating points
-with the row selected. The second-read error is COL minus that level 2 us after the select edge, kick
-and recovery leftover together, the worst of the five photocurrents. The
-predicted settling is a slew and single-pole estimate of each phase.
+Dawnlog's other predictions from the sizing and the figures of the sign-off
+run at commit 3ed0368 are compared in the following table, as predicted over
+simulated. The COL levels are operating points with the row selected. The
+second-read error is COL minus that level 2 us after the select edge, kick
+and recovery leftover together, the largest of the five photocurrents and
+both orders, which the readout post script prints as
+``second_read_error_mv``. The predicted settling is a slew and single-pole
+estimate of each phase.
 
 .. list-table::
    :header-rows: 1
@@ -770,42 +779,46 @@ predicted settling is a slew and single-pole estimate of each phase.
    * - swing (mV)
      - 300 / 300
      - 233 / 231
-     - 249 / 251
-     - 300 / 298
-     - 297 / 294
-   * - second read at 10 pA (mV)
-     - +0.39 / +0.41
-     - +0.30 / +0.20
-     - -0.45 / -0.68
-     - +0.08 / +0.05
-     - +0.48 / +0.46
-   * - second read, worst (mV)
-     - 0.39 / 0.41
-     - 0.47 / 0.39
-     - 0.45 / 0.68
-     - 0.23 / 0.29
-     - 0.48 / 0.46
+     - 249 / 252
+     - 300 / 299
+     - 297 / 295
+   * - second read, largest (mV)
+     - +0.16 / +0.48
+     - +0.36 / +0.68
+     - -0.36 / -0.35
+     - +0.17 / +0.52
+     - +0.13 / +0.41
    * - column current (uA)
-     - 3.42 / 3.44
+     - 3.42 / 3.43
      - 3.42 / 3.40
      - 3.42 / 3.49
      - 3.42 / 3.43
      - 3.42 / 3.44
    * - settling (us)
-     - 0.53 / 0.75
-     - 0.43 / 0.48
-     - 0.53 / 0.55
-     - 0.52 / 0.74
-     - 0.55 / 0.69
+     - 0.49 / 0.69
+     - 0.43 / 0.61
+     - 0.52 / 0.60
+     - 0.44 / 0.66
+     - 0.55 / 0.73
+
+On the extracted column the second-read error is up to three times the
+prediction at tt, sf and fs, and agrees at ff_hot. Its largest value sits
+on the 100 pA and 1 nA rows, which the testbench reads after another pixel
+of the same reference group. Section 8 traces the difference to the swing
+of the group's shared REF, which couples into PDW and PDD of every pixel in
+the extraction and which Dawnlog does not model. The model holds within a
+factor of 1.33 on the schematic at tt and fs
+(``test_second_read_against_ngspice``). The testbench's largest error,
+0.68 mV at ss_cold, is inside the 1 mV settling band and the 0.7 mV sizing
+budget, with little margin.
 
 The COL levels agree within 15 mV at every corner. Before the photodetector
 was fitted with its drawn source junction, COL at ff_hot and 100 nA lay
 43 mV below the prediction, because the table's detector, drawn without
 junction areas, multiplied the photocurrent by 2.4 there where the extracted
 one does not. The predicted settling is up to 1.4 times short. The slowest
-phase is often the output phase of the first row after the lead-in read,
-where OUT rises by about 0.3 V, and the single-pole estimate does not follow
-it.
+phase is the signal phase of a middle row, which the estimate puts on the
+dark row.
 
 The pieces of the kick were compared with that testbench's transient on the
 schematic at tt (``test_kick_compensation_and_leftover_against_ngspice``).
@@ -894,13 +907,9 @@ table, with the kick and the leftover referred to COL.
 
 The worst is over the five photocurrents and both orders. At ss_cold MP3
 does not discharge SF to VSS within a frame, and at sf MN4's leakage from
-COL holds it at 18 mV. The readout testbench with the held row is rebuilt
-outside this change, so ``tests/kick_probe.py`` builds its own deck of the
-same schedule. A sixth ``log_pixel`` on COL, with its own REF fed by its one
-segment and VBREF on IREF, is read at 1 us, the five pixels follow in slots
-0 to 4, the sixth stays selected through the frame wait and is read once
-more, and the five are read again, each one frame after its first read. The
-probe takes COL minus its operating point 2 us after each select edge of
+COL holds it at 18 mV. ``tests/kick_probe.py`` runs the readout testbench's
+own circuit and schedule (section 5.1) without shot noise, one order at a
+time, and measures more nodes. The probe takes COL minus its operating point 2 us after each select edge of
 the second pass, LOG minus its operating point just before the edge, and
 LOG's change over the 2 us. The figures at 10 pA of ``PYTHONPATH=$PWD
 .venv/bin/python tests/kick_probe.py`` at commit aca0c74 on the schematic
@@ -1050,53 +1059,73 @@ of 1e-15 S moved the switch current by at most 2 fA.
 9.5 fF, and ``tests/faults/load_strong_inversion.patch`` fixes the load at
 one 0.42/8 um finger, which runs at an inversion coefficient near 20 (the
 current over the fitted specific current) at 100 nA. Dawnlog builds both
-with warnings, and the same sign-off run caught both. The small hold
-capacitor failed the output_swing row, with 7.2 mV at fs. The strong-inversion
-load failed the log_slope_error row at every corner, from 42.2 % at ff_hot to
-84.5 % at ss_cold, each in its top decade. The faulted testbench's top decade
-at tt was 117.3 mV against a predicted 76.3 mV.
+with warnings, and the sign-off run at commit 3ed0368 caught both. The
+small hold capacitor failed the output_swing row at ss_cold and ff_hot, with
+166.3 to 172.2 mV there and 208 to 214 mV at the other corners. The
+strong-inversion load failed the log_slope_error row at every corner, from
+42.3 % at ff_hot to 84.5 % at ss_cold, each in its top decade. The faulted
+testbench's top decade at tt was 117.4 mV against a predicted 76.3 mV.
+
+Until commit 030dee3 the layout script left a capacitor as small as the
+fault's open at both plates, because COL's trunk came down beside its bottom
+plate and the X wire started right of its top-plate island. The fault was
+then caught through a column with no hold capacitor at all, and its runs
+fell back to transient operating points. The script now moves a small
+capacitor under the trunk and starts the X wire at the island, and the
+faulted layout passes DRC and LVS (``signoff run --only drc,lvs`` on a
+copy with the patch applied, run once outside CI).
 
 11 Crossing corners
 -------------------
 
 The readout testbench was run once outside CI on the extracted
-``pixel_column`` at the crossing corners, with ``signoff sim`` on a copy of
-the configuration that adds them. The testbench kept the bias currents and
+``pixel_column`` at the five crossing corners of the plan, by ``signoff sim
+studies/logpixel_crossings.toml readout --corner NAME`` at commit 3ed0368,
+with the sixth row and both orders. The testbench kept the bias currents and
 VCLAMP of the design. Every row was met, as the following table gives. The
-second-read error is COL minus its operating point at the end of the signal
-phase, the worst of the five photocurrents. Section 6 gives the slope
-testbench at these corners and three more, from the committed crossing
-configuration.
+swing is the lesser of the two orders, and the second-read error is COL
+minus its operating point 2 us after the select edge, the largest over the
+five photocurrents and both orders. Section 6 gives the slope testbench at
+these corners and two more.
 
 .. list-table::
    :header-rows: 1
-   :widths: 36 16 16 16 16
+   :widths: 30 14 14 14 14 14
 
    * - Figure
      - ss, -40 C, 1.62 V, low passives
+     - ss, -40 C, 1.98 V
      - ff, 85 C, 1.62 V
-     - ss, 85 C, 1.62 V
      - ff, -40 C, 1.98 V
+     - ss, 85 C, 1.62 V
    * - swing (mV)
-     - 228.2
-     - 254.4
-     - 304.0
-     - 231.5
+     - 227.9
+     - 237.3
+     - 254.9
+     - 231.6
+     - 304.3
    * - column current at 1.8 V (uA)
      - 3.40
+     - 3.40
      - 3.49
-     - 3.44
+     - 3.43
      - 3.43
    * - settling (us)
-     - 0.47
      - 0.58
-     - 0.87
+     - 0.61
      - 0.65
-   * - second read, worst (mV)
-     - 0.42
-     - 0.45
-     - 0.50
-     - 0.51
+     - 0.60
+     - 0.92
+   * - second read, largest (mV)
+     - +0.68
+     - +0.62
+     - +0.21
+     - +0.63
+     - +0.70
+
+The second-read error at ss, 85 C, 1.62 V reaches the 0.7 mV budget that the
+sizing holds against its own prediction, with the settling row still met at
+0.92 us.
 
 12 Shot noise
 -------------
@@ -1294,17 +1323,12 @@ kT/C was not simulated, and the testbench was not run on the extracted
 ----------
 
 Mismatch was not simulated, and the FPN testbench is not built. The crossing
-runs are not part of CI. The slope testbench's has a committed configuration
-and the readout testbench's has none of its own. The model has no junction
-current on LOG, and the readout testbench was not run with an unlit pixel.
-Shot noise differs
-from run to run, so the swing moves by a few tenths of a millivolt between
-runs. The readout testbench runs at ngspice's default relative tolerance of
-1e-3, at which the noise testbench's runs without shot noise found COL
-wandering by up to 0.044 mV rms, so its second-read errors may hold a part of
-that. The charge that MN3 returns to LOG when MODEB falls is not modelled by
-Dawnlog; the second read on the testbench includes it. Nor does Dawnlog
-model the swing of the group's REF on the other pixels of the group, on the
-extraction or the schematic (section 8). The readout testbench with the held
-row was not run here, and the held-row probe ran on the extraction once,
-outside the test suite.
+and tolerance runs are not part of CI. The model has no junction current on
+LOG, and the readout testbench was not run with an unlit pixel. Shot noise
+differs from run to run, so the swing moves by a few tenths of a millivolt
+between runs. The charge that MN3 returns to LOG when MODEB falls is not
+modelled by Dawnlog, and the second read on the testbench includes it. Nor
+does Dawnlog model the swing of the group's REF on the other pixels of the
+group (section 8), which takes the extracted second-read error to up to
+three times the prediction at tt, sf and fs. The held-row probe of section 8
+ran on the extraction once, outside the test suite.
