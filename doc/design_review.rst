@@ -341,8 +341,9 @@ with the committed device table, not simulations.
        order, and ``slope_error_pct`` the worst decade of either.
      - ``test_readout.py`` (the schedule, the sixth row, both orders),
        ``test_post_takes_worse_order``, ``test_missing_order_fails`` and
-       ``test_worse_order_counts``, and ``signoff run`` at commit 030dee3,
-       settling 0.60 to 0.73 us with both orders at the five corners.
+       ``test_worse_order_counts``, and ``signoff run`` at commit 3ed0368,
+       settling 0.60 to 0.73 us with both orders at the five corners, and
+       0.58 to 0.92 us at the five crossings.
    * - DR25
      - With a row holding COL through the frame wait, as in a column of 480
        rows, the dark pixel's second read sat 1.00 mV from its operating
@@ -368,7 +369,7 @@ with the committed device table, not simulations.
        past 0.7 mV, the worse of two unequal orders, no credit for COL at
        VDD), ``test_second_read_against_ngspice`` at tt and fs, and
        ``tests/kick_probe.py`` on the extraction, run outside the test
-       suite. The settling row of ``signoff run`` at commit 030dee3 holds
+       suite. The settling row of ``signoff run`` at commit 3ed0368 holds
        with the held row in both orders, the 10 pA row's COL 0.22 to
        0.44 mV from its operating point at the end of its signal phase.
    * - DR26
@@ -380,7 +381,11 @@ with the committed device table, not simulations.
        the five corners and four hot crossings, with each mechanism's
        share from the prediction's terms, and weighs a higher dark level
        at 85 C against headroom and swing at ss_cold. No size is changed.
-     - DARK_COVER
+     - ``test_dark.py``, ``test_crossings.py``, and ``make crossings`` at
+       commit 3ed0368, outside CI: the predicted step within 6.1 % of the
+       testbench at the five corners and seven crossings, 16.0 to 36.4 mV
+       at 85 C, with the load's reverse current 96 to 98 % of the dark
+       current there (pixel datasheet, section 6).
    * - DR27
      - At sf and fs the kit shifts a device by its total width, so a
        device of several fingers does not carry that multiple of one
