@@ -912,7 +912,7 @@ own circuit and schedule (section 5.1) without shot noise, one order at a
 time, and measures more nodes. The probe takes COL minus its operating point 2 us after each select edge of
 the second pass, LOG minus its operating point just before the edge, and
 LOG's change over the 2 us. The figures at 10 pA of ``PYTHONPATH=$PWD
-.venv/bin/python tests/kick_probe.py`` at commit aca0c74 on the schematic
+.venv/bin/python tests/kick_probe.py`` at commit aca0c74 on the schematic, which gave the same figures at commit 3ed0368,
 are given in the following table, in mV, as predicted over simulated. The
 bare pixel has MN5 at MN6's size with the CLOG that the sizing then picks
 (10 um2), and the slow one a 20 um2 CLOG as well.
