@@ -61,8 +61,8 @@ PIXEL_CHOICES = {
 
 @dataclass
 class Design:
-    path:     Path
-    block:    str
+    path:      Path
+    block:     str
     limits:    Path
     targets:   dict
     choices:   dict
