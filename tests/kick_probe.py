@@ -3,12 +3,11 @@
 # ============================================================================
 
 import argparse
-import re
 import sys
 from pathlib import Path
 
 from dawnlog import design as design_module
-from dawnlog import kit, models, pixel, readout, runlog, topology
+from dawnlog import kit, models, pixel, readout, topology
 from dawnlog.kick import SETTLE_POINT
 
 ROWS       = topology.PIXELS_PER_COLUMN
@@ -85,12 +84,7 @@ def deck(design, result, corner, order, head, extracted=False):
 NAMES = ("col_settle", "log_before", "log_settle", "col_final", "log_final")
 
 
-def read_figures(output):
-    figures = {}
-    for line in output.splitlines():
-        match = kit.FIGURE_LINE.match(line)
-        if match:
-            figures[match.group(1).lower()] = float(match.group(2))
+def check_figures(figures):
     missing = [f"{name}{slot}" for slot in range(ROWS) for name in NAMES
                if f"{name}{slot}" not in figures]
     if missing:
@@ -115,12 +109,11 @@ def probe(design, result, corner, order, folder, extracted=None):
     folder.mkdir(parents=True, exist_ok=True)
     text = deck(design, result, corner, order, header(folder, result, corner, extracted),
                 extracted is not None)
-    status, output = kit.launch(text, folder, "probe")
-    if status != 0 or re.search(r"^\s*(Error|Fatal)", output, re.M):
-        raise ProbeError(f"ngspice failed on {folder / 'probe.sp'} (see probe.out)")
-    if runlog.failures(output):
-        raise ProbeError(f"an operating point of {folder / 'probe.sp'} did not converge")
-    return pieces(read_figures(output), order)
+    try:
+        figures = kit.run_ngspice(text, folder, "probe")
+    except kit.KitError as error:
+        raise ProbeError(str(error)) from None
+    return pieces(check_figures(figures), order)
 
 
 # ----------------------------------------------------------------------------

@@ -46,10 +46,10 @@ def test_unknown_order_fails():
 
 
 def test_missing_figure_fails():
-    text = "\n".join(f"{name}{slot} = 0.5" for slot in range(ROWS)
-                     for name in kick_probe.NAMES if (name, slot) != ("log_final", 3))
+    figures = {f"{name}{slot}": 0.5 for slot in range(ROWS)
+               for name in kick_probe.NAMES if (name, slot) != ("log_final", 3)}
     with pytest.raises(ProbeError, match="log_final3"):
-        kick_probe.read_figures(text)
+        kick_probe.check_figures(figures)
 
 
 def test_missing_extraction_fails(tmp_path, sized, corners):
@@ -59,7 +59,7 @@ def test_missing_extraction_fails(tmp_path, sized, corners):
 
 @pytest.mark.parametrize("status, output, message", [
     (1, "Error: unknown subckt\n", "ngspice failed"),
-    (0, "Note: Transient op started\n", "did not converge"),
+    (0, "Note: Transient op started\n", "replaced by a transient one"),
 ])
 def test_failed_run_fails(tmp_path, loaded, sized, corners, monkeypatch, status, output, message):
     monkeypatch.setattr(kit, "launch", lambda text, folder, name: (status, output))
