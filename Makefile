@@ -16,7 +16,7 @@ SIZES    = build/logpixel/sizes.tcl
 CELLS    = log_pixel scds_column pixel_column
 GDS      = $(foreach cell,$(CELLS),build/gds/$(cell).gds)
 
-.PHONY: all build cells layouts test characterise noise crossings tolerance clean
+.PHONY: all build cells layouts test characterise noise crossings tolerance fpn clean
 
 all: build layouts
 
@@ -110,6 +110,27 @@ tolerance: all
 	    sed "s/^/reltol $${run%%:*}, /" $$folder.csv; \
 	done > build/tolerance/report.txt
 	cat build/tolerance/report.txt
+
+# ----------------------------------------------------------------------------
+# FPN testbench
+# ----------------------------------------------------------------------------
+
+# Forty columns with the kit's mismatch, two seeds at tt, ss_cold and ff_hot on
+# the schematic, outside CI; figures in build/fpn/report.txt
+FPN_CORNERS = tt ss_cold ff_hot
+
+fpn: all
+	rm -rf build/fpn
+	mkdir -p build/fpn
+	echo $(FPN_CORNERS) | tr ' ' '\n' | xargs -P $(JOBS) -I CORNER sh -c \
+	    'signoff sim studies/logpixel_fpn.toml fpn --corner CORNER --schematic --samples 2 \
+	        --out build/fpn/CORNER > build/fpn/CORNER.txt || true'
+	for corner in $(FPN_CORNERS); do \
+	    grep -E "^fpn_ratio," build/fpn/$$corner/spec/values.csv > build/fpn/$$corner.csv || \
+	        { echo "no figure in build/fpn/$$corner" >&2; exit 1; }; \
+	    cat build/fpn/$$corner.csv; \
+	done > build/fpn/report.txt
+	cat build/fpn/report.txt
 
 # ----------------------------------------------------------------------------
 # Tests and sign-off

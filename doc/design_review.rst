@@ -327,8 +327,10 @@ with the committed device table, not simulations.
      - Not fixed yet. The masters are to grow in the column or move to one
        bias cell shared by every column, and Dawnlog is to predict every
        column term.
-     - Not built yet. The 40-pixel FPN testbench and its runs belong to
-       the FPN work, and ``fpn_ratio`` stays in ``signoff/pending``.
+     - ``benches/fpn.sp`` with ``make fpn``, outside CI, gave 0.247 and
+       0.284 at tt on the landed design, the probe's figures (pixel
+       datasheet, section 13). ``test_fpn_bench.py`` holds its statistics.
+       ``fpn_ratio`` stays in ``signoff/pending``.
    * - DR24
      - The readout testbench passed in one photocurrent order only. Its
        lead-in read was of pixel 4, which the second pass read again about

@@ -1319,10 +1319,81 @@ The noise of the load's channel, the follower, the column and the clamp's
 kT/C was not simulated, and the testbench was not run on the extracted
 ``pixel_column``.
 
-13 Not run
+13 Fixed-pattern noise
+----------------------
+
+13.1 Testbench
+~~~~~~~~~~~~~~
+
+The FPN testbench ``benches/fpn.sp`` holds 40 ``pixel_column`` instances,
+with COL and OUT of each column carrying their own 1 pF and 0.5 pF. The row,
+MODE, CLAMP and SEL lines are shared, as in the array. Every pixel sees
+1 nA without shot noise, and the kit draws the mismatch of each device
+instance, so one run holds 40 independent columns. While the bias masters sit
+in ``scds_column``, each column's IBIAS and IREF have their own source; once
+they move to a shared bias cell, the testbench instantiates that cell once
+for every column.
+
+Row 4 holds COL from the operating point through one phase, with SW1 closed
+and OUT driven, so that no node of the 40 columns floats at DC. Row 0 is
+then read with the timing of section 3 at 1 nA. Row 1 follows at 10 nA and
+serves only the gain. A pixel at 1 nA recovers from its reference phase in
+about 10 us, well inside a frame, so a first read from the operating point
+gives the level of a read one frame after another.
+
+The post script ``dawnlog.fpn_bench`` reads the 240 levels that the deck
+prints. The raw sigma is taken on COL at the end of row 0's signal phase,
+and the corrected sigma on OUT at the end of its output phase. The corrected
+sigma is divided by the mean gain from COL to OUT of the same run. Each
+column's gain is the change of OUT between its two reads over the change of
+its COL difference between reference and signal, so the buffer's offset
+drops out of it. A missing or repeated level, an unreadable line, a gain
+outside 0.5 to 1.2, a run without mismatch and a failed operating point each
+fail the run.
+
+13.2 Figures
+~~~~~~~~~~~~
+
+``make fpn`` runs the testbench through ``signoff sim
+studies/logpixel_fpn.toml`` on the schematic with two seeds at tt, ss_cold
+and ff_hot. The following table gives the figures at tt at commit fa9d499
+with this testbench, and matches the probe of design review DR23 (0.247 and
+0.284 at tt).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 10 16 16 14 14
+
+   * - Corner
+     - Seed
+     - Raw sigma (mV)
+     - Corrected (mV)
+     - Ratio
+     - Mean gain
+   * - tt
+     - 1
+     - 24.53
+     - 6.05
+     - 0.247
+     - 0.987
+   * - tt
+     - 2
+     - 23.08
+     - 6.54
+     - 0.284
+     - 0.987
+
+With one segment-sized master per column the row of 0.3 holds at tt with
+little margin and fails at ff_hot in the probe of DR23. The testbench is
+therefore not yet in the sign-off configuration, and the fpn_ratio row stays
+open. The same testbench with every column's masters fed from one source at
+41 times the current, so that they act as one shared master, gave 0.225 and
+0.179 at tt on the schematic, in a run outside ``make fpn``.
+
+14 Not run
 ----------
 
-Mismatch was not simulated, and the FPN testbench is not built. The crossing
+Mismatch was simulated only by the FPN testbench of section 13. The crossing
 and tolerance runs are not part of CI. The model has no junction current on
 LOG, and the readout testbench was not run with an unlit pixel. Shot noise
 differs from run to run, so the swing moves by a few tenths of a millivolt

@@ -235,7 +235,8 @@ def test_build_writes_the_noise_bench_beside_readout(tmp_path):
     status = cli.main(["build", str(write_design(tmp_path)), "--cells", str(tmp_path / "cells"),
                        "--benches", str(benches), "--folder", str(tmp_path / "build")])
     assert status == 0
-    assert sorted(path.name for path in benches.iterdir()) == ["noise.sp", "readout.sp", "slope.sp"]
+    assert sorted(path.name for path in benches.iterdir()) == ["fpn.sp", "noise.sp", "readout.sp",
+                                                               "slope.sp"]
     assert (benches / "noise.sp").read_text().startswith(noise.TITLE)
 
 
