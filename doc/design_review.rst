@@ -327,9 +327,9 @@ with the committed device table, not simulations.
      - Not fixed yet. The masters are to grow in the column or move to one
        bias cell shared by every column, and Dawnlog is to predict every
        column term.
-     - ``benches/fpn.sp`` with ``make fpn``, outside CI, gave 0.247 and
-       0.284 at tt on the landed design, the probe's figures (pixel
-       datasheet, section 13). ``test_fpn_bench.py`` holds its statistics.
+     - ``benches/fpn.sp`` with ``make fpn``, outside CI, gave 0.231 to
+       0.332 on the landed design, the probe's figures (pixel datasheet,
+       section 13). ``test_fpn_bench.py`` holds its statistics.
        ``fpn_ratio`` stays in ``signoff/pending``.
    * - DR24
      - The readout testbench passed in one photocurrent order only. Its

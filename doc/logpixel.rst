@@ -1356,9 +1356,9 @@ fail the run.
 
 ``make fpn`` runs the testbench through ``signoff sim
 studies/logpixel_fpn.toml`` on the schematic with two seeds at tt, ss_cold
-and ff_hot. The following table gives the figures at tt at commit fa9d499
-with this testbench, and matches the probe of design review DR23 (0.247 and
-0.284 at tt).
+and ff_hot. The following table gives the figures of that run on the cells
+of commit 57ebdd4. They match the probe of design review DR23 to within
+0.002 in every case.
 
 .. list-table::
    :header-rows: 1
@@ -1382,9 +1382,33 @@ with this testbench, and matches the probe of design review DR23 (0.247 and
      - 6.54
      - 0.284
      - 0.987
+   * - ss_cold
+     - 1
+     - 24.93
+     - 5.77
+     - 0.231
+     - 0.989
+   * - ss_cold
+     - 2
+     - 23.34
+     - 6.30
+     - 0.270
+     - 0.986
+   * - ff_hot
+     - 1
+     - 22.11
+     - 6.23
+     - 0.282
+     - 0.987
+   * - ff_hot
+     - 2
+     - 20.73
+     - 6.88
+     - 0.332
+     - 0.988
 
-With one segment-sized master per column the row of 0.3 holds at tt with
-little margin and fails at ff_hot in the probe of DR23. The testbench is
+With one segment-sized master per column the 0.3 row fails at ff_hot with
+seed 2, and no case meets the 0.2 sizing target. The testbench is
 therefore not yet in the sign-off configuration, and the fpn_ratio row stays
 open. The same testbench with every column's masters fed from one source at
 41 times the current, so that they act as one shared master, gave 0.225 and
