@@ -1410,9 +1410,10 @@ of commit 57ebdd4. They match the probe of design review DR23 to within
 With one segment-sized master per column the 0.3 row fails at ff_hot with
 seed 2, and no case meets the 0.2 sizing target. The testbench is
 therefore not yet in the sign-off configuration, and the fpn_ratio row stays
-open. The same testbench with every column's masters fed from one source at
-41 times the current, so that they act as one shared master, gave 0.225 and
-0.179 at tt on the schematic, in a run outside ``make fpn``.
+open. The same testbench with the 40 columns' masters and one more master
+pair joined on one IBIAS and one IREF source at 41 times the current, so
+that they act as one shared master, gave 0.225 and 0.179 at tt on the
+schematic, in a run outside ``make fpn``.
 
 14 Not run
 ----------
