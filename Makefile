@@ -16,7 +16,7 @@ SIZES    = build/logpixel/sizes.tcl
 CELLS    = log_pixel scds_column pixel_column
 GDS      = $(foreach cell,$(CELLS),build/gds/$(cell).gds)
 
-.PHONY: all build cells layouts test characterise noise crossings tolerance clean
+.PHONY: all build cells layouts test characterise fingers noise crossings tolerance clean
 
 all: build layouts
 
@@ -45,6 +45,12 @@ cells: $(SIZES)
 
 characterise: $(VENV)/stamp
 	OPENBLAS_NUM_THREADS=1 $(DAWNLOG) characterise designs/logpixel.toml \
+	    --limits signoff/linebuf.limits.toml --jobs $(JOBS)
+
+# Only the block's multi-finger devices, each at its own finger count, when
+# a size changes; the rest of the table stays as it is
+fingers: $(VENV)/stamp
+	OPENBLAS_NUM_THREADS=1 $(DAWNLOG) characterise designs/logpixel.toml --fingers \
 	    --limits signoff/linebuf.limits.toml --jobs $(JOBS)
 
 # Slope testbench on the extracted column at the locked and crossing corners,

@@ -9,6 +9,7 @@ import numpy as np
 
 from . import topology
 from .budget import Budget
+from .kit import DEVICE_KINDS
 from .models import ModelError
 
 # Oxide and overlap capacitance of the 1.8 V devices, from the kit's toxe and cgso
@@ -147,6 +148,25 @@ class Block:
             except SizingError as error:
                 reasons.append(str(error))
         return reasons
+
+    def unfitted_fingers(self, corner):
+        """Placed multi-finger devices that the table has no fit of at their finger count."""
+        names = []
+        for device, size in self.sizes.items():
+            kind = topology.DEVICES[device].kind
+            if DEVICE_KINDS[kind]["polarity"] and size.get("nf", 1) > 1 \
+                    and not self.model(device, corner).own_fingers:
+                names.append(f"{device} {size['w']:g}/{size['l']:g} um nf {size['nf']}")
+        return names
+
+    def check_fingers(self):
+        """One budget a corner, broken by each device taken as nf times one finger."""
+        for corner in self.corners:
+            names = self.unfitted_fingers(corner)
+            text = "multi-finger devices taken as nf times one finger"
+            if names:
+                text += f" ({', '.join(names)}; run `dawnlog characterise --fingers`)"
+            self.add("finger_fit", corner, len(names), 0, "max", "", text)
 
     def place(self, device, size):
         """Takes the fixed size where the design file gives one."""

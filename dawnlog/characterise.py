@@ -10,7 +10,8 @@ import numpy as np
 from scipy.optimize import least_squares
 
 from . import ekv, models, netlist, screen, topology
-from .kit import PREFIX, KitError, deck_header, model_corners, run_ngspice, thermal_voltage
+from .kit import (PREFIX, KitError, deck_header, model_corners, read_toml, run_ngspice,
+                  thermal_voltage)
 
 # ----------------------------------------------------------------------------
 # Grid
@@ -60,12 +61,14 @@ CONSTANT       = np.r_[np.ones(len(ekv.DRAIN_NODES)), np.zeros(len(ekv.BODY_TERM
 SHAPE_COUNT    = len(ekv.SHAPE_CENTRES) * len(ekv.SHAPE_SETS)
 
 
-def tag(kind, width, length):
-    return f"{kind}_w{width:g}_l{length:g}".replace(".", "p")
+def tag(kind, width, length, fingers=1):
+    name = f"{kind}_w{width:g}_l{length:g}" + (f"_f{fingers}" if fingers > 1 else "")
+    return name.replace(".", "p")
 
 
 def geometries():
-    return [(kind, width, length) for kind, lengths in LENGTHS.items()
+    """Kind, finger width, length and finger count of every size on the grid."""
+    return [(kind, width, length, 1) for kind, lengths in LENGTHS.items()
             for length in lengths for width in WIDTHS]
 
 
@@ -83,12 +86,15 @@ def sweep_deck(corner, devices):
              "edrain dp 0 d 0 -1",
              "ebody bp 0 b 0 -1"]
     vectors = []
-    for kind, width, length in devices:
-        name = tag(kind, width, length)
+    for kind, width, length, fingers in devices:
+        name = tag(kind, width, length, fingers)
         negative = kind.startswith("pfet")
         drain, gate, body = ("dp", "gp", "bp") if negative else ("d", "g", "b")
+        size = f"w={width:g} l={length:g}"
+        if fingers > 1:
+            size = f"w={netlist.number(width * fingers)} l={length:g} nf={fingers}"
         lines.append(f"vs_{name} {drain} n_{name} 0")
-        lines.append(f"x_{name} n_{name} {gate} 0 {body} {PREFIX}{kind} w={width:g} l={length:g}")
+        lines.append(f"x_{name} n_{name} {gate} 0 {body} {PREFIX}{kind} {size}")
         vectors.append(f"i(vs_{name})")
     lines.append(".control")
     for drain_index, drain in enumerate(DRAIN_STEPS):
@@ -254,12 +260,14 @@ def off_currents(gate, drain, body, current):
 
 def fit_entry(job):
     """One table row; a size that cannot be fitted keeps its reason instead."""
-    kind, width, length, process, temp, gate, drain, body, current = job
-    entry = {"kind": kind, "width": width, "length": length, "process": process, "temp": temp,
+    kind, width, length, fingers, process, temp, gate, drain, body, current = job
+    entry = {"kind": kind, "width": width, "length": length, "fingers": fingers,
+             "process": process, "temp": temp,
              "off_current": off_currents(gate, drain, body, current)}
     try:
         coefficients, weights, rms, worst = fit_device(gate, drain, body, current,
-                                                       width / length, thermal_voltage(temp))
+                                                       fingers * width / length,
+                                                       thermal_voltage(temp))
     except KitError as problem:
         entry["unfit"] = str(problem)
         return entry
@@ -270,11 +278,31 @@ def fit_entry(job):
     return entry
 
 
-def sweep_corner(corner, folder):
+def sweep_corner(corner, folder, devices):
     folder = Path(folder) / f"{corner.process}_{corner.temp:g}"
-    devices = geometries()
     run_ngspice(sweep_deck(corner, devices), folder, "sweep")
     return devices, read_sweeps(folder, len(devices))
+
+
+def fit_sweeps(corners, sweeps, workers):
+    """Every device of every corner's sweep, fitted in processes."""
+    jobs = []
+    for corner, (devices, (gate, drain, body, currents)) in zip(corners, sweeps):
+        for index, (kind, width, length, fingers) in enumerate(devices):
+            jobs.append((kind, width, length, fingers, corner.process, corner.temp,
+                         gate, drain, body, currents[:, index]))
+    with ProcessPoolExecutor(max_workers=workers) as pool:
+        return list(pool.map(fit_entry, jobs, chunksize=4))
+
+
+def check_lost(fits):
+    """A size that neither fits nor is refused by the screen is a fault of the fit."""
+    lost = [f"{fit['kind']} w={fit['width']:g} l={fit['length']:g}"
+            + (f" nf={fit['fingers']}" if fit.get("fingers", 1) > 1 else "")
+            + f" at {fit['process']} {fit['temp']:g} C: {fit['unfit']}" for fit in fits
+            if fit.get("unfit") and not fit.get("refused")]
+    if lost:
+        raise KitError("sizes that the screen passes could not be fitted:\n  " + "\n  ".join(lost))
 
 
 # ----------------------------------------------------------------------------
@@ -405,8 +433,10 @@ def write_table(path, fits, detectors, sources):
         lines += ["[[fit]]",
                   f'kind           = "{fit["kind"]}"',
                   f'width          = {fit["width"]:g}',
-                  f'length         = {fit["length"]:g}',
-                  f'process        = "{fit["process"]}"',
+                  f'length         = {fit["length"]:g}']
+        if fit.get("fingers", 1) > 1:
+            lines.append(f'fingers        = {fit["fingers"]}')
+        lines += [f'process        = "{fit["process"]}"',
                   f'temp           = {fit["temp"]:g}']
         for key in ("log_is", "slope", "threshold", "shape", "off_current"):
             if key in fit:
@@ -444,38 +474,56 @@ def characterise(device_corners, detector_corners, detector, folder, table, sour
 
     Only the fits at the screened corners, by default all, carry the screen's verdict."""
     corners = model_corners(device_corners)
+    devices = geometries()
     with ThreadPoolExecutor(max_workers=workers) as pool:
-        sweeps = list(pool.map(lambda corner: sweep_corner(corner, folder), corners))
+        sweeps = list(pool.map(lambda corner: sweep_corner(corner, folder, devices), corners))
         detectors = list(pool.map(lambda corner: detector_corner(corner, folder, detector),
                                   detector_corners))
-    jobs = []
-    for corner, (devices, (gate, drain, body, currents)) in zip(corners, sweeps):
-        for index, (kind, width, length) in enumerate(devices):
-            jobs.append((kind, width, length, corner.process, corner.temp,
-                         gate, drain, body, currents[:, index]))
-    with ProcessPoolExecutor(max_workers=workers) as pool:
-        fits = list(pool.map(fit_entry, jobs, chunksize=4))
-    mark_refused(fits, model_corners(screened or device_corners), folder, workers)
-    # A size that neither fits nor is refused by the screen is a fault of the fit
-    lost = [f"{fit['kind']} w={fit['width']:g} l={fit['length']:g} at {fit['process']} "
-            f"{fit['temp']:g} C: {fit['unfit']}" for fit in fits
-            if fit.get("unfit") and not fit.get("refused")]
-    if lost:
-        raise KitError("sizes that the screen passes could not be fitted:\n  " + "\n  ".join(lost))
+    fits = fit_sweeps(corners, sweeps, workers)
+    mark_refused(fits, devices, model_corners(screened or device_corners), folder, workers)
+    check_lost(fits)
     write_table(table, fits, detectors, sources)
     return fits, detectors
 
 
-def mark_refused(fits, corners, folder, workers):
+def characterise_fingers(devices, device_corners, folder, workers=2, screened=None):
+    """Fits of multi-finger devices, each swept whole at its own finger count.
+
+    devices holds (kind, finger width, length, fingers); the fits at the
+    screened corners, by default all, carry the screen's verdict."""
+    corners = model_corners(device_corners)
+    devices = list(devices)
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        sweeps = list(pool.map(lambda corner: sweep_corner(corner, folder, devices), corners))
+    fits = fit_sweeps(corners, sweeps, workers)
+    mark_refused(fits, devices, model_corners(screened or device_corners), folder, workers)
+    check_lost(fits)
+    return fits
+
+
+def mark_refused(fits, devices, corners, folder, workers):
     """The model bin screen's verdict on every fitted size, kept beside its fit."""
-    devices = [(tag(kind, width, length), kind, width, length, 1)
-               for kind, width, length in geometries()]
-    findings = screen.screen(devices, corners, Path(folder) / "screen", workers)
+    sizes = [(tag(kind, width, length, fingers), kind, width * fingers, length, fingers)
+             for kind, width, length, fingers in devices]
+    findings = screen.screen(sizes, corners, Path(folder) / "screen", workers)
     model_corner = {corner.name: (corner.process, corner.temp) for corner in corners}
     reasons = {}
     for finding in findings:
-        key = (finding.kind, finding.w, finding.l) + model_corner[finding.corner]
+        key = (finding.kind, round(finding.w / finding.nf, 3), round(finding.l, 3),
+               finding.nf) + model_corner[finding.corner]
         reasons[key] = finding.reason
     for fit in fits:
-        fit["refused"] = reasons.get((fit["kind"], fit["width"], fit["length"],
-                                      fit["process"], fit["temp"]), "")
+        fit["refused"] = reasons.get((fit["kind"], round(fit["width"], 3), round(fit["length"], 3),
+                                      fit["fingers"], fit["process"], fit["temp"]), "")
+
+
+def read_table(path):
+    """Rows of a written table: the one-finger fits and the photodetector entries.
+
+    The fits made at a finger count are left out, since they are made again
+    from the block's sizes."""
+    data = read_toml(path, "device table", KitError, "; run `dawnlog characterise`")
+    fits = [row for row in data.get("fit", []) if row.get("fingers", 1) == 1]
+    if not fits:
+        raise KitError(f"device table {path} holds no one-finger fit; run `dawnlog characterise`")
+    return fits, list(data.get("detector", []))

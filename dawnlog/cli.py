@@ -8,8 +8,8 @@ from pathlib import Path
 
 from . import characterise as characterise_module
 from . import design as design_module
-from . import (heldout, kit, models, netlist, noise, pixel, readout, report, screen, slope,
-               topology)
+from . import (fingers, heldout, kit, models, netlist, noise, pixel, readout, report, screen,
+               slope, topology)
 
 TABLE = Path(__file__).parent / "data" / "devices.toml"
 
@@ -38,11 +38,16 @@ def command_characterise(arguments):
     # No size is chosen at a crossing corner, and the screen's process ranks
     # would compare sf there with ss and ff, so its fits are left unscreened
     limits = locked + ([design.crossings] if crossings else [])
-    detector = pixel.detector_geometry(design)
-    characterise_module.characterise(screened + crossings, corners + crossings, detector,
-                                     Path("build") / "characterise", arguments.table,
-                                     [path.name for path in limits], workers=arguments.jobs,
-                                     screened=screened)
+    sources = [path.name for path in limits]
+    folder = Path("build") / "characterise"
+    if not arguments.fingers:
+        detector = pixel.detector_geometry(design)
+        characterise_module.characterise(screened + crossings, corners + crossings, detector,
+                                         folder, arguments.table, sources,
+                                         workers=arguments.jobs, screened=screened)
+    devices = fingers.refit(design, corners, crossings, screened, arguments.table, sources,
+                            folder / "fingers", workers=arguments.jobs)
+    print(f"fitted at their finger count: {fingers.describe(devices) or 'none'}")
     print(f"wrote {arguments.table}")
 
 
@@ -146,6 +151,8 @@ def main(argv=None):
     sub.add_argument("--table", default=TABLE)
     sub.add_argument("--limits", action="append", default=[],
                      help="another limits file whose process corners the fits cover")
+    sub.add_argument("--fingers", action="store_true",
+                     help="fit only the block's multi-finger devices, keeping the rest of the table")
     sub.add_argument("--jobs", type=int, default=2)
     sub.set_defaults(function=command_characterise)
 

@@ -7,7 +7,7 @@ import math
 from . import ekv
 from .block import (JUNCTION_CAP, OVERLAP_CAP, OXIDE_CAP, SizingError, fingers, mim_capacitance,
                     mim_side, total_width)
-from .front import REFERENCE_DRAIN
+from .front import REFERENCE_DRAIN, SEGMENTS
 from .models import ModelError
 
 STRONG_OVERDRIVE = 0.1          # V a switch side needs to conduct
@@ -16,6 +16,7 @@ SWITCH_DRAIN     = 0.05         # V across a conducting switch
 SWITCH_PROBE     = 0.01         # V across a switch for its on-conductance
 WIRE_CAP_X       = 2.0e-15      # F, routing on X
 REFERENCE_DUTY   = 2.0 / 3.0    # MODE low in reference and output phases
+MIRRORS          = {"MLOAD": "MBIAS", "MSRC": "MBIAS", "MP1": "MREF"}
 
 
 class Column:
@@ -114,6 +115,18 @@ class Column:
         """OUT at the end of each decade's output phase."""
         return [self.output(corner, clamp, level)
                 for level in self.block.figures[corner]["column_levels_v"]]
+
+    def mirrors(self, corner):
+        """Each mirror's current over its master's current.
+
+        The master is a diode at its bench current, and the mirror's drain sits
+        REFERENCE_DRAIN below VDD."""
+        block = self.block
+        masters = {"MBIAS": self.bias_master, "MREF": self.front.reference_segment}
+        gates = {master: block.gate_voltage(master, corner, current)
+                 for master, current in masters.items()}
+        return {mirror: block.current(mirror, corner, gates[master], REFERENCE_DRAIN)
+                / masters[master] for mirror, master in MIRRORS.items()}
 
     def switch_conductance(self, n_device, p_device, corner, level):
         """On-conductance of a transmission gate passing a level.
@@ -250,9 +263,12 @@ class Column:
                       block.targets["chain_swing_min"], "min", "V",
                       "readout chain swing, 10 pA to 100 nA")
 
-            current = (block.choices["column_current"] + block.choices["buffer_current"]
-                       + self.bias_master + self.front.reference_segment
-                       + REFERENCE_DUTY * self.front.reference_total)
+            ratios = self.mirrors(name)
+            figures["mirror_ratios"] = ratios
+            master = self.bias_master
+            segment = self.front.reference_segment
+            current = ((ratios["MLOAD"] + ratios["MSRC"] + 1.0) * master
+                       + (1.0 + REFERENCE_DUTY * SEGMENTS * ratios["MP1"]) * segment)
             figures["column_current_a"] = current
             block.add("column_current", name, current, block.targets["column_current_max"],
                       "max", "A", "average column supply current at 1.8 V")

@@ -35,6 +35,7 @@ class Fit:
     errors:       dict = field(default_factory=dict)
     refused:      str = ""               # why the model bin screen refuses this size
     unfit:        str = ""               # why no fit could be made
+    fingers:      int = 1                # fitted as one device of this many fingers
 
 
 @dataclass
@@ -146,13 +147,27 @@ def between(values, value):
     return lower, upper, (1.0 / lower - 1.0 / value) / (1.0 / lower - 1.0 / upper)
 
 
+def finger_key(kind, width, length, fingers, process, temp):
+    """Key of a multi-finger fit, sizes to the nanometre."""
+    return (kind, round(width, 3), round(length, 3), int(fingers), process, float(temp))
+
+
 class Table:
 
     def __init__(self, fits, detectors, model):
         self.model = model
         self.detectors = detectors
         self.grids = {}
+        self.finger_fits = {}
         for fit in fits:
+            if fit.fingers > 1:
+                key = finger_key(fit.kind, fit.width, fit.length, fit.fingers, fit.process, fit.temp)
+                if key in self.finger_fits:
+                    raise ModelError(f"the device table holds two fits of {fit.kind} "
+                                     f"{fit.width:g}/{fit.length:g} um nf {fit.fingers} at "
+                                     f"{fit.process} {fit.temp:g} C")
+                self.finger_fits[key] = fit
+                continue
             grid = self.grids.setdefault((fit.kind, fit.process, fit.temp), {})
             grid[(fit.length, fit.width)] = fit
 
@@ -167,6 +182,11 @@ class Table:
         """Fitted lengths and finger widths of a kind at a corner."""
         grid = self.grid(kind, corner)
         return (sorted({length for length, _ in grid}), sorted({width for _, width in grid}))
+
+    def finger_fit(self, kind, width, length, fingers, corner):
+        """The fit made at this finger count, or None."""
+        return self.finger_fits.get(finger_key(kind, width, length, fingers, corner.process,
+                                               corner.temp))
 
     def device(self, kind, width, length, corner, fingers=1):
         return Device(self, kind, width, length, corner, fingers)
@@ -183,7 +203,11 @@ class Table:
 # ----------------------------------------------------------------------------
 
 class Device:
-    """One size at one corner, blended from the fits around it in 1/L and 1/W."""
+    """One size at one corner, blended from the fits around it in 1/L and 1/W.
+
+    A multi-finger size fitted at its own finger count takes that fit alone,
+    since at sf and fs the kit shifts a device by its total width. Any other
+    multi-finger size is nf times one finger, and says so in own_fingers."""
 
     def __init__(self, table, kind, width, length, corner, fingers=1):
         lengths, widths = table.extent(kind, corner)
@@ -196,14 +220,18 @@ class Device:
         if fingers < 1 or fingers != int(fingers):
             raise ModelError(f"{kind} needs a whole number of fingers, not {fingers}")
         grid = table.grid(kind, corner)
-        short, long, length_share = between(lengths, length)
-        narrow, wide, width_share = between(widths, width)
+        own = table.finger_fit(kind, width, length, fingers, corner) if fingers > 1 else None
         self.parts = []
-        for grid_length, length_weight in ((short, 1.0 - length_share), (long, length_share)):
-            for grid_width, width_weight in ((narrow, 1.0 - width_share), (wide, width_share)):
-                weight = length_weight * width_weight
-                if weight > 0.0:
-                    self.parts.append((grid[(grid_length, grid_width)], weight))
+        if own is not None:
+            self.parts.append((own, 1.0))
+        else:
+            short, long, length_share = between(lengths, length)
+            narrow, wide, width_share = between(widths, width)
+            for grid_length, length_weight in ((short, 1.0 - length_share), (long, length_share)):
+                for grid_width, width_weight in ((narrow, 1.0 - width_share), (wide, width_share)):
+                    weight = length_weight * width_weight
+                    if weight > 0.0:
+                        self.parts.append((grid[(grid_length, grid_width)], weight))
         unfit = [fit for fit, _ in self.parts if fit.unfit]
         if unfit:
             raise ModelError(f"{kind} {width:g}/{length:g} um at {corner.name} leans on the "
@@ -213,6 +241,7 @@ class Device:
         self.width = width
         self.length = length
         self.fingers = int(fingers)
+        self.own_fingers = own is not None
         self.corner = corner
         self.model = table.model
         self.ut = thermal_voltage(corner.temp)
@@ -224,8 +253,9 @@ class Device:
     @property
     def refusals(self):
         """Screen refusals of the fitted sizes that this one is blended from."""
-        return [f"{fit.width:g}/{fit.length:g} um: {fit.refused}" for fit, _ in self.parts
-                if fit.refused]
+        return [f"{fit.width:g}/{fit.length:g} um"
+                + (f" nf {fit.fingers}" if fit.fingers > 1 else "") + f": {fit.refused}"
+                for fit, _ in self.parts if fit.refused]
 
     def check_bias(self, vgs, vds, vsb):
         low, high = self.model.gate_range
@@ -328,7 +358,7 @@ class Device:
                              f"not at {vds:g} V")
         total = 0.0
         for fit, weight in self.parts:
-            per_width = np.log(np.asarray(fit.off_current) / fit.width)
+            per_width = np.log(np.asarray(fit.off_current) / (fit.width * fit.fingers))
             total += weight * float(np.interp(vds, drains, per_width))
         return self.fingers * self.width * math.exp(total)
 
@@ -365,11 +395,14 @@ def read_fit(row):
             raise ValueError(f"coefficients of shape {coefficients.shape}")
         if weights.shape != (len(ekv.SHAPE_SETS) * len(ekv.SHAPE_CENTRES),):
             raise ValueError(f"shape weights of shape {weights.shape}")
+    fingers = row.get("fingers", 1)
+    if isinstance(fingers, bool) or not isinstance(fingers, int) or fingers < 1:
+        raise ValueError(f"fingers = {fingers!r}, not a whole number of at least 1")
     return Fit(kind=row["kind"], width=float(row["width"]), length=float(row["length"]),
                process=row["process"], temp=float(row["temp"]), coefficients=coefficients,
                weights=weights, off_current=tuple(float(value) for value in row["off_current"]),
                errors={key: float(row[key]) for key in row if key.endswith("_error")},
-               refused=str(row.get("refused", "")), unfit=unfit)
+               refused=str(row.get("refused", "")), unfit=unfit, fingers=fingers)
 
 
 DETECTOR_POSITIVE = ("width", "length", "junction_current", "junction_slope", "channel_current",

@@ -41,6 +41,7 @@ class PixelSizer:
         self.kick.evaluate()
         self.column.evaluate()
         self.chain.evaluate()
+        self.block.check_fingers()
 
     def predict(self, corners):
         """The slope prediction at corners the sizing never saw, with its sizes and biases.
@@ -57,6 +58,9 @@ class PixelSizer:
         held.column.clamp_voltage = self.column.clamp_voltage
         held.follower.evaluate()
         held.chain.evaluate()
+        for corner in corners:
+            for name in held.block.unfitted_fingers(corner.name):
+                held.block.notes.append(f"{name} taken as nf times one finger at {corner.name}")
         block.notes += [note for note in held.block.notes if note not in block.notes]
         return {corner.name: held.block.figures[corner.name] for corner in corners}
 

@@ -5,12 +5,13 @@
 import json
 
 from . import dark
+from .column import MIRRORS
 from .pixel import total_width, worst_budgets
 
 BUDGET_ORDER = ("load_ic", "select_drop", "headroom", "chain_swing", "hold_ratio",
                 "clamp_window", "clamp_switch", "recovery", "leakage", "reference_drive",
                 "column_current",
-                "settling")
+                "settling", "finger_fit")
 SHARE_HEADS  = {"reverse": "reverse", "switch": "MN3 leak", "detector": "detector"}
 
 
@@ -38,12 +39,29 @@ def text(result):
             cells += f"{'':>10}" if budget is None else f"{budget.show(budget.value) + (' ' if budget.met else '*'):>10}"
         relation = "<=" if first.sense == "max" else ">="
         lines.append(f"  {name:<15}{cells}   {relation} {first.show(first.limit)}")
-    lines += ["", "  * broken", "", "Worst corner of each budget", ""]
+    lines += ["", "  * broken", ""] + mirror_lines(result) + ["Worst corner of each budget", ""]
     for budget in worst_budgets(result):
         lines.append(f"  {budget.describe()}")
     for note in result.notes:
         lines.append(f"  note: {note}")
     return "\n".join(lines + [""] + dark_lines(result))
+
+
+def mirror_lines(result):
+    """Each mirror's current over its master's at every corner, beside its W/L ratio."""
+    corners = [name for name in result.figures if "mirror_ratios" in result.figures[name]]
+    if not corners:
+        return []
+    lines = ["Mirror ratios, every corner", "",
+             f"  {'mirror':<7}{'master':<8}{'W/L':>7}" + "".join(f"{name:>10}" for name in corners)]
+    for mirror, master in MIRRORS.items():
+        sizes = result.sizes
+        nominal = ((total_width(sizes[mirror]) / sizes[mirror]["l"])
+                   / (total_width(sizes[master]) / sizes[master]["l"]))
+        lines.append(f"  {mirror:<7}{master:<8}{nominal:>7.3f}"
+                     + "".join(f"{result.figures[name]['mirror_ratios'][mirror]:>10.3f}"
+                               for name in corners))
+    return lines + ["", "  masters as diodes at IBIAS and IREF, mirrors 1 V below VDD", ""]
 
 
 def dark_lines(result):

@@ -238,3 +238,92 @@ def test_detector_deck_draws_the_schematic_junctions():
     schematic = netlist.device_line(topology.DEVICES["PD"], {"w": 4.0, "l": 4.0, "nf": 1})
     for part in ("ad=1.16", "pd=8.58", "as=1.16", "ps=8.58"):
         assert part in deck.split() and part in schematic.split()
+
+
+# ----------------------------------------------------------------------------
+# Multi-finger fits
+# ----------------------------------------------------------------------------
+
+def test_sweep_deck_draws_a_finger_device_whole():
+    from dawnlog.kit import Corner
+    text = characterise.sweep_deck(Corner("sf", "sf", 1.8, 27),
+                                   [("pfet_01v8", 1.0, 2.0, 1), ("pfet_01v8", 2.0, 2.0, 10)])
+    lines = text.splitlines()
+    assert "x_pfet_01v8_w1_l2 n_pfet_01v8_w1_l2 gp 0 bp sky130_fd_pr__pfet_01v8 w=1 l=2" in lines
+    assert ("x_pfet_01v8_w2_l2_f10 n_pfet_01v8_w2_l2_f10 gp 0 bp sky130_fd_pr__pfet_01v8 "
+            "w=20 l=2 nf=10") in lines
+    assert "i(vs_pfet_01v8_w2_l2_f10)" in text
+
+
+@pytest.mark.parametrize("fingers", [1, 4])
+def test_finger_fit_is_per_square_of_all_fingers(fingers):
+    gate, drain, body = sweep_points()
+    coefficients = known_coefficients()
+    current = fingers * synthetic_current(coefficients, np.zeros(characterise.SHAPE_COUNT),
+                                          gate, drain, body)
+    # RATIO is W/L of one finger of 2/1 um
+    entry = characterise.fit_entry(("nfet_01v8", 2.0, 1.0, fingers, "tt", 27.0,
+                                    gate, drain, body, current))
+    assert entry["fingers"] == fingers
+    assert entry["rms_error"] < 0.01
+    found = np.array([entry["log_is"], entry["slope"], entry["threshold"]])
+    assert ekv.bias_parameters(found, 1.98, 0.0)[2] == pytest.approx(
+        float(ekv.bias_parameters(coefficients, 1.98, 0.0)[2]), abs=0.01)
+
+
+def written_table(tmp_path, fingers):
+    gate, drain, body = sweep_points()
+    current = fingers * synthetic_current(known_coefficients(), np.zeros(characterise.SHAPE_COUNT),
+                                          gate, drain, body)
+    fits = [characterise.fit_entry((kind, width, 1.0, count, "tt", 27.0, gate, drain, body,
+                                    current / count * (fingers if count == 1 else 1)))
+            for kind, width, count in (("nfet_01v8", 0.42, 1), ("nfet_01v8", 5.0, 1),
+                                       ("nfet_01v8", 2.0, fingers))]
+    for fit in fits:
+        fit["refused"] = ""
+    path = tmp_path / "devices.toml"
+    characterise.write_table(path, fits, [], ["one.limits.toml"])
+    return path
+
+
+def test_written_finger_fit_reads_back(tmp_path):
+    path = written_table(tmp_path, 4)
+    text = path.read_text()
+    assert text.count("fingers        = 4\n") == 1
+    assert "fingers        = 1" not in text
+    table = models.load(path)
+    corner = kit.Corner("tt", "tt", 1.8, 27)
+    assert table.device("nfet_01v8", 2.0, 1.0, corner, 4).own_fingers
+    rows, detectors = characterise.read_table(path)
+    assert [row.get("fingers", 1) for row in rows] == [1, 1]
+    assert detectors == []
+
+
+def test_table_rewritten_from_its_rows_is_unchanged(tmp_path):
+    path = written_table(tmp_path, 4)
+    rows, detectors = characterise.read_table(path)
+    again = tmp_path / "again.toml"
+    characterise.write_table(again, rows, detectors, ["one.limits.toml"])
+    assert again.read_text() == path.read_text().rsplit("\n[[fit]]", 1)[0]
+
+
+@pytest.mark.parametrize("text, message", [
+    (None, "not found"),
+    ("[[fit]\n", "cannot be parsed"),
+    ('[model]\nbody = 0.8\n\n[[fit]]\nkind = "nfet_01v8"\nfingers = 4\n', "no one-finger fit"),
+], ids=["missing", "garbled", "fingers_only"])
+def test_unreadable_table_stops_the_finger_fits(tmp_path, text, message):
+    path = tmp_path / "devices.toml"
+    if text is not None:
+        path.write_text(text)
+    with pytest.raises(KitError, match=message):
+        characterise.read_table(path)
+
+
+def test_unfitted_finger_size_is_lost():
+    fits = [{"kind": "pfet_01v8", "width": 2.0, "length": 2.0, "fingers": 10, "process": "sf",
+             "temp": 27.0, "unfit": "too few points", "refused": ""}]
+    with pytest.raises(KitError, match="w=2 l=2 nf=10 at sf 27 C: too few points"):
+        characterise.check_lost(fits)
+    fits[0]["refused"] = "bin out of range"
+    characterise.check_lost(fits)

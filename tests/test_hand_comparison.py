@@ -155,3 +155,54 @@ def test_reference_drive_against_ngspice(tmp_path, table, corners, name, ngspice
     predicted_reference = corner.vdd - saturation - front.reference_drive(name)
     assert log < simulated < corner.vdd
     assert predicted_reference == pytest.approx(simulated, abs=REFERENCE_TOLERANCE)
+
+
+# ----------------------------------------------------------------------------
+# Mirror ratios at the skewed corners, against ngspice
+# ----------------------------------------------------------------------------
+
+MIRROR_TOLERANCE = 0.015                  # of the simulated ratio
+
+# Corners whose ratio misses, to the reason
+MIRROR_MISSES = {
+    "ss_cold": "MSRC over MBIAS 5.165 against 5.078 from ngspice, while MLOAD and MSRC each lie "
+               "within 0.6 % of ngspice at the master's gate voltage and the one-finger 2/2 um "
+               "master, blended from the 1 and 3 um fits, carries 0.980 of the kit's current",
+}
+MIRROR_CORNERS = [pytest.param(name, marks=pytest.mark.xfail(strict=True, reason=MIRROR_MISSES[name])
+                               if name in MIRROR_MISSES else ())
+                  for name in ("tt", "ss_cold", "ff_hot", "sf", "fs")]
+
+
+def simulated_mirrors(corner, sizes, master_current, folder):
+    """MLOAD and MSRC over MBIAS with the sizes as built, drains 1 V below VDD."""
+    lines = ["* mirror ratio comparison", deck_header(corner),
+             f"vdd vdd 0 {corner.vdd:g}",
+             f"vdrain d 0 {corner.vdd - 1.0:g}",
+             f"ibias bias 0 {master_current:g}"]
+    for name, drain in (("MBIAS", "bias"), ("MLOAD", "dload"), ("MSRC", "dsrc")):
+        size = sizes[name]
+        lines.append(f"x{name.lower()} {drain} bias vdd vdd {PREFIX}pfet_01v8 "
+                     f"w={size['w'] * size['nf']:g} l={size['l']:g} nf={size['nf']}")
+    lines += ["vload dload d 0", "vsrc dsrc d 0", ".control", "op",
+              f"let load = i(vload) / {master_current:g}",
+              f"let source = i(vsrc) / {master_current:g}",
+              "echo MLOAD = $&load", "echo MSRC = $&source", ".endc", ".end"]
+    return run_ngspice("\n".join(lines) + "\n", folder, "mirrors")
+
+
+@pytest.fixture(scope="module")
+def mirror_sizing(tmp_path_factory, table, corners):
+    from dawnlog import design
+    from conftest import write_design
+    return pixel.size(design.load(write_design(tmp_path_factory.mktemp("mirrors"))), corners, table)
+
+
+@pytest.mark.parametrize("name", MIRROR_CORNERS)
+def test_mirror_ratios_against_ngspice(tmp_path, mirror_sizing, corners, ngspice, name):
+    result = mirror_sizing
+    corner = next(corner for corner in corners if corner.name == name)
+    simulated = simulated_mirrors(corner, result.sizes, result.biases["ibias_a"], tmp_path)
+    predicted = result.figures[name]["mirror_ratios"]
+    for mirror in ("MLOAD", "MSRC"):
+        assert predicted[mirror] == pytest.approx(simulated[mirror], rel=MIRROR_TOLERANCE), mirror

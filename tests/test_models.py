@@ -151,3 +151,86 @@ def test_table_without_corner_fails():
 def test_table_of_another_model_fails():
     with pytest.raises(models.ModelError, match="another model"):
         models.load(CASES / "table_other_model.toml")
+
+
+# ----------------------------------------------------------------------------
+# Multi-finger fits
+# ----------------------------------------------------------------------------
+
+def finger_table(finger_specific, fingers=10):
+    """The synthetic table with one pfet_01v8 1/1 um fit at a finger count, at tt."""
+    table = synthetic_table()
+    finger = models.Fit(**{**constant_fit("pfet_01v8", 1.0, 1.0, "tt", 27.0, finger_specific,
+                                          1.4, 0.5, off=2e-15).__dict__,
+                           "fingers": fingers,
+                           "off_current": (2e-15 * fingers,) * 3})
+    fits = [fit for grid in table.grids.values() for fit in grid.values()] + [finger]
+    return models.Table(fits=fits, detectors={}, model=table.model)
+
+
+@pytest.mark.parametrize("finger_specific", [2.5e-7, 1e-6])
+def test_finger_fit_replaces_the_blend(finger_specific):
+    table = finger_table(finger_specific)
+    own = table.device("pfet_01v8", 1.0, 1.0, TT, 10)
+    assert own.own_fingers
+    expected = 10 * finger_specific * ekv.interpolation((0.9 - 0.5) / (1.4 * UT))
+    assert own.current(0.9, 1.98) == pytest.approx(float(expected), rel=0.02)
+    blended = table.device("pfet_01v8", 1.0, 1.0, TT, 9)
+    assert not blended.own_fingers
+    assert blended.current(0.9, 1.98) == pytest.approx(
+        9 * table.device("pfet_01v8", 1.0, 1.0, TT).current(0.9, 1.98))
+
+
+def test_finger_fit_only_at_its_own_corner_kind_and_size():
+    table = finger_table(1e-6)
+    assert not table.device("pfet_01v8", 1.0, 1.0, SS_COLD, 10).own_fingers
+    assert not table.device("pfet_01v8_lvt", 1.0, 1.0, TT, 10).own_fingers
+    assert not table.device("pfet_01v8", 1.01, 1.0, TT, 10).own_fingers
+    assert not table.device("pfet_01v8", 1.0, 1.0, TT, 1).own_fingers
+    assert table.device("pfet_01v8", 1.0 + 1e-6, 1.0, TT, 10).own_fingers
+
+
+def test_finger_fit_off_current_is_of_all_fingers():
+    table = finger_table(1e-6)
+    assert table.device("pfet_01v8", 1.0, 1.0, TT, 10).off_current(1.98) == pytest.approx(20e-15)
+
+
+def test_repeated_finger_fit_fails():
+    table = finger_table(1e-6)
+    fits = [fit for grid in table.grids.values() for fit in grid.values()]
+    fits += list(table.finger_fits.values()) * 2
+    with pytest.raises(models.ModelError, match="two fits of pfet_01v8 1/1 um nf 10"):
+        models.Table(fits=fits, detectors={}, model=table.model)
+
+
+FINGER_ROW = '''
+[[fit]]
+kind        = "nfet_01v8"
+width       = 1
+length      = 1
+fingers     = 4
+process     = "tt"
+temp        = 27
+log_is      = [-14.5, -14.5, -14.5, -14.5, -14.5, -14.5, -14.5, -14.5, -14.5, 0, 0, 0]
+slope       = [1.4, 1.4, 1.4, 1.4, 1.4, 1.4, 1.4, 1.4, 1.4, 0, 0, 0]
+threshold   = [0.6, 0.6, 0.6, 0.6, 0.6, 0.6, 0.6, 0.6, 0.6, 0, 0, 0]
+shape       = [0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0]
+off_current = [4e-15, 4.8e-15, 6e-15]
+'''
+
+
+def test_table_reads_a_finger_fit(tmp_path):
+    path = tmp_path / "table.toml"
+    path.write_text((CASES / "table_tt_only.toml").read_text() + FINGER_ROW)
+    table = models.load(path)
+    assert table.device("nfet_01v8", 1.0, 1.0, TT, 4).own_fingers
+    assert not table.device("nfet_01v8", 1.0, 1.0, TT, 3).own_fingers
+
+
+@pytest.mark.parametrize("value", ["0", "1.5", "true", '"four"'])
+def test_table_with_a_garbled_finger_count_fails(tmp_path, value):
+    path = tmp_path / "table.toml"
+    path.write_text((CASES / "table_tt_only.toml").read_text()
+                    + FINGER_ROW.replace("fingers     = 4", f"fingers     = {value}"))
+    with pytest.raises(models.ModelError, match="cannot be read.*fingers"):
+        models.load(path)

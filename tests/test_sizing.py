@@ -177,7 +177,7 @@ OPEN_BUDGETS = {}
 
 @pytest.mark.parametrize("name", ["load_ic", "select_drop", "headroom", "chain_swing",
                                   "hold_ratio", "clamp_window", "clamp_switch", "recovery",
-                                  "leakage", "column_current", "settling"])
+                                  "leakage", "column_current", "settling", "finger_fit"])
 def test_design_budget(sized, name, request):
     if name in OPEN_BUDGETS:
         request.applymarker(pytest.mark.xfail(strict=True, reason=OPEN_BUDGETS[name]))
