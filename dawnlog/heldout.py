@@ -21,6 +21,8 @@ CORNERS = (
     kit.Corner("tt",      "tt", 1.8,  27),
     kit.Corner("ss_cold", "ss", 1.62, -40),
     kit.Corner("ff_hot",  "ff", 1.98, 85),
+    kit.Corner("sf",      "sf", 1.8,  27),
+    kit.Corner("fs",      "fs", 1.8,  27),
 )
 
 KINDS      = ("nfet_01v8", "pfet_01v8", "pfet_01v8_lvt", "pfet_01v8_hvt")
@@ -167,9 +169,10 @@ def simulate(corner, points, folder):
 
 @dataclass(frozen=True)
 class Prediction:
-    current:   float                     # A
-    step:      float                     # A at the gate step
-    inversion: float                     # forward IC
+    current:     float                   # A
+    step:        float                   # A at the gate step
+    inversion:   float                   # forward IC
+    own_fingers: bool = False            # fitted at its own finger count
 
 
 def predict(table, corner, point):
@@ -182,7 +185,8 @@ def predict(table, corner, point):
         raise ModelError(f"point {point.id} at {corner.name}: {error}") from None
     inversion = float(ekv.interpolation((point.vgs - threshold)
                                         / (slope_factor * thermal_voltage(corner.temp))))
-    return Prediction(current=current, step=step, inversion=inversion)
+    return Prediction(current=current, step=step, inversion=inversion,
+                      own_fingers=device.own_fingers)
 
 
 def slope(low, high):
@@ -250,6 +254,27 @@ def worst_slope(rows):
     return max(rows, key=lambda row: abs(row.slope_error))
 
 
+def finger_lines(rows):
+    """Every multi-finger point at every corner, and whether its finger count is fitted."""
+    fingered = [row for row in rows if row.point.nf > 1]
+    if not fingered:
+        return []
+    corners = list(dict.fromkeys(row.corner for row in rows))
+    by_case = {row.case: row for row in fingered}
+    lines = ["", "Multi-finger points, model over ngspice; f marks a fit at the finger count", "",
+             f"{'point':<6} {'kind':<14} {'w/l um':>9} {'nf':>3}  "
+             + "".join(f"{name:>9}" for name in corners)]
+    for point in dict.fromkeys(row.point for row in fingered):
+        cells = ""
+        for name in corners:
+            row = by_case.get(f"{name}-{point.id}")
+            cells += (f"{'':>9}" if row is None else
+                      f"{row.ratio:>8.3f}{'f' if row.predicted.own_fingers else ' '}")
+        size = f"{point.width:g}/{point.length:g}"
+        lines.append(f"{point.id:<6} {point.kind:<14} {size:>9} {point.nf:>3}  {cells}")
+    return lines
+
+
 def report(rows):
     """Worst figures per corner and region, then every point outside tolerance."""
     corners = list(dict.fromkeys(row.corner for row in rows))
@@ -270,6 +295,7 @@ def report(rows):
                          f"  {worst_slope(inside).point.id}")
             lines.append(line)
 
+    lines += finger_lines(rows)
     lines += ["", f"Points outside {TOLERANCE:.0%}", ""]
     misses = [row for row in rows if not row.within]
     for row in misses:

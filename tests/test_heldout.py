@@ -17,6 +17,10 @@ from conftest import CASES, TABLE, synthetic_table
 POINTS = heldout.read_points(CASES / "heldout_points.toml")
 TT     = heldout.CORNERS[0]
 
+# Multi-finger points of the pixel block and the design review, held out in bias
+FINGER_POINTS = [point for point in POINTS if point.id.startswith("f")]
+GRID_POINTS   = [point for point in POINTS if not point.id.startswith("f")]
+
 # Points outside 15 % on the committed table: case id to (ratio, reason)
 KNOWN_MISSES = {
     "tt-p01":       (0.78, "7.1 pA, while the four fitted sizes around it agree within 14 %, so the blend across width and length misses"),
@@ -39,6 +43,20 @@ KNOWN_MISSES = {
     "ss_cold-h13":  (1.15, "1.1 pA, while the four fitted sizes around it agree within 14 %, so the blend across width and length misses"),
     "ss_cold-h28":  (0.69, "27 fA of drain current, of which 0.3 or less reaches the source, so mostly leakage, which the fit leaves out"),
     "ff_hot-l16":   (1.16, "86 nA, while the four fitted sizes around it agree within 0.2 %, so the blend across width and length misses"),
+    "sf-n16":      (1.24, "63 nA on four fingers, a size no block places and so not fitted at its count, where the kit gives 0.80 times four single fingers and one finger alone is within 1 %"),
+    "sf-p04":      (0.81, "35 pA on two fingers, a size no block places and so not fitted at its count, where the kit gives 1.18 times two single fingers and one finger alone is within 5 %"),
+    "sf-l16":      (0.60, "31 pA on four fingers, a size no block places and so not fitted at its count, where the kit gives 1.69 times four single fingers and one finger alone is within 1 %"),
+    "sf-l17":      (0.68, "12 nA on four fingers, a size no block places and so not fitted at its count, where the kit gives 1.47 times four single fingers and one finger alone is within 1 %"),
+    "sf-h10":      (0.83, "105 pA on two fingers, a size no block places and so not fitted at its count, where the kit gives 1.23 times two single fingers and one finger alone is within 2 %"),
+    "sf-h22":      (0.85, "0.48 nA on four fingers, a size no block places and so not fitted at its count, where the kit gives 1.17 times four single fingers and one finger alone is within 1 %"),
+    "fs-n16":      (0.79, "13 nA on four fingers, a size no block places and so not fitted at its count, where the kit gives 1.28 times four single fingers and one finger alone is within 2 %"),
+    "fs-n17":      (0.83, "0.88 uA on four fingers, a size no block places and so not fitted at its count, where the kit gives 1.19 times four single fingers and one finger alone is within 2 %"),
+    "fs-p01":      (0.82, "91 pA, while the four fitted sizes around it agree within 8 %, so the blend across width and length misses"),
+    "fs-l16":      (1.40, "37 nA on four fingers, a size no block places and so not fitted at its count, where the kit gives 0.72 times four single fingers and one finger alone is within 1 %"),
+    "fs-l17":      (1.17, "0.98 uA on four fingers, a size no block places and so not fitted at its count, where the kit gives 0.85 times four single fingers and one finger alone is within 1 %"),
+    "fs-h10":      (1.29, "2.4 nA on two fingers, a size no block places and so not fitted at its count, where the kit gives 0.79 times two single fingers and one finger alone is within 3 %"),
+    "fs-h11":      (1.23, "0.20 uA on two fingers, a size no block places and so not fitted at its count, where the kit gives 0.85 times two single fingers and one finger alone is within 5 %"),
+    "fs-h22":      (1.16, "3.3 nA on four fingers, a size no block places and so not fitted at its count, where the kit gives 0.85 times four single fingers and one finger alone is within 2 %"),
 }
 
 
@@ -195,17 +213,39 @@ def test_points_file_is_the_generator_output():
 
 @pytest.mark.parametrize("kind", heldout.KINDS)
 def test_points_cover_each_kind(kind):
-    points = [point for point in POINTS if point.kind == kind]
+    points = [point for point in GRID_POINTS if point.kind == kind]
     assert 25 <= len(points) <= 35
     assert len({point.id[0] for point in points}) == 1
     assert any(point.nf > 1 for point in points)
 
 
 def test_points_sit_off_the_grid():
-    for point in POINTS:
+    for point in GRID_POINTS:
         assert point.width not in characterise.WIDTHS, point
         assert point.length not in characterise.LENGTHS[point.kind], point
         assert kit.DEVICE_KINDS[point.kind]["lmin"] <= point.length, point
+
+
+@pytest.mark.parametrize("kind, width, length, fingers", [
+    ("pfet_01v8", 2.0, 2.0, 10), ("pfet_01v8_lvt", 1.3, 1.0, 2)])
+def test_finger_points_sit_between_the_swept_drains(kind, width, length, fingers):
+    points = [point for point in FINGER_POINTS
+              if (point.kind, point.width, point.length, point.nf) == (kind, width, length, fingers)]
+    assert len(points) >= 3
+    assert any(point.vds == 0.9 for point in points), "no point at half VDD"
+    for point in points:
+        assert point.vds not in characterise.DRAIN_STEPS, point
+
+
+def test_skewed_corners_are_held_out():
+    assert {"sf", "fs"} <= {corner.name for corner in heldout.CORNERS}
+
+
+def test_block_load_mirror_is_fitted_at_its_finger_count(table):
+    for corner in heldout.CORNERS:
+        device = table.device("pfet_01v8", 2.0, 2.0, corner, 10)
+        assert device.own_fingers, corner.name
+        assert not table.device("pfet_01v8_lvt", 1.3, 1.0, corner, 2).own_fingers
 
 
 # ----------------------------------------------------------------------------

@@ -45,6 +45,17 @@ OVERDRIVES = {
     "moderate": (-0.02, 0.04, 0.10),
     "strong":   (0.35, 0.50, 0.65),
 }
+# Multi-finger devices of the pixel block and the design review, fitted at
+# their own finger count where the block places them, so their biases are
+# held out instead: drains between the swept steps, half VDD among them.
+# Kind, finger width, length, nf, then VSG, VSD and VBS of each point
+FINGER_POINTS = (
+    ("pfet_01v8",     2.0, 2.0, 10, ((1.03, 0.9, 0.0), (1.03, 0.3, 0.0), (0.85, 0.9, 0.0),
+                                     (1.3, 1.2, 0.0))),
+    ("pfet_01v8_lvt", 1.3, 1.0, 2,  ((0.35, 0.9, 0.0), (0.5, 0.9, 0.0), (0.8, 0.9, 0.0),
+                                     (0.5, 0.3, 0.35))),
+)
+
 DRAINS   = (0.03, 0.08, 0.3, 0.9, 1.2, 1.62)                         # V
 BODIES   = (0.0, 0.35, 0.9, 1.4)                                     # V
 GATE_MAX = 1.8                                                       # V
@@ -65,7 +76,8 @@ def threshold(kind, length, vsb):
 
 
 def points():
-    """Every geometry in each region, drain and body biases taken in turn."""
+    """Every geometry in each region, drain and body biases taken in turn, then the
+    multi-finger points."""
     rows = []
     for kind_index, (kind, geometries) in enumerate(GEOMETRIES.items()):
         count = 0
@@ -79,6 +91,12 @@ def points():
                 rows.append({"id": f"{PREFIXES[kind]}{count:02d}", "kind": kind,
                              "width": width, "length": length, "nf": nf,
                              "vgs": round(vgs, 2), "vds": vds, "vsb": vsb})
+    number = 0
+    for kind, width, length, nf, biases in FINGER_POINTS:
+        for vgs, vds, vsb in biases:
+            number += 1
+            rows.append({"id": f"f{number:02d}", "kind": kind, "width": width,
+                         "length": length, "nf": nf, "vgs": vgs, "vds": vds, "vsb": vsb})
     return rows
 
 
