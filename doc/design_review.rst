@@ -392,10 +392,18 @@ with the committed device table, not simulations.
        finger's current. The table was 0.874 at sf and 1.088 at fs for
        MLOAD's ten fingers of 2/2 um.
      - moderate
-     - Not fixed yet. Each multi-finger device is to be fitted at its own
-       finger count, with held-out cases at sf and fs.
-     - Not built yet. The held-out cases at the block's finger counts
-       belong to the FPN work.
+     - ``dawnlog characterise --fingers`` fits each multi-finger device
+       that the sizing places at its own finger count, at every model
+       corner of the table, and a size without such a fit breaks the
+       ``finger_fit`` budget. MLOAD's mirror ratio at sf moved from 10.04
+       to 10.63 and at fs from 9.99 to 9.48, against 10.60 and 9.42 from
+       ngspice on the schematic. The extracted layout holds one device per
+       finger, so sign-off's column current at sf and fs still follows
+       single fingers (device datasheet, section 7.3).
+     - ``test_fingers.py``, ``test_mirror_ratios_against_ngspice`` at the
+       five corners (ss_cold a listed miss at 1.7 %), and the held-out
+       points f01 to f08 at sf and fs, within 15 % at every corner
+       (device datasheet, section 7.2).
    * - DR28
      - A failed operating point passed as a figure. At a relative
        tolerance of 1e-5 with the held row, three of the column operating
