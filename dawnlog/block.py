@@ -165,7 +165,7 @@ class Block:
             names = self.unfitted_fingers(corner)
             text = "multi-finger devices taken as nf times one finger"
             if names:
-                text += f" ({', '.join(names)}; run `dawnlog characterise --fingers`)"
+                text += f" ({', '.join(names)}, to be fitted by `dawnlog characterise --fingers`)"
             self.add("finger_fit", corner, len(names), 0, "max", "", text)
 
     def place(self, device, size):

@@ -9,7 +9,7 @@ from . import characterise, models, pixel, topology
 from .kit import DEVICE_KINDS, KitError, model_corners
 
 # Fitting a size can move the sizing to another, so the sizing runs again on
-# the new fits; this many fitting rounds that leave sizes unfitted fail
+# the new fits, after at most this many rounds of fits
 ROUNDS = 3
 
 
