@@ -16,7 +16,7 @@ SIZES    = build/logpixel/sizes.tcl
 CELLS    = log_pixel scds_column pixel_column
 GDS      = $(foreach cell,$(CELLS),build/gds/$(cell).gds)
 
-.PHONY: all build cells layouts test characterise noise crossings tolerance clean
+.PHONY: all build cells layouts test characterise mismatch noise crossings tolerance clean
 
 all: build layouts
 
@@ -46,6 +46,12 @@ cells: $(SIZES)
 characterise: $(VENV)/stamp
 	OPENBLAS_NUM_THREADS=1 $(DAWNLOG) characterise designs/logpixel.toml \
 	    --limits signoff/linebuf.limits.toml --jobs $(JOBS)
+
+# Mismatch laws alone, from the committed schematics, and the separate
+# 40-instance run; report in build/characterise/mismatch/report.txt
+mismatch: $(VENV)/stamp
+	OPENBLAS_NUM_THREADS=1 $(DAWNLOG) characterise designs/logpixel.toml \
+	    --mismatch-only --jobs $(JOBS)
 
 # Slope testbench on the extracted column at the locked and crossing corners,
 # outside CI, beside its prediction in build/crossings/report.txt

@@ -8,8 +8,8 @@ from pathlib import Path
 
 from . import characterise as characterise_module
 from . import design as design_module
-from . import (heldout, kit, models, netlist, noise, pixel, readout, report, screen, slope,
-               topology)
+from . import (heldout, kit, mismatch, models, netlist, noise, pixel, readout, report, screen,
+               slope, topology)
 
 TABLE = Path(__file__).parent / "data" / "devices.toml"
 
@@ -33,6 +33,8 @@ def corner_sets(design):
 def command_characterise(arguments):
     design = design_module.load(arguments.design)
     corners, crossings = corner_sets(design)
+    if arguments.mismatch_only:
+        return characterise_mismatch(arguments, design, corners)
     locked = [design.limits] + [Path(path) for path in arguments.limits]
     screened = [corner for path in locked for corner in kit.read_corners(path)]
     # No size is chosen at a crossing corner, and the screen's process ranks
@@ -44,6 +46,23 @@ def command_characterise(arguments):
                                      [path.name for path in limits], workers=arguments.jobs,
                                      screened=screened)
     print(f"wrote {arguments.table}")
+    characterise_mismatch(arguments, design, corners)
+
+
+def characterise_mismatch(arguments, design, corners):
+    """Mismatch laws, then the separate 40-instance run, reported in the build folder."""
+    folder = Path("build") / "characterise" / "mismatch"
+    table = mismatch.characterise(corners, arguments.cells, folder, arguments.mismatch_table,
+                                  workers=arguments.jobs, sources=[Path(design.limits).name],
+                                  reuse=arguments.reuse_runs)
+    tt = mismatch.pick_corners(corners, ["tt"])[0]
+    comparison = mismatch.compare(tt, folder / "comparison", table)
+    block, sizes = mismatch.block_devices(arguments.cells)
+    command = " ".join(["dawnlog characterise", arguments.design, "--mismatch-only"])
+    text = mismatch.report(table, block, sizes, comparison, command)
+    (folder / "report.txt").write_text(text)
+    print(text, end="")
+    print(f"wrote {arguments.mismatch_table} and {folder}/report.txt")
 
 
 def screen_sizes(result, design, corners, folder, workers):
@@ -147,6 +166,12 @@ def main(argv=None):
     sub.add_argument("--limits", action="append", default=[],
                      help="another limits file whose process corners the fits cover")
     sub.add_argument("--jobs", type=int, default=2)
+    sub.add_argument("--mismatch-only", action="store_true",
+                     help="fit the mismatch table alone, from the schematics under --cells")
+    sub.add_argument("--mismatch-table", default=mismatch.TABLE)
+    sub.add_argument("--cells", default="cells")
+    sub.add_argument("--reuse-runs", action="store_true",
+                     help="read finished mismatch runs of unchanged decks instead of running them")
     sub.set_defaults(function=command_characterise)
 
     # The held-out test keeps its own options, so its words pass through whole
@@ -159,7 +184,7 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
     try:
         arguments.function(arguments)
-    except (design_module.DesignError, kit.KitError, models.ModelError,
+    except (design_module.DesignError, kit.KitError, mismatch.MismatchError, models.ModelError,
             noise.NoiseError, pixel.SizingError, screen.ScreenError) as error:
         print(f"dawnlog: {error}", file=sys.stderr)
         return 1

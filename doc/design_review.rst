@@ -135,8 +135,14 @@ with the committed device table, not simulations.
      - The Pelgrom coefficient alone understates nfet mismatch by factors of
        2.5 to 4 at small sizes.
      - moderate
-     - Not yet fixed. The mismatch fit per geometry is not built yet.
-     - The read_snm row and the fitted sigma comparison are not built yet.
+     - Dawnlog fits the gate voltage sigma of each kind from 400-instance
+       runs of the kit's models per geometry, at tt, ss_cold and ff_hot and
+       at three levels (devices datasheet, section 7). At 0.42/0.15 um the
+       nfet table gives 54.6 mV, 4.1 times the coefficient alone. The FPN
+       prediction and the bitcell sizing do not use the table yet.
+     - ``test_table_against_a_separate_40_instance_run``: 40 instances of
+       MBUF at 1 uA gave 2.486 mV against the table's 3.224 mV. The
+       read_snm row is not built yet.
    * - DR9
      - Clamp switch against the buffer window. An nfet SW1 and an nfet
        buffer leave no VCLAMP that serves both at ss_cold.
