@@ -149,9 +149,14 @@ fpn: all
 # Tests and sign-off
 # ----------------------------------------------------------------------------
 
+# The suite and sign-off run side by side, since the suite keeps to one core
+# for most of its time; sign-off's output comes last, so its last line ends
 test: all
-	$(PYTHON) -m pytest -q
-	signoff run signoff/logpixel.toml
+	$(PYTHON) -m pytest -q > build/pytest.txt 2>&1 & suite=$$!; \
+	signoff run signoff/logpixel.toml > build/signoff.txt 2>&1; signoff=$$?; \
+	wait $$suite; tests=$$?; \
+	cat build/pytest.txt build/signoff.txt; \
+	test $$tests -eq 0 && test $$signoff -eq 0
 
 clean:
 	rm -rf build
