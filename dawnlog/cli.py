@@ -8,8 +8,8 @@ from pathlib import Path
 
 from . import characterise as characterise_module
 from . import design as design_module
-from . import (heldout, kit, models, netlist, noise, pixel, readout, report, screen, slope,
-               topology)
+from . import (fpn_bench, heldout, kit, models, netlist, noise, pixel, readout, report, screen,
+               slope, topology)
 
 TABLE = Path(__file__).parent / "data" / "devices.toml"
 
@@ -91,9 +91,10 @@ def command_build(arguments):
     (benches / "readout.sp").write_text(readout.deck(design, result))
     (benches / "slope.sp").write_text(readout.slope_deck(design, result))
     (benches / "noise.sp").write_text(noise.deck(design, result, noise.plans(sizer)))
+    (benches / "fpn.sp").write_text(fpn_bench.deck(design, result))
     (folder / "slope.toml").write_text(slope.prediction_text({**result.figures,
                                                               **result.crossings}))
-    print(f"wrote {cells}/*.spice, {benches}/readout.sp, slope.sp, noise.sp, "
+    print(f"wrote {cells}/*.spice, {benches}/readout.sp, slope.sp, noise.sp, fpn.sp, "
           f"{folder}/sizes.tcl and {folder}/slope.toml")
 
 

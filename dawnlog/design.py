@@ -38,6 +38,7 @@ PIXEL_TARGETS = {
     "frame_rows":            480,
     "select_drop_max":       0.02,           # V across the row select
     "clamp_margin":          0.05,           # V inside the clamp window
+    "fpn_ratio_max":         0.2,            # FPN after SCDS over before, at 1 nA
 }
 
 # Lengths, kinds and currents picked by the designer

@@ -76,16 +76,19 @@ class Follower:
             self.memory[key] = log + self.vsg(corner, log)
         return self.memory[key]
 
-    def select_current(self, corner, source, drops, p_size=None, n_size=None):
+    def select_current(self, corner, source, drops, p_size=None, n_size=None, shifts=None):
         """Current through MP4 and MN4 in parallel from COL down to SF, for an array of drops.
 
         MP4's body sits on VDD; where the column falls so low that its body bias
-        leaves the fitted range, MP4 is counted as off, which overstates the drop."""
+        leaves the fitted range, MP4 is counted as off, which overstates the drop.
+        Shifts raise the threshold of side "p" or "n" by that many volts."""
         block = self.block
         supply = block.corners[corner].vdd
+        shifts = shifts or {}
         drops = np.asarray(drops, dtype=float)
         columns = source + drops
-        total = np.asarray(block.current("MN4", corner, supply - source, drops, source, n_size),
+        total = np.asarray(block.current("MN4", corner, supply - source - shifts.get("n", 0.0),
+                                         drops, source, n_size),
                            dtype=float) * np.ones_like(drops)
         inside = supply - columns <= block.table.model.body_max
         if not np.all(inside):
@@ -93,15 +96,15 @@ class Follower:
         if np.any(inside):
             try:
                 total[inside] += block.model("MP4", corner, p_size).current(
-                    columns[inside], drops[inside], supply - columns[inside])
+                    columns[inside] - shifts.get("p", 0.0), drops[inside], supply - columns[inside])
             except ModelError as error:
                 raise SizingError(f"MP4: {error}") from None
         return total
 
-    def drop(self, corner, source, p_size=None, n_size=None):
+    def drop(self, corner, source, p_size=None, n_size=None, shifts=None):
         """COL minus SF at the column current, or None if the gate cannot carry it."""
         supply = self.block.corners[corner].vdd
-        function = lambda drops: self.select_current(corner, source, drops, p_size, n_size)
+        function = lambda drops: self.select_current(corner, source, drops, p_size, n_size, shifts)
         return grid_root(function, 0.0, supply - source, self.current)
 
     def worst_drop(self, corner, p_size=None, n_size=None):

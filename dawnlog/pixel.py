@@ -6,7 +6,8 @@ from . import topology
 from .block import Block, Result, SizingError, fingers, total_width  # noqa: F401
 from .budget import worst
 from .chain import Chain
-from .column import Column
+from .column import BUFFER_INPUT, Column
+from .fpn import Fpn
 from .follower import Follower
 from .front import Front, detector_geometry  # noqa: F401
 from .kick import Kick
@@ -15,13 +16,15 @@ from .kick import Kick
 class PixelSizer:
     """Sizes the block concern by concern, then checks every budget at every corner."""
 
-    def __init__(self, design, corners, table):
+    def __init__(self, design, corners, table, mismatch=None):
         self.block = Block(design, corners, table)
+        self.block.mismatch = mismatch if mismatch is not None else load_mismatch()
         self.front = Front(self.block)
         self.follower = Follower(self.block, self.front)
         self.column = Column(self.block, self.front, self.follower)
         self.kick = Kick(self.block, self.front, self.follower)
         self.chain = Chain(self.block, self.front, self.follower, self.column)
+        self.fpn = Fpn(self.block, self.front, self.follower, self.column)
 
     @property
     def sizes(self):
@@ -33,6 +36,9 @@ class PixelSizer:
         self.column.size_mirrors()
         self.follower.size_select()
         self.column.size_hold()
+        # VCLAMP is chosen only once every size is in, so SW1's share is
+        # sized at the buffer's input level
+        self.fpn.size_buffer(self.block.choices["clamp_voltage"] or BUFFER_INPUT)
         self.kick.run()
 
     def evaluate(self):
@@ -41,6 +47,7 @@ class PixelSizer:
         self.kick.evaluate()
         self.column.evaluate()
         self.chain.evaluate()
+        self.fpn.evaluate()
 
     def predict(self, corners):
         """The slope prediction at corners the sizing never saw, with its sizes and biases.
@@ -50,7 +57,8 @@ class PixelSizer:
         block = self.block
         if not corners:
             return {}
-        held = PixelSizer(block.design, list(block.corners.values()) + list(corners), block.table)
+        held = PixelSizer(block.design, list(block.corners.values()) + list(corners), block.table,
+                          block.mismatch)
         held.block.sizes = dict(block.sizes)
         held.front.hold(self.front)
         held.column.bias_master = self.column.bias_master
@@ -75,8 +83,13 @@ class PixelSizer:
                       warnings=warnings, notes=block.notes, crossings=self.predict(crossings))
 
 
-def size(design, corners, table, crossings=()):
-    return PixelSizer(design, corners, table).run(crossings)
+def load_mismatch():
+    from . import mismatch
+    return mismatch.load()
+
+
+def size(design, corners, table, crossings=(), mismatch=None):
+    return PixelSizer(design, corners, table, mismatch).run(crossings)
 
 
 def worst_budgets(result):

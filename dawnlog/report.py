@@ -9,8 +9,7 @@ from .pixel import total_width, worst_budgets
 
 BUDGET_ORDER = ("load_ic", "select_drop", "headroom", "chain_swing", "hold_ratio",
                 "clamp_window", "clamp_switch", "recovery", "leakage", "reference_drive",
-                "column_current",
-                "settling")
+                "column_current", "settling", "fpn_ratio")
 SHARE_HEADS  = {"reverse": "reverse", "switch": "MN3 leak", "detector": "detector"}
 
 
@@ -43,7 +42,7 @@ def text(result):
         lines.append(f"  {budget.describe()}")
     for note in result.notes:
         lines.append(f"  note: {note}")
-    return "\n".join(lines + [""] + dark_lines(result))
+    return "\n".join(lines + [""] + dark_lines(result) + [""] + fpn_lines(result))
 
 
 def dark_lines(result):
@@ -80,3 +79,30 @@ def write(result, folder):
     }
     (folder / "sizing.json").write_text(json.dumps(data, indent=2) + "\n")
     (folder / "sizing.txt").write_text(text(result) + "\n")
+
+
+def fpn_lines(result):
+    """Each corner's FPN terms at 1 nA, in mV referred to COL."""
+    corners = [name for name, figures in result.figures.items() if "fpn_terms" in figures]
+    if not corners:
+        return []
+    lines = ["FPN at 1 nA, sigma of one column referred to COL, every corner", ""]
+    lines.append(f"  {'term':<28}" + "".join(f"{name:>9}" for name in corners))
+    lines.append(f"  {'':<28}" + f"{'mV':>9}" * len(corners))
+    first = result.figures[corners[0]]["fpn_terms"]
+    for stage, total, heading in (("raw", "fpn_raw_v", "before SCDS, on COL"),
+                                  ("corrected", "fpn_corrected_v", "after SCDS")):
+        lines.append(f"  {heading}")
+        for index, term in enumerate(first):
+            if term["stage"] != stage:
+                continue
+            cells = "".join(f"{1e3 * result.figures[name]['fpn_terms'][index]['sigma_v']:>9.3f}"
+                            for name in corners)
+            lines.append(f"    {term['name']:<26}{cells}")
+        cells = "".join(f"{1e3 * result.figures[name][total]:>9.3f}" for name in corners)
+        lines.append(f"    {'all':<26}{cells}")
+    cells = "".join(f"{result.figures[name]['fpn_ratio']:>9.3f}" for name in corners)
+    lines.append(f"  {'ratio':<28}{cells}")
+    lines += ["", "  terms, as at the first corner:"]
+    lines += [f"  {term['stage']:<10} {term['name']:<18} {term['text']}" for term in first]
+    return lines
