@@ -107,8 +107,27 @@ def pixel_current(row):
     return "igain" if row == GAIN_ROW else "iph"
 
 
+def shared_bias():
+    """True once the masters have left the column cell for the bias cell."""
+    return not any(device.name == "MBIAS" for device in topology.COLUMN_DEVICES)
+
+
+def bias_lines():
+    """One bias cell for every column, or each column's masters fed by its own sources."""
+    if shared_bias():
+        return ["Ibias   IBIAS  0 {ibias}",
+                "Iref    IREF   0 {iref}",
+                "Xbias   VDD 0 IBIAS IREF column_bias"]
+    lines = []
+    for index in range(COLUMNS):
+        lines += [f"Ibias{index} IBIAS{index} 0 {{ibias}}", f"Iref{index} IREF{index} 0 {{iref}}"]
+    return lines
+
+
 def column_lines(index):
     ports = {"VSS": "0", "COL": f"COL{index}", "OUT": f"OUT{index}"}
+    if not shared_bias():
+        ports.update(IBIAS=f"IBIAS{index}", IREF=f"IREF{index}")
     for row in range(topology.PIXELS_PER_COLUMN):
         for name in ("PDW", "PDD"):
             ports[f"{name}{row}"] = f"{name}{row}_{index}"
@@ -169,13 +188,11 @@ def deck(design, result, header=""):
         f".param ccol={design.targets['column_load_cap']:g} "
         f"cout={design.targets['output_load_cap']:g}",
         "",
-        "* Supplies and the one bias cell of every column",
+        "* Supplies and bias currents, fed as the bias masters are placed",
         "Vsupply VDD    0 {vdd}",
         "Vpd     VPD    0 {vdd}",
-        "Ibias   IBIAS  0 {ibias}",
-        "Iref    IREF   0 {iref}",
         "Vclamp  VCLAMP 0 {vclamp}",
-        "Xbias   VDD 0 IBIAS IREF column_bias",
+        *bias_lines(),
         "",
         "* Row and column controls, shared as in the array",
         *control_lines(plan),

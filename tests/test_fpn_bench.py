@@ -212,11 +212,14 @@ class Result:
     biases = {"ibias_a": 0.8e-6, "iref_a": 0.2e-6, "vclamp_v": 0.3}
 
 
-def test_deck_has_forty_columns_and_one_bias_cell():
+def test_deck_has_forty_columns_fed_as_the_masters_sit():
     text = fpn_bench.deck(design.load(DESIGN), Result())
     assert text.startswith("* fpn ")
-    assert sum(line.startswith("Xcolumn") for line in text.splitlines()) == COLUMNS
-    assert sum(line.endswith("column_bias") for line in text.splitlines()) == 1
+    lines = text.splitlines()
+    assert sum(line.startswith("Xcolumn") for line in lines) == COLUMNS
+    shared = sum(line.endswith(" column_bias") for line in lines)
+    sources = sum(line.startswith("Ibias") for line in lines)
+    assert (shared, sources) == ((1, 1) if fpn_bench.shared_bias() else (0, COLUMNS))
     instances = [line for line in text.splitlines() if not line.startswith("*")]
     assert sum(line.endswith(" pixel_column") for line in instances) == COLUMNS
     assert "trnoise" not in text
