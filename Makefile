@@ -17,7 +17,7 @@ CELLS    = log_pixel scds_column pixel_column
 GDS      = $(foreach cell,$(CELLS),build/gds/$(cell).gds)
 
 .PHONY: all build cells layouts test characterise fingers mismatch noise crossings tolerance fpn \
-        clean
+        fpn_groups clean
 
 all: build layouts
 
@@ -144,6 +144,12 @@ fpn: all
 	    cat build/fpn/$$corner.csv; \
 	done > build/fpn/report.txt
 	cat build/fpn/report.txt
+
+# Each FPN term against 40-column runs on the schematic at tt with that
+# group's mismatch silenced, outside CI; figures in build/fpn_groups/report.txt
+fpn_groups: all
+	OPENBLAS_NUM_THREADS=1 $(PYTHON) -m dawnlog.fpn_groups designs/logpixel.toml \
+	    --jobs $(JOBS) --out build/fpn_groups
 
 # ----------------------------------------------------------------------------
 # Tests and sign-off

@@ -9,6 +9,7 @@ from . import topology
 from .block import OXIDE_CAP, SizingError, gate_area, mim_capacitance, total_width
 from .column import BUFFER_INPUT
 from .front import REFERENCE_DRAIN, SEGMENTS
+from .mismatch import MismatchError
 
 PHOTOCURRENT  = 1e-9            # A, the fpn testbench's photocurrent
 LEVEL_SHIFT   = 5e-3            # V of threshold shift for the select gate's sensitivity
@@ -58,7 +59,7 @@ class Fpn:
         try:
             return self.block.mismatch.threshold_sigma(kind, total_width(size), size["l"],
                                                        size.get("nf", 1))
-        except (KeyError, ValueError) as error:
+        except (KeyError, ValueError, MismatchError) as error:
             raise SizingError(f"{device}: {error}") from None
 
     def step(self, device, corner, current, vds=None):
