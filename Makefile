@@ -13,7 +13,7 @@ PYTHON   = $(VENV)/bin/python
 DAWNLOG  = $(VENV)/bin/dawnlog
 MAGIC    = magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/sky130A.magicrc
 SIZES    = build/logpixel/sizes.tcl
-CELLS    = log_pixel scds_column pixel_column
+CELLS    = log_pixel scds_column column_bias pixel_column
 GDS      = $(foreach cell,$(CELLS),build/gds/$(cell).gds)
 
 .PHONY: all build cells layouts test characterise noise crossings tolerance clean
@@ -74,8 +74,11 @@ endef
 build/gds/log_pixel.gds: layout/log_pixel.tcl layout/common.tcl $(SIZES)
 	$(call magic_layout,log_pixel)
 
-build/gds/scds_column.gds: layout/scds_column.tcl layout/common.tcl $(SIZES)
+build/gds/scds_column.gds: layout/scds_column.tcl layout/common.tcl layout/guard_ring.tcl $(SIZES)
 	$(call magic_layout,scds_column)
+
+build/gds/column_bias.gds: layout/column_bias.tcl layout/common.tcl layout/guard_ring.tcl $(SIZES)
+	$(call magic_layout,column_bias)
 
 build/gds/pixel_column.gds: layout/pixel_column.tcl layout/common.tcl build/gds/log_pixel.gds build/gds/scds_column.gds
 	$(call magic_layout,pixel_column)

@@ -34,7 +34,6 @@ class Column:
         buffer = block.choices["buffer_current"]
         master = min(column, buffer) / block.targets["bias_ratio_min"]
         unit = {"w": block.choices["mirror_width"], "l": block.choices["mirror_length"], "nf": 1}
-        block.place("MBIAS", dict(unit))
         block.place("MLOAD", dict(unit, nf=max(1, round(column / master))))
         block.place("MSRC", dict(unit, nf=max(1, round(buffer / master))))
         self.bias_master = master
@@ -47,6 +46,20 @@ class Column:
             block.place(device, {"w": 0.42, "l": 0.15, "nf": 1})
         for device in ("MCLP", "MCIP", "MSLP", "MSIP"):
             block.place(device, {"w": 0.84, "l": 0.15, "nf": 1})
+
+    def size_masters(self):
+        """Masters of column_bias, each of bias_fingers units of the device it mirrors.
+
+        One cell feeds every column, so its masters carry bias_fingers times
+        the current of one unit and set the same gate voltages."""
+        block = self.block
+        count = block.choices["bias_fingers"]
+        unit = {"w": block.choices["mirror_width"], "l": block.choices["mirror_length"], "nf": 1}
+        block.place("MBIAS", dict(unit, nf=count))
+        segment = block.sizes["MP1"]
+        block.place("MREF", dict(segment, nf=segment["nf"] * count))
+        self.bias_current = count * self.bias_master
+        self.reference_current = count * self.front.reference_segment
 
     def size_hold(self):
         block = self.block
@@ -250,12 +263,13 @@ class Column:
                       block.targets["chain_swing_min"], "min", "V",
                       "readout chain swing, 10 pA to 100 nA")
 
+            # The readout testbench holds one column and one column_bias
             current = (block.choices["column_current"] + block.choices["buffer_current"]
-                       + self.bias_master + self.front.reference_segment
+                       + self.bias_current + self.reference_current
                        + REFERENCE_DUTY * self.front.reference_total)
             figures["column_current_a"] = current
             block.add("column_current", name, current, block.targets["column_current_max"],
-                      "max", "A", "average column supply current at 1.8 V")
+                      "max", "A", "average supply current of a column and column_bias at 1.8 V")
 
             block.add("settling", name, self.settling(name), block.targets["settle_time"],
                       "max", "s", "slowest phase of the second read, to 1 mV")

@@ -51,12 +51,15 @@ PIXEL_CHOICES = {
     "select_n_length":   0.15,     # um, MN4
     "mirror_length":     2.0,
     "mirror_width":      2.0,
+    "bias_fingers":      4,        # mirror units in each master of column_bias
     "buffer_length":     2.5,
     "column_current":    2e-6,     # A in the column load
     "buffer_current":    1e-6,     # A in the column buffer
     "capacitor_finger":  5.0,      # um, largest side of one MOS capacitor finger
     "clamp_voltage":     0.0,      # V, 0 lets Dawnlog centre it in its window
 }
+
+COUNT_CHOICES = ("bias_fingers",)
 
 
 @dataclass
@@ -87,6 +90,16 @@ def _section(data, section, defaults, path):
     for key, value in given.items():
         merged[key] = _number(section, key, value, path)
     return merged
+
+
+def _counts(choices, path):
+    for key in COUNT_CHOICES:
+        value = choices[key]
+        if value != int(value) or value < 1:
+            raise DesignError(f"{path}: [choices] {key} must be a whole number of at least 1, "
+                              f"not {value:g}")
+        choices[key] = int(value)
+    return choices
 
 
 def _fixed_sizes(data, path):
@@ -139,6 +152,6 @@ def load(path):
         raise DesignError(f"{path}: crossings must name a limits file of more corners")
     return Design(path=path, block=block, limits=Path(limits),
                   targets=_section(data, "targets", PIXEL_TARGETS, path),
-                  choices=_section(data, "choices", PIXEL_CHOICES, path),
+                  choices=_counts(_section(data, "choices", PIXEL_CHOICES, path), path),
                   fixed=_fixed_sizes(data, path),
                   crossings=None if crossings is None else Path(crossings))

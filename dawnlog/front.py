@@ -100,8 +100,7 @@ class Front:
         for _ in range(REFERENCE_PASSES):
             level = block.inversion_level("MP1", "tt", segment, REFERENCE_DRAIN, size=size)
             size = dict(fingers(max(0.42, total_width(size) * level / REFERENCE_LEVEL)), l=length)
-        size = block.place("MP1", size)
-        block.place("MREF", dict(size))
+        block.place("MP1", size)
         self.reference_segment = segment
 
     def size_switches(self):

@@ -55,9 +55,15 @@ def log_pixel(sizes):
 
 
 def scds_column(sizes):
-    return (banner("scds_column", "SCDS column cell with bias masters")
+    return (banner("scds_column", "SCDS column cell")
             + "\n" + subcircuit("scds_column", topology.COLUMN_PORTS,
                                 topology.COLUMN_DEVICES, sizes))
+
+
+def column_bias(sizes):
+    return (banner("column_bias", "Shared bias masters of the pixel columns")
+            + "\n" + subcircuit("column_bias", topology.BIAS_PORTS,
+                                topology.BIAS_DEVICES, sizes))
 
 
 def pixel_column():
@@ -75,6 +81,7 @@ def cells(sizes):
     return {
         "log_pixel":    log_pixel(sizes),
         "scds_column":  scds_column(sizes),
+        "column_bias":  column_bias(sizes),
         "pixel_column": pixel_column(),
     }
 

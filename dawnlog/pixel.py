@@ -31,6 +31,7 @@ class PixelSizer:
         self.front.run()
         self.follower.size_follower()
         self.column.size_mirrors()
+        self.column.size_masters()
         self.follower.size_select()
         self.column.size_hold()
         self.kick.run()
@@ -65,9 +66,11 @@ class PixelSizer:
         self.evaluate()
         block = self.block
         warnings = [budget.describe() for budget in block.budgets if not budget.met]
-        order = [device.name for device in topology.PIXEL_DEVICES + topology.COLUMN_DEVICES]
-        sizes = {name: block.sizes[name] for name in order}
-        biases = {"ibias_a": self.column.bias_master, "iref_a": self.front.reference_segment,
+        sizes = {device.name: block.sizes[device.name] for device in topology.BLOCK_DEVICES}
+        biases = {"ibias_a": self.column.bias_current, "iref_a": self.column.reference_current,
+                  "bias_fingers": block.choices["bias_fingers"],
+                  "bias_unit_a": self.column.bias_master,
+                  "reference_segment_a": self.front.reference_segment,
                   "vclamp_v": self.column.clamp_voltage,
                   "reference_total_a": self.front.reference_total,
                   "largest_load_a": self.front.largest_load}

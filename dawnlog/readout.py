@@ -245,6 +245,13 @@ def instance():
     return wrapped(["Xdut"] + ports + ["pixel_column"])
 
 
+def bias_instance():
+    """One column_bias, whose masters take the bench's bias currents."""
+    nets = {"VSS": "0"}
+    ports = [nets.get(port, port) for port in topology.BIAS_PORTS]
+    return wrapped(["Xbias"] + ports + ["column_bias"])
+
+
 def held_row():
     """The sixth row on COL, with its own REF and one reference segment."""
     nets = {"VSS": "0", "VBREF": "IREF", "COL": "COL", "VPD": "VPD", "VDD": "VDD"}
@@ -389,6 +396,8 @@ def preamble(design, result, title, header="", shot=1, lead_in=True):
         f"Ccol COL 0 {design.targets['column_load_cap']:g}",
         f"Cout OUT 0 {design.targets['output_load_cap']:g}",
         "",
+        "* Shared bias masters and the column",
+        bias_instance(),
         instance(),
     ]
     if lead_in:

@@ -22,8 +22,11 @@ def text(result):
                      f"{total_width(size):>8.2f}")
     lines += ["", "Bench biases", ""]
     biases = result.biases
-    lines.append(f"  IBIAS  {biases['ibias_a'] * 1e9:8.1f} nA")
-    lines.append(f"  IREF   {biases['iref_a'] * 1e9:8.1f} nA")
+    units = f"{biases['bias_fingers']} units of"
+    lines.append(f"  IBIAS  {biases['ibias_a'] * 1e9:8.1f} nA, {units} "
+                 f"{biases['bias_unit_a'] * 1e9:.1f} nA")
+    lines.append(f"  IREF   {biases['iref_a'] * 1e9:8.1f} nA, {units} "
+                 f"{biases['reference_segment_a'] * 1e9:.1f} nA")
     lines.append(f"  VCLAMP {biases['vclamp_v']:8.3f} V")
     lines += ["", "Budgets, every corner", ""]
     corners = list(result.figures)

@@ -53,11 +53,9 @@ def detector_junctions(width):
 # scds_column
 # ----------------------------------------------------------------------------
 
-COLUMN_PORTS = ("VDD", "VSS", "COL", "IBIAS", "IREF", "VCLAMP", "CLAMP", "SEL", "OUT")
+COLUMN_PORTS = ("VDD", "VSS", "COL", "IBIAS", "VCLAMP", "CLAMP", "SEL", "OUT")
 
 COLUMN_DEVICES = (
-    Device("MBIAS", "pfet_01v8",     ("IBIAS",  "IBIAS",  "VDD",    "VDD"), "bias master"),
-    Device("MREF",  "pfet_01v8",     ("IREF",   "IREF",   "VDD",    "VDD"), "reference master"),
     Device("MLOAD", "pfet_01v8",     ("COL",    "IBIAS",  "VDD",    "VDD"), "column load"),
     Device("MSRC",  "pfet_01v8",     ("BUF",    "IBIAS",  "VDD",    "VDD"), "buffer current source"),
     Device("MBUF",  "pfet_01v8_lvt", ("VSS",    "X",      "BUF",    "BUF"), "column buffer, well tied to source"),
@@ -70,6 +68,17 @@ COLUMN_DEVICES = (
     Device("MSLP",  "pfet_01v8",     ("OUT",    "SELB",   "BUF",    "VDD"), "SW2 p side"),
     Device("MSIN",  "nfet_01v8",     ("SELB",   "SEL",    "VSS",    "VSS"), "select inverter"),
     Device("MSIP",  "pfet_01v8",     ("SELB",   "SEL",    "VDD",    "VDD"), "select inverter"),
+)
+
+# ----------------------------------------------------------------------------
+# column_bias
+# ----------------------------------------------------------------------------
+
+BIAS_PORTS = ("VDD", "VSS", "IBIAS", "IREF")
+
+BIAS_DEVICES = (
+    Device("MBIAS", "pfet_01v8",     ("IBIAS",  "IBIAS",  "VDD",    "VDD"), "bias master of MLOAD and MSRC"),
+    Device("MREF",  "pfet_01v8",     ("IREF",   "IREF",   "VDD",    "VDD"), "reference master of MP1"),
 )
 
 # ----------------------------------------------------------------------------
@@ -95,4 +104,5 @@ def pixel_connections(index):
     return tuple(shared.get(port, f"{port}{index}") for port in PIXEL_PORTS)
 
 
-DEVICES = {device.name: device for device in PIXEL_DEVICES + COLUMN_DEVICES}
+BLOCK_DEVICES = PIXEL_DEVICES + COLUMN_DEVICES + BIAS_DEVICES
+DEVICES       = {device.name: device for device in BLOCK_DEVICES}

@@ -15,10 +15,10 @@ set spacing    0.14
 set tag        0.2
 
 # Pixel buses that the column takes at its top edge, pixel name first
-set joined {COL COL VBREF IREF VDD VDD VSS VSS}
+set joined {COL COL VDD VDD VSS VSS}
 set pixel_buses  {VPD VDD VSS VBREF COL}
 set pixel_locals {PDW PDD MODE MODEB RS RSB}
-set column_ports {VDD VSS COL IBIAS IREF VCLAMP CLAMP SEL OUT}
+set column_ports {VDD VSS COL IBIAS VCLAMP CLAMP SEL OUT}
 
 # ----------------------------------------------------------------------------
 # Subcells

@@ -3,175 +3,9 @@
 # ============================================================================
 
 source [file join [file dirname [info script]] common.tcl]
+source [file join [file dirname [info script]] guard_ring.tcl]
 namespace import dawnlog::*
 read_sizes
-
-# Distance from a MOS gencell's bounding box to the centre line of its guard
-# ring (well surround of the tap plus half a contact)
-set ring_inset 0.265
-
-# ----------------------------------------------------------------------------
-# Device generation and geometry
-# ----------------------------------------------------------------------------
-
-# Generate each device at its own spot, since Magic refuses to place a copy
-# exactly on top of another
-set spare_x 200
-proc make_device {name key {fingers {}} {options {}}} {
-    global geometry spare_x
-    set size [size $key]
-    set kind [dict get $size kind]
-    set w    [dict get $size w]
-    set l    [dict get $size l]
-    set nf   [dict get $size nf]
-    if {$fingers ne {}} {set nf $fingers}
-    box values ${spare_x}um 0um ${spare_x}um 0um
-    set spare_x [expr {$spare_x + 50}]
-    if {$kind eq "cap_mim_m3_1"} {
-        magic::gencell sky130::sky130_fd_pr__$kind $name w $w l $l
-    } else {
-        magic::gencell sky130::sky130_fd_pr__$kind $name w $w l $l nf $nf {*}$options
-    }
-    set geometry($name) [dict create kind $kind w $w l $l nf $nf]
-    return $name
-}
-
-proc instance_box {name} {
-    select cell $name
-    set result [box values]
-    select clear
-    return $result
-}
-
-proc instance_width {name} {
-    lassign [instance_box $name] x1 y1 x2 y2
-    return [expr {$x2 - $x1}]
-}
-
-proc instance_height {name} {
-    lassign [instance_box $name] x1 y1 x2 y2
-    return [expr {$y2 - $y1}]
-}
-
-proc place {name x y} {
-    select cell $name
-    move to [on_grid $x]um [on_grid $y]um
-    select clear
-}
-
-# Ring centre lines of a MOS gencell, or its box shrunk by the well surround
-proc ring_box {name} {
-    global ring_inset
-    lassign [instance_box $name] x1 y1 x2 y2
-    return [list [expr {$x1 + $ring_inset}] [expr {$y1 + $ring_inset}] \
-                 [expr {$x2 - $ring_inset}] [expr {$y2 - $ring_inset}]]
-}
-
-proc ring_width {name} {
-    lassign [ring_box $name] x1 y1 x2 y2
-    return [expr {$x2 - $x1}]
-}
-
-proc ring_height {name} {
-    lassign [ring_box $name] x1 y1 x2 y2
-    return [expr {$y2 - $y1}]
-}
-
-proc place_ring {name x y} {
-    global ring_inset
-    place $name [expr {$x - $ring_inset}] [expr {$y - $ring_inset}]
-}
-
-proc center_x {name} {
-    lassign [instance_box $name] x1 y1 x2 y2
-    return [expr {($x1 + $x2) / 2.0}]
-}
-
-proc center_y {name} {
-    lassign [instance_box $name] x1 y1 x2 y2
-    return [expr {($y1 + $y2) / 2.0}]
-}
-
-proc finger_pitch {name} {
-    global geometry
-    return [expr {[dict get $geometry($name) l] + 0.29}]
-}
-
-# Source and drain strips count from 0 at the left, even strips being drains
-proc strip_x {name k} {
-    global geometry
-    set nf [dict get $geometry($name) nf]
-    return [expr {[center_x $name] + ($k - $nf / 2.0) * [finger_pitch $name]}]
-}
-
-proc gate_x {name i} {
-    global geometry
-    set nf [dict get $geometry($name) nf]
-    return [expr {[center_x $name] + ($i + 0.5 - $nf / 2.0) * [finger_pitch $name]}]
-}
-
-proc gate_right {name} {
-    global geometry
-    set nf [dict get $geometry($name) nf]
-    return [expr {[gate_x $name [expr {$nf - 1}]] + [dict get $geometry($name) l] / 2.0}]
-}
-
-# Centre of the metal1 bar over the top or bottom poly contacts
-proc gate_bar_y {name side} {
-    global geometry
-    set w [dict get $geometry($name) w]
-    if {[string match pfet* [dict get $geometry($name) kind]]} {
-        set offset [expr {$w / 2.0 + 0.32}]
-    } else {
-        set offset [expr {$w / 2.0 + 0.275}]
-    }
-    if {$side eq "top"} {
-        return [expr {[center_y $name] + $offset}]
-    }
-    return [expr {[center_y $name] - $offset}]
-}
-
-# Metal1 strips end half a finger width from the centre
-proc strip_top {name} {
-    global geometry
-    return [expr {[center_y $name] + [dict get $geometry($name) w] / 2.0}]
-}
-
-proc strip_bottom {name} {
-    global geometry
-    return [expr {[center_y $name] - [dict get $geometry($name) w] / 2.0}]
-}
-
-# Metal2 straps over the lower and upper halves of the diffusion
-proc drain_strap_y {name} {
-    global geometry
-    return [expr {[center_y $name] - [dict get $geometry($name) w] / 4.0}]
-}
-
-proc source_strap_y {name} {
-    global geometry
-    return [expr {[center_y $name] + [dict get $geometry($name) w] / 4.0}]
-}
-
-proc tie_strip_to_ring {name k side} {
-    set x [strip_x $name $k]
-    lassign [ring_box $name] x1 y1 x2 y2
-    if {$side eq "right"} {set ring $x2} else {set ring $x1}
-    line locali 0.17 $x [center_y $name] $ring [center_y $name] flush
-}
-
-proc bridge_strip_to_gate {name k side} {
-    set x [strip_x $name $k]
-    if {$k == 0} {set gate 0} else {set gate [expr {$k - 1}]}
-    if {$side eq "top"} {
-        set bar [gate_bar_y $name top]
-        line metal1 0.23 $x [expr {[strip_top $name] - 0.1}] $x $bar flush
-    } else {
-        set bar [gate_bar_y $name bottom]
-        line metal1 0.23 $x [expr {[strip_bottom $name] + 0.1}] $x $bar flush
-    }
-    line metal1 0.23 $x $bar [gate_x $name $gate] $bar flush
-}
 
 # ----------------------------------------------------------------------------
 # Cell
@@ -204,8 +38,6 @@ for {set row 1} {$row <= $load_rows} {incr row} {
     lappend load_names [make_device MLOAD_$row MLOAD [expr {$load_fingers / $load_rows}] $options]
 }
 make_device MSRC  MSRC  {} {gtc 0}
-make_device MBIAS MBIAS {} {glc 0}
-make_device MREF  MREF  {} {glc 0}
 make_device MBUF  MBUF
 make_device CH    CH
 
@@ -226,20 +58,20 @@ set mirror_split $mirror_left
 foreach name [concat $load_names MSRC] {
     set mirror_split [expr {max($mirror_split, $mirror_left + [ring_width $name])}]
 }
-set side_width   [expr {max([ring_width MBIAS], [ring_width MREF])}]
-set mirror_right [expr {$mirror_split + $side_width}]
 
-# Trunks run in metal3 over the MBUF strips and gate, clear of the capacitor
+# Trunks run in metal3 over MBUF's first drain, first gate and first source,
+# clear of the capacitor
 set mbuf_width   [instance_width MBUF]
-set mbuf_half    [expr {[finger_pitch MBUF] / 2.0}]
+set mbuf_pitch   [finger_pitch MBUF]
+set mbuf_fingers [dict get $geometry(MBUF) nf]
 set trunk_clear  [expr {[instance_width CH] + 0.6}]
-set cell_right   [expr {max($mirror_right + $ring_inset,
-                            $trunk_clear + $mbuf_width / 2.0 + $mbuf_half)}]
+set mbuf_reach   [expr {$mbuf_width / 2.0 + $mbuf_fingers * $mbuf_pitch / 2.0}]
+set cell_right   [expr {max($mirror_split + $ring_inset, $trunk_clear + $mbuf_reach)}]
 set mbuf_left    [expr {$cell_right - $mbuf_width}]
 set mbuf_x       [expr {$mbuf_left + $mbuf_width / 2.0}]
-set trunk_vss    [expr {$mbuf_x - $mbuf_half}]
-set trunk_vdd    $mbuf_x
-set trunk_buf    [expr {$mbuf_x + $mbuf_half}]
+set trunk_vss    [expr {$mbuf_x - $mbuf_fingers * $mbuf_pitch / 2.0}]
+set trunk_vdd    [expr {$trunk_vss + $mbuf_pitch / 2.0}]
+set trunk_buf    [expr {$trunk_vss + $mbuf_pitch}]
 set trunk_width  0.4
 
 # Switch block sits left of the trunks, below the capacitor
@@ -289,20 +121,18 @@ set cap_x     [on_grid [expr {max(0.0, $trunk_col + 1.0 - [instance_width CH])}]
 place CH   $cap_x $cap_bottom
 place MBUF $mbuf_left $cap_bottom
 
-# MSRC and MBIAS share the bottom row, MLOAD rows above, MREF at the top
+# MSRC on the bottom row, MLOAD rows above
 place_ring MSRC  $mirror_left  $mirror_bottom
-place_ring MBIAS $mirror_split $mirror_bottom
 set y [expr {$mirror_bottom + [ring_height MSRC]}]
 foreach name [lreverse $load_names] {
     place_ring $name $mirror_left $y
     set y [expr {$y + [ring_height $name]}]
 }
 set mirror_top $y
-place_ring MREF $mirror_split [expr {$mirror_top - [ring_height MREF]}]
 set cell_top [expr {$mirror_top + $ring_inset}]
 
 # One well over the whole mirror block
-rect nwell 0 [expr {$mirror_bottom - $ring_inset}] $cell_right $cell_top
+rect nwell 0 [expr {$mirror_bottom - $ring_inset}] [expr {$mirror_split + $ring_inset}] $cell_top
 
 # ----------------------------------------------------------------------------
 # Mirror block
@@ -311,7 +141,7 @@ rect nwell 0 [expr {$mirror_bottom - $ring_inset}] $cell_right $cell_top
 set strap_width 0.32
 
 # Strip vias and straps of each row
-set source_reach [expr {max($trunk_vdd, [strip_x MREF 1], [strip_x MBIAS 1])}]
+set source_reach [expr {max($trunk_vdd, $mirror_split)}]
 foreach name [concat $load_names MSRC] {
     set nf [dict get $geometry($name) nf]
     for {set k 0} {$k <= $nf} {incr k} {
@@ -336,16 +166,7 @@ foreach name $ibias_rows {
 }
 line metal1 0.3 $mirror_left [gate_bar_y MSRC top] $mirror_left [gate_bar_y [lindex $load_names 0] top] flush
 
-# MBIAS diode beside MSRC
-via1_pad [strip_x MBIAS 1] [source_strap_y MSRC]
-line metal1 0.23 [gate_right MSRC] [gate_bar_y MBIAS top] [gate_right MBIAS] [gate_bar_y MBIAS top] flush
-bridge_strip_to_gate MBIAS 0 top
-
-# MREF diode, source dropped to the top MLOAD strap
 set top_load [lindex $load_names 0]
-via1_pad [strip_x MREF 1] [center_y MREF]
-line metal2 $strap_width [strip_x MREF 1] [center_y MREF] [strip_x MREF 1] [source_strap_y $top_load] flush
-bridge_strip_to_gate MREF 0 top
 
 # COL and BUF drain straps
 foreach name $load_names {
@@ -358,12 +179,27 @@ via2 $trunk_buf [drain_strap_y MSRC]
 # Source follower and hold capacitor
 # ----------------------------------------------------------------------------
 
-set mbuf_y [center_y MBUF]
-via1_pad [strip_x MBUF 0] $mbuf_y
-via2 [strip_x MBUF 0] $mbuf_y
-via1_pad [strip_x MBUF 1] $mbuf_y
-via2 [strip_x MBUF 1] $mbuf_y
-tie_strip_to_ring MBUF 1 right
+# Drains joined on a lower strap, sources on an upper one that also ties
+# the well on the right ring side
+set mbuf_drain_y  [drain_strap_y MBUF]
+set mbuf_source_y [source_strap_y MBUF]
+set mbuf_ring     [lindex [ring_box MBUF] 2]
+for {set k 0} {$k <= $mbuf_fingers} {incr k} {
+    if {$k % 2 == 0} {
+        via1_pad [strip_x MBUF $k] $mbuf_drain_y
+    } else {
+        via1_pad [strip_x MBUF $k] $mbuf_source_y
+    }
+}
+set last_drain [expr {$mbuf_fingers - $mbuf_fingers % 2}]
+if {$last_drain > 0} {
+    line metal2 $strap_width $trunk_vss $mbuf_drain_y [strip_x MBUF $last_drain] $mbuf_drain_y flush
+}
+line metal2 $strap_width $trunk_buf $mbuf_source_y $mbuf_ring $mbuf_source_y flush
+via2 $trunk_vss $mbuf_drain_y
+via2 $trunk_buf $mbuf_source_y
+mcon $mbuf_ring $mbuf_source_y
+via1_pad $mbuf_ring $mbuf_source_y
 
 # X leaves the top plate downwards to a metal3 island below the bottom plate,
 # on the drop to MCLN or well clear of it to leave no metal2 notch
@@ -384,6 +220,8 @@ via3 $island_x $x_wire_y
 via2 $island_x $x_wire_y
 
 set mbuf_gate_y [gate_bar_y MBUF bottom]
+set mbuf_gate_left [expr {[gate_x MBUF 0] - [dict get $geometry(MBUF) l] / 2.0}]
+line metal1 0.23 $mbuf_gate_left $mbuf_gate_y [gate_right MBUF] $mbuf_gate_y flush
 via1_pad $mbuf_x $mbuf_gate_y
 line metal2 0.3 $mbuf_x $mbuf_gate_y $mbuf_x $x_wire_y flush
 
@@ -470,9 +308,6 @@ via2 $trunk_col $pin_y
 # ----------------------------------------------------------------------------
 
 set vdd_pin_x [expr {[strip_x $top_load 1] + 0.6}]
-set iref_x    [gate_x MREF 0]
-set iref_bar  [gate_bar_y MREF top]
-via1_pad $iref_x $iref_bar
 
 set ibias_y  [gate_bar_y MSRC top]
 set clamp_y  [gate_bar_y MCLN top]
@@ -488,7 +323,6 @@ set ports [dict create \
     VSS    [list metal2 [expr {$trunk_vss - 0.2}] [expr {$cell_top - $pin_depth}] [expr {$trunk_vss + 0.2}] $cell_top] \
     COL    [list metal2 [expr {$trunk_col - 0.2}] [expr {$cell_top - $pin_depth}] [expr {$trunk_col + 0.2}] $cell_top] \
     IBIAS  [list metal1 0 [expr {$ibias_y - 0.15}] [expr {$mirror_left + 0.15}] [expr {$ibias_y + 0.15}]] \
-    IREF   [list metal2 [expr {$iref_x - 0.2}] $iref_bar [expr {$iref_x + 0.2}] $cell_top] \
     VCLAMP [list metal2 [expr {$vclamp_x - $half_narrow}] 0 [expr {$vclamp_x + $half_narrow}] 0.3] \
     CLAMP  [list metal1 0 [expr {$clamp_y - 0.115}] 0.4 [expr {$clamp_y + 0.115}]] \
     SEL    [list metal1 [expr {$cell_right - 0.4}] [expr {$sel_y - 0.115}] $cell_right [expr {$sel_y + 0.115}]] \

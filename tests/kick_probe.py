@@ -42,7 +42,7 @@ def header(folder, result, corner, extracted=None):
     if extracted is None:
         return readout.run_header(folder, result, corner)
     extracted = Path(extracted).resolve()
-    cells = [extracted / f"{cell}.spice" for cell in ("pixel_column", "log_pixel")]
+    cells = [extracted / f"{cell}.spice" for cell in ("pixel_column", "column_bias", "log_pixel")]
     missing = [path.name for path in cells if not path.is_file()]
     if missing:
         raise ProbeError(f"{extracted} holds no {', '.join(missing)}")

@@ -64,4 +64,4 @@ def test_good_design_builds(tmp_path):
                        "--table", str(TABLE), "--folder", str(tmp_path / "build")])
     assert status == 0
     assert sorted(path.name for path in cells.iterdir()) == [
-        "log_pixel.spice", "pixel_column.spice", "scds_column.spice"]
+        "column_bias.spice", "log_pixel.spice", "pixel_column.spice", "scds_column.spice"]

@@ -1,0 +1,131 @@
+# ============================================================================
+# test_column_bias.py  Shared bias masters, their sizes and currents
+# ============================================================================
+
+import re
+
+import pytest
+
+from dawnlog import design, netlist, readout, topology
+from dawnlog.column import REFERENCE_DUTY
+
+from conftest import write_design
+
+
+# ----------------------------------------------------------------------------
+# Masters as multiples of the mirrored unit
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("count", [4, 1, 6])
+def test_masters_are_bias_fingers_units(sized, count):
+    result = sized(overrides={"bias_fingers": count})
+    sizes = result.sizes
+    unit = sizes["MLOAD"]
+    assert (sizes["MBIAS"]["w"], sizes["MBIAS"]["l"]) == (unit["w"], unit["l"])
+    assert sizes["MBIAS"]["nf"] == count
+    segment = sizes["MP1"]
+    assert (sizes["MREF"]["w"], sizes["MREF"]["l"]) == (segment["w"], segment["l"])
+    assert sizes["MREF"]["nf"] == count * segment["nf"]
+
+
+@pytest.mark.parametrize("count", [4, 1, 6])
+def test_bench_currents_are_bias_fingers_units(sized, count):
+    biases = sized(overrides={"bias_fingers": count}).biases
+    assert biases["bias_fingers"] == count
+    assert biases["ibias_a"] == pytest.approx(count * biases["bias_unit_a"], rel=1e-12)
+    assert biases["iref_a"] == pytest.approx(count * biases["reference_segment_a"], rel=1e-12)
+
+
+def test_column_mirrors_do_not_follow_bias_fingers(sized):
+    one, six = sized(overrides={"bias_fingers": 1}), sized(overrides={"bias_fingers": 6})
+    for name in ("MLOAD", "MSRC", "MP1", "MBUF", "CH"):
+        assert one.sizes[name] == six.sizes[name]
+    assert one.biases["bias_unit_a"] == six.biases["bias_unit_a"]
+    assert one.biases["reference_segment_a"] == six.biases["reference_segment_a"]
+
+
+def test_unit_current_sets_column_current(sized, tmp_path):
+    result = sized()
+    choices = design.load(write_design(tmp_path)).choices
+    unit = result.biases["bias_unit_a"]
+    assert result.sizes["MLOAD"]["nf"] * unit == pytest.approx(choices["column_current"])
+    assert result.sizes["MSRC"]["nf"] * unit == pytest.approx(choices["buffer_current"])
+
+
+@pytest.mark.parametrize("count", [4, 1])
+def test_column_current_counts_bias_cell_once(sized, tmp_path, count):
+    result = sized(overrides={"bias_fingers": count})
+    choices = design.load(write_design(tmp_path)).choices
+    biases = result.biases
+    expected = (choices["column_current"] + choices["buffer_current"]
+                + biases["ibias_a"] + biases["iref_a"]
+                + REFERENCE_DUTY * biases["reference_total_a"])
+    for figures in result.figures.values():
+        assert figures["column_current_a"] == pytest.approx(expected, rel=1e-12)
+
+
+# ----------------------------------------------------------------------------
+# Design file choice
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("value", [0, 2.5, -4])
+def test_bias_fingers_not_a_count_fails(tmp_path, value):
+    with pytest.raises(design.DesignError, match="bias_fingers must be a whole number"):
+        design.load(write_design(tmp_path, overrides={"bias_fingers": value}))
+
+
+def test_bias_fingers_as_text_fails(tmp_path):
+    with pytest.raises(design.DesignError, match="bias_fingers must be a number"):
+        design.load(write_design(tmp_path, overrides={"bias_fingers": "four"}))
+
+
+def test_one_bias_finger_is_a_count(tmp_path):
+    choices = design.load(write_design(tmp_path, overrides={"bias_fingers": 1})).choices
+    assert choices["bias_fingers"] == 1 and isinstance(choices["bias_fingers"], int)
+
+
+# ----------------------------------------------------------------------------
+# Netlists and testbench
+# ----------------------------------------------------------------------------
+
+def subcircuit_lines(text, cell):
+    body = text[text.index(f".subckt {cell} "):]
+    return body[:body.index(".ends")].splitlines()
+
+
+def test_column_bias_holds_both_masters(sized):
+    result = sized()
+    lines = subcircuit_lines(netlist.cells(result.sizes)["column_bias"], "column_bias")
+    assert lines[0] == ".subckt column_bias VDD VSS IBIAS IREF"
+    masters = {line.split()[0]: line.split() for line in lines[1:]}
+    assert set(masters) == {"XMBIAS", "XMREF"}
+    assert masters["XMBIAS"][1:5] == ["IBIAS", "IBIAS", "VDD", "VDD"]
+    assert masters["XMREF"][1:5] == ["IREF", "IREF", "VDD", "VDD"]
+    count = result.biases["bias_fingers"]
+    assert f"nf={count}" in masters["XMBIAS"]
+    assert f"nf={count * result.sizes['MP1']['nf']}" in masters["XMREF"]
+
+
+def test_column_cell_has_no_masters(sized):
+    text = netlist.cells(sized().sizes)["scds_column"]
+    lines = subcircuit_lines(text, "scds_column")
+    assert "IREF" not in lines[0].split()
+    assert not [line for line in lines if line.startswith(("XMBIAS", "XMREF"))]
+    assert "Xcolumn VDD VSS COL IBIAS VCLAMP CLAMP SEL OUT scds_column" in netlist.pixel_column()
+
+
+def test_pixels_keep_iref_on_vbref():
+    assert "IREF" in topology.pixel_column_ports()
+    for index in range(topology.PIXELS_PER_COLUMN):
+        nets = dict(zip(topology.PIXEL_PORTS, topology.pixel_connections(index)))
+        assert nets["VBREF"] == "IREF"
+
+
+def test_bench_has_one_bias_cell_beside_the_column(tmp_path, sized):
+    loaded = design.load(write_design(tmp_path))
+    result = sized()
+    deck = readout.deck(loaded, result)
+    assert re.findall(r"^X\S+ .* column_bias$", deck, re.M) == ["Xbias VDD 0 IBIAS IREF column_bias"]
+    values = dict(re.findall(r"\b(ibias|iref)=(\S+)", deck))
+    assert float(values["ibias"]) == pytest.approx(result.biases["ibias_a"], rel=1e-5)
+    assert float(values["iref"]) == pytest.approx(result.biases["iref_a"], rel=1e-5)
