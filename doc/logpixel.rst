@@ -21,8 +21,9 @@ MN6, have their gates on LOG and their diffusions on RSB and RS. The
 select edges move them in opposite senses, and MN5's extra width returns
 the charge that selecting a row moves into LOG through MP3's gate.
 
-The block runs from one 1.8 V supply, with VPD for the photodetectors and two
-bias currents into IBIAS and IREF.
+The block runs from one 1.8 V supply, with VPD for the photodetectors. One
+``column_bias`` cell takes the two bias currents into its masters and gives
+every column the gate voltages IBIAS and IREF.
 
 The law holds over the four decades at every corner of 27 C and -40 C. At
 85 C the darkest decade flattens at every process and supply. The load then
@@ -53,10 +54,10 @@ pixel, 0 at the bottom.
      - photodetector sources
    * - IBIAS
      - bias
-     - 200 nA drawn out of the pin, sets the column load and the buffer
+     - gate voltage of the column load and the buffer source, from ``column_bias``
    * - IREF
      - bias
-     - 49.8 nA drawn out of the pin, sets each pixel's reference segment
+     - gate voltage of each pixel's reference segment, from ``column_bias``
    * - VCLAMP
      - bias
      - 0.230 V, the level of X in the signal phase
@@ -182,12 +183,65 @@ following table, with w the width of one finger.
      - 6.9 / 6.9
      - hold capacitor, about 100 fF
 
-The column cell's devices are in ``cells/scds_column.spice``. The areas
-that ``signoff run signoff/logpixel.toml --only drc,lvs,pex`` gave at commit
-aca0c74 are 280.2 um2 for ``log_pixel`` (stretch row 150 um2, missed),
-475.0 um2 for ``scds_column`` and 2039.9 um2 for ``pixel_column``. MN3's
-16 um channel runs along the bottom of the pixel, and the load row moves
-right to make room for it.
+The column cell's devices are in ``cells/scds_column.spice``. The bias
+masters of every column sit in one ``column_bias`` cell, whose devices and
+currents are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 16 18 14 40
+
+   * - Device
+     - Kind
+     - w / l (um), fingers
+     - Current
+     - Role
+   * - MBIAS
+     - pfet_01v8
+     - 2 / 2, 4
+     - 800 nA
+     - diode on IBIAS, master of MLOAD and MSRC
+   * - MREF
+     - pfet_01v8
+     - 0.42 / 2, 4
+     - 199.1 nA
+     - diode on IREF, master of every MP1
+
+Each master is four units of the device it mirrors (``bias_fingers`` in the
+design file) and carries four times the current of one unit, so that the
+mirror ratios, COL and the gate voltages stay where one unit sets them. The
+currents are drawn out of the cell's IBIAS and IREF pins. A master of one
+unit in each column was as small as one mirrored finger, and its mismatch
+moved its whole column, so the masters of VBREF and of the column bias set
+most of the corrected FPN (DR23). Shared by every column, a master's
+mismatch is common to all of them and drops out of the FPN, and no column
+carries a master's area or current.
+
+The cells and the areas that ``signoff run signoff/logpixel.toml --only
+drc,lvs,pex`` gave at commit d8f6eb6 are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 58 24
+
+   * - Cell
+     - Contents
+     - Area (um2)
+   * - ``log_pixel``
+     - one pixel
+     - 280.2 (stretch row 150, missed)
+   * - ``scds_column``
+     - column load, hold capacitor, SW1, buffer and SW2
+     - 376.5
+   * - ``column_bias``
+     - MBIAS and MREF, one cell for every column
+     - 80.7
+   * - ``pixel_column``
+     - five ``log_pixel`` above one ``scds_column``
+     - 2025.9
+
+MN3's 16 um channel runs along the bottom of the pixel, and the load row
+moves right to make room for it.
 
 5 Readout figures
 -----------------
@@ -195,7 +249,9 @@ right to make room for it.
 5.1 Testbench
 ~~~~~~~~~~~~~
 
-The readout testbench ``benches/readout.sp`` puts a sixth ``log_pixel`` on
+The readout testbench ``benches/readout.sp`` feeds its IBIAS and IREF
+currents into one ``column_bias`` beside ``pixel_column``, so its supply
+current counts the masters' currents once. It puts a sixth ``log_pixel`` on
 COL beside ``pixel_column``. It stands for the rest of a 480-row column, at
 a fixed 1 nA, with its own REF fed by its one reference segment. The sixth
 row is read first (the lead-in read), so that COL and OUT come to the first
