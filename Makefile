@@ -16,7 +16,8 @@ SIZES    = build/logpixel/sizes.tcl
 CELLS    = log_pixel scds_column column_bias pixel_column
 GDS      = $(foreach cell,$(CELLS),build/gds/$(cell).gds)
 
-.PHONY: all build cells layouts test characterise noise crossings tolerance clean
+.PHONY: all build cells layouts test characterise fingers mismatch noise crossings tolerance fpn \
+        clean
 
 all: build layouts
 
@@ -46,6 +47,18 @@ cells: $(SIZES)
 characterise: $(VENV)/stamp
 	OPENBLAS_NUM_THREADS=1 $(DAWNLOG) characterise designs/logpixel.toml \
 	    --limits signoff/linebuf.limits.toml --jobs $(JOBS)
+
+# Only the block's multi-finger devices, each at its own finger count, when
+# a size changes; the rest of the table stays as it is
+fingers: $(VENV)/stamp
+	OPENBLAS_NUM_THREADS=1 $(DAWNLOG) characterise designs/logpixel.toml --fingers \
+	    --limits signoff/linebuf.limits.toml --jobs $(JOBS)
+
+# Mismatch laws alone, from the committed schematics, and the separate
+# 40-instance run; report in build/characterise/mismatch/report.txt
+mismatch: $(VENV)/stamp
+	OPENBLAS_NUM_THREADS=1 $(DAWNLOG) characterise designs/logpixel.toml \
+	    --mismatch-only --jobs $(JOBS)
 
 # Slope testbench on the extracted column at the locked and crossing corners,
 # outside CI, beside its prediction in build/crossings/report.txt
@@ -113,6 +126,27 @@ tolerance: all
 	    sed "s/^/reltol $${run%%:*}, /" $$folder.csv; \
 	done > build/tolerance/report.txt
 	cat build/tolerance/report.txt
+
+# ----------------------------------------------------------------------------
+# FPN testbench
+# ----------------------------------------------------------------------------
+
+# Forty columns with the kit's mismatch, two seeds at tt, ss_cold and ff_hot on
+# the schematic, outside CI; figures in build/fpn/report.txt
+FPN_CORNERS = tt ss_cold ff_hot
+
+fpn: all
+	rm -rf build/fpn
+	mkdir -p build/fpn
+	echo $(FPN_CORNERS) | tr ' ' '\n' | xargs -P $(JOBS) -I CORNER sh -c \
+	    'signoff sim studies/logpixel_fpn.toml fpn --corner CORNER --schematic --samples 2 \
+	        --out build/fpn/CORNER > build/fpn/CORNER.txt || true'
+	for corner in $(FPN_CORNERS); do \
+	    grep -E "^fpn_ratio," build/fpn/$$corner/spec/values.csv > build/fpn/$$corner.csv || \
+	        { echo "no figure in build/fpn/$$corner" >&2; exit 1; }; \
+	    cat build/fpn/$$corner.csv; \
+	done > build/fpn/report.txt
+	cat build/fpn/report.txt
 
 # ----------------------------------------------------------------------------
 # Tests and sign-off

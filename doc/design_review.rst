@@ -135,8 +135,14 @@ with the committed device table, not simulations.
      - The Pelgrom coefficient alone understates nfet mismatch by factors of
        2.5 to 4 at small sizes.
      - moderate
-     - Not yet fixed. The mismatch fit per geometry is not built yet.
-     - The read_snm row and the fitted sigma comparison are not built yet.
+     - Dawnlog fits the gate voltage sigma of each kind from 400-instance
+       runs of the kit's models per geometry, at tt, ss_cold and ff_hot and
+       at three levels (devices datasheet, section 8). At 0.42/0.15 um the
+       nfet table gives 54.6 mV, 4.1 times the coefficient alone. The FPN
+       prediction and the bitcell sizing do not use the table yet.
+     - ``test_table_against_a_separate_40_instance_run``: 40 instances of
+       MBUF at 1 uA gave 2.486 mV against the table's 3.224 mV. The
+       read_snm row is not built yet.
    * - DR9
      - Clamp switch against the buffer window. An nfet SW1 and an nfet
        buffer leave no VCLAMP that serves both at ss_cold.
@@ -327,8 +333,10 @@ with the committed device table, not simulations.
      - Not fixed yet. The masters are to grow in the column or move to one
        bias cell shared by every column, and Dawnlog is to predict every
        column term.
-     - Not built yet. The 40-pixel FPN testbench and its runs belong to
-       the FPN work, and ``fpn_ratio`` stays in ``signoff/pending``.
+     - ``benches/fpn.sp`` with ``make fpn``, outside CI, gave 0.231 to
+       0.332 on the landed design, the probe's figures (pixel datasheet,
+       section 13). ``test_fpn_bench.py`` holds its statistics.
+       ``fpn_ratio`` stays in ``signoff/pending``.
    * - DR24
      - The readout testbench passed in one photocurrent order only. Its
        lead-in read was of pixel 4, which the second pass read again about
@@ -392,10 +400,18 @@ with the committed device table, not simulations.
        finger's current. The table was 0.874 at sf and 1.088 at fs for
        MLOAD's ten fingers of 2/2 um.
      - moderate
-     - Not fixed yet. Each multi-finger device is to be fitted at its own
-       finger count, with held-out cases at sf and fs.
-     - Not built yet. The held-out cases at the block's finger counts
-       belong to the FPN work.
+     - ``dawnlog characterise --fingers`` fits each multi-finger device
+       that the sizing places at its own finger count, at every model
+       corner of the table, and a size without such a fit breaks the
+       ``finger_fit`` budget. MLOAD's mirror ratio at sf moved from 10.04
+       to 10.63 and at fs from 9.99 to 9.48, against 10.60 and 9.42 from
+       ngspice on the schematic. The extracted layout holds one device per
+       finger, so sign-off's column current at sf and fs still follows
+       single fingers (device datasheet, section 7.3).
+     - ``test_fingers.py``, ``test_mirror_ratios_against_ngspice`` at the
+       five corners (ss_cold a listed miss at 1.7 %), and the held-out
+       points f01 to f08 at sf and fs, within 15 % at every corner
+       (device datasheet, section 7.2).
    * - DR28
      - A failed operating point passed as a figure. At a relative
        tolerance of 1e-5 with the held row, three of the column operating

@@ -8,6 +8,7 @@ import pytest
 
 from dawnlog import design, netlist, readout, topology
 from dawnlog.column import REFERENCE_DUTY
+from dawnlog.front import SEGMENTS
 
 from conftest import write_design
 
@@ -53,15 +54,24 @@ def test_unit_current_sets_column_current(sized, tmp_path):
 
 
 @pytest.mark.parametrize("count", [4, 1])
-def test_column_current_counts_bias_cell_once(sized, tmp_path, count):
+def test_column_current_counts_bias_cell_once(sized, count):
     result = sized(overrides={"bias_fingers": count})
-    choices = design.load(write_design(tmp_path)).choices
     biases = result.biases
-    expected = (choices["column_current"] + choices["buffer_current"]
-                + biases["ibias_a"] + biases["iref_a"]
-                + REFERENCE_DUTY * biases["reference_total_a"])
     for figures in result.figures.values():
+        ratios = figures["mirror_ratios"]
+        expected = ((ratios["MLOAD"] + ratios["MSRC"] + 1.0) * biases["ibias_a"]
+                    + (1.0 + REFERENCE_DUTY * SEGMENTS * ratios["MP1"]) * biases["iref_a"])
         assert figures["column_current_a"] == pytest.approx(expected, rel=1e-12)
+
+
+@pytest.mark.parametrize("count", [4, 1])
+def test_mirror_ratios_follow_bias_fingers_at_tt(sized, count):
+    result = sized(overrides={"bias_fingers": count})
+    ratios = result.figures["tt"]["mirror_ratios"]
+    sizes = result.sizes
+    for mirror, master in (("MLOAD", "MBIAS"), ("MSRC", "MBIAS"), ("MP1", "MREF")):
+        nominal = sizes[mirror]["nf"] / sizes[master]["nf"]
+        assert ratios[mirror] == pytest.approx(nominal, rel=0.02), mirror
 
 
 # ----------------------------------------------------------------------------
