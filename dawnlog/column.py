@@ -9,6 +9,7 @@ from .block import (JUNCTION_CAP, OVERLAP_CAP, OXIDE_CAP, SizingError, fingers, 
                     mim_side, total_width)
 from .front import REFERENCE_DRAIN, SEGMENTS
 from .models import ModelError
+from .topology import BIAS_COLUMNS
 
 STRONG_OVERDRIVE = 0.1          # V a switch side needs to conduct
 BUFFER_INPUT     = 0.3          # V on X for the buffer's operating point
@@ -276,14 +277,17 @@ class Column:
                       block.targets["chain_swing_min"], "min", "V",
                       "readout chain swing, 10 pA to 100 nA")
 
-            # The readout testbench holds one column and one column_bias
+            # One column_bias serves BIAS_COLUMNS columns
             ratios = self.mirrors(name)
             figures["mirror_ratios"] = ratios
-            current = ((ratios["MLOAD"] + ratios["MSRC"] + 1.0) * self.bias_current
-                       + (1.0 + REFERENCE_DUTY * SEGMENTS * ratios["MP1"]) * self.reference_current)
+            shared = (self.bias_current + self.reference_current) / BIAS_COLUMNS
+            mirrored = ((ratios["MLOAD"] + ratios["MSRC"]) * self.bias_current
+                        + REFERENCE_DUTY * SEGMENTS * ratios["MP1"] * self.reference_current)
+            current = mirrored + shared
             figures["column_current_a"] = current
             block.add("column_current", name, current, block.targets["column_current_max"],
-                      "max", "A", "average supply current of a column and column_bias at 1.8 V")
+                      "max", "A", "average supply current of a column and its share of "
+                      "column_bias at 1.8 V")
 
             block.add("settling", name, self.settling(name), block.targets["settle_time"],
                       "max", "s", "slowest phase of the second read, to 1 mV")

@@ -206,7 +206,9 @@ def control(entries):
 
 def deck(design, result, entries, header=""):
     title = (TITLE, "* noise.sp  Shot noise testbench of pixel_column")
-    text = readout.preamble(design, result, title, header, lead_in=False)
+    # Row 0 holds its signal phase throughout, so the shared bias lines carry
+    # no step and the other columns are left out
+    text = readout.preamble(design, result, title, header, lead_in=False, shared=False)
     # At the default reltol of 1e-3, COL wanders by tens of uV with shot noise off
     text += readout.tolerance(RELTOL)
     text += [*control(entries), ".end"]

@@ -22,6 +22,8 @@ STRETCH       = 10            # final-value run, reference and output phases
 FRAME_STEP    = 20e-6         # s, largest time step of the frame wait
 READ_STEP     = 10e-9         # s, largest time step while a row is read
 PHASES        = ("signal", "reference", "output")
+BIAS_SUPPLY   = "VDDB"        # column_bias, counted a fortieth to a column
+SHARED_SUPPLY = "VDDN"       # the other columns on the shared lines
 
 
 def photocurrents(order):
@@ -240,16 +242,60 @@ def wrapped(words):
 
 
 def instance():
+    """The column under test on one line.
+
+    Sign-off renames xdut.xcolumn.buf for the extracted column only where the
+    instance's first line ends in its cell's name."""
     nets = {"VSS": "0"}
     ports = [nets.get(port, port) for port in topology.pixel_column_ports()]
-    return wrapped(["Xdut"] + ports + ["pixel_column"])
+    return " ".join(["Xdut"] + ports + ["pixel_column"])
 
 
 def bias_instance():
     """One column_bias, whose masters take the bench's bias currents."""
-    nets = {"VSS": "0"}
+    nets = {"VSS": "0", "VDD": BIAS_SUPPLY}
     ports = [nets.get(port, port) for port in topology.BIAS_PORTS]
     return wrapped(["Xbias"] + ports + ["column_bias"])
+
+
+# ----------------------------------------------------------------------------
+# Other columns on the shared bias lines
+# ----------------------------------------------------------------------------
+
+
+# Each device of a column on a shared line, with its copies in one column,
+# the net of the column under test that its drain follows and the drain's net
+SHARED_DEVICES = (
+    ("MLOAD", 1,                          "COL",              "NCOL"),
+    ("MSRC",  1,                          "xdut.xcolumn.buf", "NBUF"),
+    ("MP1",   topology.PIXELS_PER_COLUMN, "xdut.ref",         "NREF"),
+)
+
+SHARED_GATES = {"IBIAS": "IBIAS", "VBREF": "IREF"}
+
+
+def neighbours(sizes, columns=topology.BIAS_COLUMNS - 1):
+    """The other columns' devices on IBIAS and IREF, as the kit's devices.
+
+    Each drain follows the net of the column under test through a
+    voltage-controlled source, since every column switches with the same row."""
+    lines = [f"* The other {columns} columns of column_bias load its lines. Their MLOAD and MSRC",
+             "* sit on IBIAS and their pixels' MP1 on IREF, with drains following this",
+             "* column's COL, BUF and REF, so the lines carry the gate capacitance and",
+             f"* the drain kick of {columns + 1} columns switching together. "
+             f"{SHARED_SUPPLY} feeds them apart",
+             "* from the measured supply. One instance with m= stands for each device's",
+             "* copies, since single instances gave the same figures in six times the",
+             "* run time.",
+             f"V{SHARED_SUPPLY.lower()} {SHARED_SUPPLY} 0 {{vdd}}"]
+    lines += [f"E{drain.lower()} {drain} 0 {followed} 0 1"
+              for _, _, followed, drain in SHARED_DEVICES]
+    for name, copies, _, drain in SHARED_DEVICES:
+        device = topology.DEVICES[name]
+        pins = (drain, SHARED_GATES[device.pins[1]], SHARED_SUPPLY, SHARED_SUPPLY)
+        standin = topology.Device(f"{name}_{columns}", device.kind, pins, device.role)
+        lines.append(f"{netlist.device_line(standin, sizes[name])} m={columns * copies}")
+    return lines
 
 
 def held_row():
@@ -274,8 +320,9 @@ def alter_order(order):
 def measures(schedule, order):
     lines = output_levels(schedule, order)
     brightest = schedule.row_start(1, slot_of(order, len(PHOTOCURRENTS) - 1))
-    lines.append(f"meas tran supply_mean avg i(vsupply) from={seconds(brightest)} "
-                 f"to={seconds(brightest + schedule.row(1))}")
+    window = f"from={seconds(brightest)} to={seconds(brightest + schedule.row(1))}"
+    lines.append(f"meas tran supply_mean avg i(vsupply) {window}")
+    lines.append(f"meas tran bias_supply_mean avg i(vbias) {window}")
     return lines
 
 
@@ -296,7 +343,9 @@ def order_control(nominal, stretched, order):
              f"tran {READ_STEP:g} {seconds(nominal.end(1))} 0 {READ_STEP:g}"]
     lines += measures(nominal, order)
     lines += ["let swing_mv = 1e3*abs(out_level0-out_level4)",
-              "let column_current_ua = -1e6*supply_mean",
+              "* One column's supply and its share of column_bias",
+              "let column_current_ua = "
+              f"-1e6*(supply_mean+bias_supply_mean/{topology.BIAS_COLUMNS})",
               "print swing_mv column_current_ua",
               "",
               "* Both reads without shot noise, for the settling of the second",
@@ -348,10 +397,11 @@ def control(nominal, stretched):
     return lines
 
 
-def preamble(design, result, title, header="", shot=1, lead_in=True):
+def preamble(design, result, title, header="", shot=1, lead_in=True, shared=True):
     """Title, parameters, sources and the pixel_column instance of a bench.
 
-    With lead_in, the sixth row sits on COL and opens each pass."""
+    With lead_in, the sixth row sits on COL and opens each pass, and with
+    shared, the other columns of column_bias load its lines."""
     nominal = timing(design)
     signal, reference, output = nominal.lengths(1)
     rows = topology.PIXELS_PER_COLUMN
@@ -379,8 +429,9 @@ def preamble(design, result, title, header="", shot=1, lead_in=True):
         text += [header.rstrip("\n"), ""]
     text += parameters + [
         "",
-        "* Supplies and bias currents",
+        "* Supplies and bias currents; column_bias has a supply of its own",
         "Vsupply VDD    0 {vdd}",
+        f"Vbias   {BIAS_SUPPLY}   0 {{vdd}}",
         "Vpd     VPD    0 {vdd}",
         "Ibias   IBIAS  0 {ibias}",
         "Iref    IREF   0 {iref}",
@@ -400,6 +451,8 @@ def preamble(design, result, title, header="", shot=1, lead_in=True):
         bias_instance(),
         instance(),
     ]
+    if shared:
+        text += ["", *neighbours(result.sizes)]
     if lead_in:
         text += ["", "* Sixth row, standing for the rest of the column", held_row()]
     return text + [""]

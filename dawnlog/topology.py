@@ -5,6 +5,7 @@
 from dataclasses import dataclass
 
 PIXELS_PER_COLUMN = 5
+BIAS_COLUMNS      = 40          # columns that one column_bias serves
 
 
 @dataclass(frozen=True)

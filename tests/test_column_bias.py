@@ -53,14 +53,15 @@ def test_unit_current_sets_column_current(sized, tmp_path):
     assert result.sizes["MSRC"]["nf"] * unit == pytest.approx(choices["buffer_current"])
 
 
-@pytest.mark.parametrize("count", [4, 1])
-def test_column_current_counts_bias_cell_once(sized, count):
+@pytest.mark.parametrize("count", [4, 20])
+def test_column_current_counts_a_fortieth_of_the_bias_cell(sized, count):
     result = sized(overrides={"bias_fingers": count})
     biases = result.biases
+    shared = (biases["ibias_a"] + biases["iref_a"]) / topology.BIAS_COLUMNS
     for figures in result.figures.values():
         ratios = figures["mirror_ratios"]
-        expected = ((ratios["MLOAD"] + ratios["MSRC"] + 1.0) * biases["ibias_a"]
-                    + (1.0 + REFERENCE_DUTY * SEGMENTS * ratios["MP1"]) * biases["iref_a"])
+        expected = ((ratios["MLOAD"] + ratios["MSRC"]) * biases["ibias_a"]
+                    + REFERENCE_DUTY * SEGMENTS * ratios["MP1"] * biases["iref_a"] + shared)
         assert figures["column_current_a"] == pytest.approx(expected, rel=1e-12)
 
 
@@ -135,7 +136,93 @@ def test_bench_has_one_bias_cell_beside_the_column(tmp_path, sized):
     loaded = design.load(write_design(tmp_path))
     result = sized()
     deck = readout.deck(loaded, result)
-    assert re.findall(r"^X\S+ .* column_bias$", deck, re.M) == ["Xbias VDD 0 IBIAS IREF column_bias"]
+    assert re.findall(r"^X\S+ .* column_bias$", deck, re.M) == ["Xbias VDDB 0 IBIAS IREF column_bias"]
     values = dict(re.findall(r"\b(ibias|iref)=(\S+)", deck))
     assert float(values["ibias"]) == pytest.approx(result.biases["ibias_a"], rel=1e-5)
     assert float(values["iref"]) == pytest.approx(result.biases["iref_a"], rel=1e-5)
+
+
+# ----------------------------------------------------------------------------
+# Other columns on the shared lines
+# ----------------------------------------------------------------------------
+
+SHARED = {"MLOAD": ("IBIAS", "COL", 1),
+          "MSRC":  ("IBIAS", "xdut.xcolumn.buf", 1),
+          "MP1":   ("IREF", "xdut.ref", topology.PIXELS_PER_COLUMN)}
+
+
+@pytest.fixture
+def deck(tmp_path, sized):
+    return readout.deck(design.load(write_design(tmp_path)), sized())
+
+
+def standin(deck):
+    """The other columns' devices of a deck, by device, with the net each drain follows.
+
+    A deck without them, or with a device whose drain follows no net, fails."""
+    followers = dict(re.findall(r"^E\w+ (\w+) 0 (\S+) 0 1$", deck, re.M))
+    supplies = set(re.findall(r"^V\w+ +(\w+) +0 \{vdd\}$", deck, re.M))
+    found = {}
+    for name, drain, gate, source, body, words in re.findall(
+            rf"^X(\w+)_{topology.BIAS_COLUMNS - 1} (\w+) (\w+) (\w+) (\w+) (.*)$", deck, re.M):
+        assert drain in followers, f"{name} drain {drain} follows no net"
+        assert source == body and source in supplies, f"{name} has no supply of its own"
+        found[name] = {"gate": gate, "follows": followers[drain], "supply": source,
+                       **dict(re.findall(r"\b(w|l|nf|m)=(\S+)", words))}
+    assert found, "the deck holds no other columns on the shared lines"
+    return found
+
+
+def test_standin_holds_each_shared_device_as_sized(tmp_path, sized):
+    result = sized()
+    found = standin(readout.deck(design.load(write_design(tmp_path)), result))
+    assert set(found) == set(SHARED)
+    for name, (gate, follows, copies) in SHARED.items():
+        size = result.sizes[name]
+        entry = found[name]
+        assert (entry["gate"], entry["follows"]) == (gate, follows), name
+        assert float(entry["w"]) == pytest.approx(size["w"] * size["nf"]), name
+        assert float(entry["l"]) == pytest.approx(size["l"]), name
+        assert int(entry["nf"]) == size["nf"], name
+        assert int(entry["m"]) == copies * (topology.BIAS_COLUMNS - 1), name
+
+
+def test_standin_follows_a_fixed_size(tmp_path, sized):
+    result = sized("[device.MLOAD]\nw = 2.0\nl = 2.0\nnf = 12\n"
+                   "[device.MP1]\nw = 0.5\nl = 2.0\nnf = 1\n")
+    found = standin(readout.deck(design.load(write_design(tmp_path)), result))
+    assert (found["MLOAD"]["w"], found["MLOAD"]["nf"]) == ("24", "12")
+    assert (found["MP1"]["w"], found["MP1"]["nf"]) == ("0.5", "1")
+
+
+def test_standin_apart_from_the_measured_supply(deck):
+    supply = {entry["supply"] for entry in standin(deck).values()}
+    assert supply == {readout.SHARED_SUPPLY}
+    assert re.search(r"^Vsupply VDD +0 \{vdd\}$", deck, re.M)
+    assert readout.SHARED_SUPPLY != "VDD" and readout.BIAS_SUPPLY != "VDD"
+
+
+def test_column_current_is_own_supply_and_a_fortieth_of_the_bias_cell(deck):
+    assert re.search(rf"^Xbias {readout.BIAS_SUPPLY} 0 IBIAS IREF column_bias$", deck, re.M)
+    figures = re.findall(r"^let column_current_ua = (.*)$", deck, re.M)
+    assert figures == [f"-1e6*(supply_mean+bias_supply_mean/{topology.BIAS_COLUMNS})"] * 2
+    means = dict(re.findall(r"^meas tran (\w+) avg i\((\w+)\)", deck, re.M))
+    assert means == {"supply_mean": "vsupply", "bias_supply_mean": "vbias"}
+
+
+def test_slope_deck_holds_the_standin(tmp_path, sized):
+    deck = readout.slope_deck(design.load(write_design(tmp_path)), sized())
+    assert set(standin(deck)) == set(SHARED)
+
+
+def test_deck_without_standin_fails(tmp_path, sized):
+    loaded, result = design.load(write_design(tmp_path)), sized()
+    title = ("* bare  Column without its neighbours", "* bare.sp  A deck without the stand-in")
+    bare = "\n".join(readout.preamble(loaded, result, title, shared=False))
+    with pytest.raises(AssertionError, match="no other columns"):
+        standin(bare)
+
+
+def test_standin_drain_following_nothing_fails(deck):
+    with pytest.raises(AssertionError, match="follows no net"):
+        standin(re.sub(r"^Enbuf .*$", "", deck, flags=re.M))

@@ -117,7 +117,8 @@ def test_title_line_first(deck):
 def test_deck_is_the_bench_preamble_and_its_own_control(block, deck):
     loaded, _, result = block
     title = tuple(deck.splitlines()[:3:2])
-    preamble = "\n".join(readout.preamble(loaded, result, title, lead_in=False)) + "\n"
+    lines = readout.preamble(loaded, result, title, lead_in=False, shared=False)
+    preamble = "\n".join(lines) + "\n"
     assert deck.startswith(preamble)
     assert deck[len(preamble):].startswith(f"* Solver tolerance\n.options reltol={noise.RELTOL:g}\n\n"
                                            ".control\n")

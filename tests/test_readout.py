@@ -217,6 +217,8 @@ def test_output_edges_follow_schedule(deck, loaded):
 
 def test_supplies_from_vdd_and_biases_as_currents(deck):
     assert re.search(r"^Vsupply VDD +0 \{vdd\}$", deck, re.M)
+    assert re.search(r"^Vbias +VDDB +0 \{vdd\}$", deck, re.M)
+    assert re.search(r"^Vvddn VDDN 0 \{vdd\}$", deck, re.M)
     assert re.search(r"^Vpd +VPD +0 \{vdd\}$", deck, re.M)
     assert re.search(r"^Ibias +IBIAS +0 \{ibias\}$", deck, re.M)
     assert re.search(r"^Iref +IREF +0 \{iref\}$", deck, re.M)
