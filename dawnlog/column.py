@@ -9,6 +9,7 @@ from .block import (JUNCTION_CAP, OVERLAP_CAP, OXIDE_CAP, SizingError, fingers, 
                     mim_side, total_width)
 from .front import REFERENCE_DRAIN, SEGMENTS
 from .models import ModelError
+from .topology import BIAS_COLUMNS
 
 STRONG_OVERDRIVE = 0.1          # V a switch side needs to conduct
 BUFFER_INPUT     = 0.3          # V on X for the buffer's operating point
@@ -35,7 +36,6 @@ class Column:
         buffer = block.choices["buffer_current"]
         master = min(column, buffer) / block.targets["bias_ratio_min"]
         unit = {"w": block.choices["mirror_width"], "l": block.choices["mirror_length"], "nf": 1}
-        block.place("MBIAS", dict(unit))
         block.place("MLOAD", dict(unit, nf=max(1, round(column / master))))
         block.place("MSRC", dict(unit, nf=max(1, round(buffer / master))))
         self.bias_master = master
@@ -48,6 +48,20 @@ class Column:
             block.place(device, {"w": 0.42, "l": 0.15, "nf": 1})
         for device in ("MCLP", "MCIP", "MSLP", "MSIP"):
             block.place(device, {"w": 0.84, "l": 0.15, "nf": 1})
+
+    def size_masters(self):
+        """Masters of column_bias, each of bias_fingers units of the device it mirrors.
+
+        One cell feeds every column, so its masters carry bias_fingers times
+        the current of one unit and set the same gate voltages."""
+        block = self.block
+        count = block.choices["bias_fingers"]
+        unit = {"w": block.choices["mirror_width"], "l": block.choices["mirror_length"], "nf": 1}
+        block.place("MBIAS", dict(unit, nf=count))
+        segment = block.sizes["MP1"]
+        block.place("MREF", dict(segment, nf=segment["nf"] * count))
+        self.bias_current = count * self.bias_master
+        self.reference_current = count * self.front.reference_segment
 
     def size_hold(self):
         block = self.block
@@ -122,7 +136,7 @@ class Column:
         The master is a diode at its bench current, and the mirror's drain sits
         REFERENCE_DRAIN below VDD."""
         block = self.block
-        masters = {"MBIAS": self.bias_master, "MREF": self.front.reference_segment}
+        masters = {"MBIAS": self.bias_current, "MREF": self.reference_current}
         gates = {master: block.gate_voltage(master, corner, current)
                  for master, current in masters.items()}
         return {mirror: block.current(mirror, corner, gates[master], REFERENCE_DRAIN)
@@ -263,15 +277,17 @@ class Column:
                       block.targets["chain_swing_min"], "min", "V",
                       "readout chain swing, 10 pA to 100 nA")
 
+            # One column_bias serves BIAS_COLUMNS columns
             ratios = self.mirrors(name)
             figures["mirror_ratios"] = ratios
-            master = self.bias_master
-            segment = self.front.reference_segment
-            current = ((ratios["MLOAD"] + ratios["MSRC"] + 1.0) * master
-                       + (1.0 + REFERENCE_DUTY * SEGMENTS * ratios["MP1"]) * segment)
+            shared = (self.bias_current + self.reference_current) / BIAS_COLUMNS
+            mirrored = ((ratios["MLOAD"] + ratios["MSRC"]) * self.bias_current
+                        + REFERENCE_DUTY * SEGMENTS * ratios["MP1"] * self.reference_current)
+            current = mirrored + shared
             figures["column_current_a"] = current
             block.add("column_current", name, current, block.targets["column_current_max"],
-                      "max", "A", "average column supply current at 1.8 V")
+                      "max", "A", "average supply current of a column and its share of "
+                      "column_bias at 1.8 V")
 
             block.add("settling", name, self.settling(name), block.targets["settle_time"],
                       "max", "s", "slowest phase of the second read, to 1 mV")
