@@ -15,6 +15,7 @@ PHOTOCURRENT  = 1e-9            # A, the fpn testbench's photocurrent
 LEVEL_SHIFT   = 5e-3            # V of threshold shift for the select gate's sensitivity
 CURRENT_STEP  = 1.05            # current ratio for a local 1 / (gm/I)
 BUFFER_GROWTH = 8               # most fingers the column buffer grows to
+RATIO_CORNERS = ("tt", "ss_cold", "ff_hot")
 
 RAW       = "raw"
 CORRECTED = "corrected"
@@ -241,7 +242,7 @@ class Fpn:
     # Sizing ----------------------------------------------------------------------
 
     def worst_ratio(self, clamp):
-        return max(self.figures(name, clamp)["fpn_ratio"] for name in ("ss_cold", "ff_hot"))
+        return max(self.figures(name, clamp)["fpn_ratio"] for name in RATIO_CORNERS[1:])
 
     def size_buffer(self, clamp):
         """MBUF grows by fingers until the ratio meets its target at ss_cold and ff_hot,
@@ -251,18 +252,31 @@ class Fpn:
             return
         target = block.targets["fpn_ratio_max"]
         size = dict(block.sizes["MBUF"])
-        while self.worst_ratio(clamp) > target and size["nf"] < BUFFER_GROWTH:
-            size = dict(size, nf=size["nf"] + 1)
-            block.sizes["MBUF"] = size
-            self.column.size_hold()
+        try:
+            while self.worst_ratio(clamp) > target and size["nf"] < BUFFER_GROWTH:
+                size = dict(size, nf=size["nf"] + 1)
+                block.sizes["MBUF"] = size
+                self.column.size_hold()
+        except SizingError:
+            # evaluate() reports the geometry that has no mismatch fit
+            return
 
     # Budgets ---------------------------------------------------------------------
 
     def evaluate(self):
         block = self.block
         for name in block.corners:
-            figures = self.figures(name)
-            block.figures[name].update(figures)
-            if name in ("ss_cold", "ff_hot", "tt"):
+            try:
+                figures = self.figures(name)
+            except SizingError as error:
+                # A size fixed outside the mismatch table still builds, with
+                # the ratio broken, so a planted fault is judged by sign-off
+                figures = {"fpn_ratio": math.inf}
+                note = f"no FPN prediction at {name}: {error}"
+                if note not in block.notes:
+                    block.notes.append(note)
+            else:
+                block.figures[name].update(figures)
+            if name in RATIO_CORNERS:
                 block.add("fpn_ratio", name, figures["fpn_ratio"], block.targets["fpn_ratio_max"],
                           "max", "", "corrected over raw FPN sigma at 1 nA")

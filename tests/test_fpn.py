@@ -174,3 +174,13 @@ def test_buffer_growth_stops_at_its_most_fingers():
     prediction.size_buffer(0.5)
     assert block.sizes["MBUF"]["nf"] == fpn.BUFFER_GROWTH
     assert prediction.worst_ratio(0.5) > 0.05
+
+
+def test_size_outside_the_mismatch_table_breaks_the_ratio(committed, sized):
+    """A fixed size with no mismatch fit still builds, with the ratio broken."""
+    size = dict(committed.sizes["MBUF"], nf=12)
+    result = sized(fixed("MBUF", size))
+    entries = [budget(result, "fpn_ratio", corner) for corner in RATIO_CORNERS]
+    assert not any(entry.met for entry in entries)
+    assert any(note.startswith("no FPN prediction at ff_hot: MBUF") for note in result.notes)
+    assert "fpn_terms" not in result.figures["ff_hot"]
