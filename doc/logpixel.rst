@@ -198,27 +198,28 @@ currents are given in the following table.
      - Role
    * - MBIAS
      - pfet_01v8
-     - 2 / 2, 4
-     - 800 nA
+     - 2 / 2, 8
+     - 1600 nA
      - diode on IBIAS, master of MLOAD and MSRC
    * - MREF
      - pfet_01v8
-     - 0.42 / 2, 4
-     - 199.1 nA
+     - 0.42 / 2, 8
+     - 398.2 nA
      - diode on IREF, master of every MP1
 
-Each master is four units of the device it mirrors (``bias_fingers`` in the
-design file) and carries four times the current of one unit, so that the
+Each master is eight units of the device it mirrors (``bias_fingers`` in the
+design file) and carries eight times the current of one unit, so that the
 mirror ratios, COL and the gate voltages stay where one unit sets them. The
 currents are drawn out of the cell's IBIAS and IREF pins. A master of one
 unit in each column was as small as one mirrored finger, and its mismatch
 moved its whole column, so the masters of VBREF and of the column bias set
 most of the corrected FPN (DR23). Shared by every column, a master's
 mismatch is common to all of them and drops out of the FPN, and no column
-carries a master's area or current.
+carries a master's area or current. Section 5.4 gives the reason for eight
+units.
 
 The cells and the areas that ``signoff run signoff/logpixel.toml --only
-drc,lvs,pex`` gave at commit d8f6eb6 are given in the following table.
+drc,lvs,pex`` gave at commit 240c87f are given in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -232,16 +233,24 @@ drc,lvs,pex`` gave at commit d8f6eb6 are given in the following table.
      - 280.2 (stretch row 150, missed)
    * - ``scds_column``
      - column load, hold capacitor, SW1, buffer and SW2
-     - 376.5
+     - 375.2
    * - ``column_bias``
      - MBIAS and MREF, one cell for every column
-     - 80.7
+     - 147.5
    * - ``pixel_column``
      - five ``log_pixel`` above one ``scds_column``
-     - 2025.9
+     - 2023.9
 
 MN3's 16 um channel runs along the bottom of the pixel, and the load row
 moves right to make room for it.
+
+``layout/scds_column.tcl`` draws MBUF with any finger count, and CH follows
+MBUF's gate through Cx. With MBUF fixed at two and at four fingers of
+4/2.5 um in copies of the design file, ``make`` and ``signoff run
+signoff/logpixel.toml --only drc,lvs`` passed DRC and LVS on all four cells.
+CH grew to 7.5 and 8.3 um a side, and ``scds_column`` to 479.8 and
+684.9 um2 (``pixel_column`` 2037.9 and 2341.5 um2). The committed MBUF stays
+at one finger.
 
 5 Readout figures
 -----------------
@@ -250,8 +259,28 @@ moves right to make room for it.
 ~~~~~~~~~~~~~
 
 The readout testbench ``benches/readout.sp`` feeds its IBIAS and IREF
-currents into one ``column_bias`` beside ``pixel_column``, so its supply
-current counts the masters' currents once. It puts a sixth ``log_pixel`` on
+currents into one ``column_bias`` beside ``pixel_column``. One bias cell
+serves 40 columns, so the testbench loads its lines with the other 39
+columns' devices that sit on them, as the kit's devices at the sizes of the
+column and the pixels. Their MLOAD and MSRC gates are on IBIAS and their 195
+reference segments MP1 on IREF. Each drain follows the matching net of the
+column under test (COL, BUF and REF) through a voltage-controlled source, so
+the lines see the gate capacitance of 40 columns and the drain kick of 40
+columns switching with the same row. One instance with ``m=`` stands for
+each device's copies, because 273 single instances gave the same settling
+and second-read figures at tt on the schematic in six times the run time
+(117 s against 22 s a run). The slope testbench carries the same devices.
+The noise testbench leaves them out, because its row holds its signal phase
+and its lines carry no step.
+
+The column current ``column_current_ua`` is the supply current of one column
+at 1.8 V, as the specification defines it. The measured supply VDD feeds
+``pixel_column`` and the sixth row, ``column_bias`` has its own supply VDDB,
+and the other 39 columns draw from VDDN, which is not measured. The figure
+is the average current of VDD over the 100 nA row plus one fortieth of the
+average current of VDDB over the same row, so each column carries its share
+of the bias cell and nothing of its neighbours. Dawnlog's prediction counts
+the same. The testbench puts a sixth ``log_pixel`` on
 COL beside ``pixel_column``. It stands for the rest of a 480-row column, at
 a fixed 1 nA, with its own REF fed by its one reference segment. The sixth
 row is read first (the lead-in read), so that COL and OUT come to the first
@@ -339,6 +368,58 @@ point, the standing sum of the row-select kick and the recovery leftover
 that section 8 predicts. It is larger in descending order, where the dark
 row is read after the other pixels of its group (section 8).
 
+Those figures predate ``column_bias`` and the stand-in of section 5.1. At
+commit 240c87f, with eight units in each master and the other 39 columns on
+the shared lines, ``signoff run signoff/logpixel.toml --only drc,lvs,pex``
+and then ``signoff sim signoff/logpixel.toml readout --corner C`` on the
+extraction gave the figures in the following table, with those of commit
+3ed0368 after the slash. The column current is at 1.8 V and the other
+figures at the corner's own supply. The full ``signoff run`` was not made.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 14 14 14 14 14 14
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+     - sf
+     - fs
+     - Limit
+   * - swing (mV)
+     - 299.7 / 300.0
+     - 230.6 / 231.0
+     - 251.6 / 251.9
+     - 298.6 / 298.9
+     - 294.2 / 294.7
+     - at least 180
+   * - column current (uA)
+     - 3.23 / 3.43
+     - 3.20 / 3.40
+     - 3.29 / 3.49
+     - 3.23 / 3.43
+     - 3.24 / 3.44
+     - at most 10
+   * - settling (us)
+     - 1.23 / 0.69
+     - 1.21 / 0.61
+     - 0.98 / 0.60
+     - 1.22 / 0.66
+     - 1.24 / 0.73
+     - at most 2
+   * - second read (mV)
+     - 0.53 / 0.48
+     - 0.69 / 0.68
+     - -0.26 / -0.35
+     - 0.58 / 0.52
+     - 0.47 / 0.41
+     - budget 0.7
+
+The column current falls by 0.2 uA because a column now carries a fortieth
+of the bias cell instead of a master pair of its own. The settling nearly
+doubles, as the shared lines recover from each row's kick (section 5.4).
+
 5.3 Solver tolerance
 ~~~~~~~~~~~~~~~~~~~~
 
@@ -383,6 +464,113 @@ same happened at tt. The slope testbench's operating point at tt with the
 load_strong_inversion fault planted fell back in the same way at 1e-5 and
 converged at 1e-4. The log of the ss_cold run is kept as the fixture
 ``tests/fixtures/readout_op_fallback.txt``.
+
+5.4 Shared bias lines
+~~~~~~~~~~~~~~~~~~~~~
+
+Every row switches all 40 columns together. COL, BUF and REF of each column
+move, their drains kick IBIAS and IREF through Cgd, and one master must
+restore each line through the gate capacitance of 40 columns. The master
+carries ``bias_fingers`` times one unit's current, so the line recovers
+faster with more units. With four units the readout testbench with the
+stand-in of section 5.1 gave 1.747 us of settling and a second-read error of
+0.698 mV at tt on the schematic (``signoff sim signoff/logpixel.toml readout
+--corner tt --schematic`` at commit 265b2c9), against 0.462 us and 0.081 mV
+without the other columns.
+
+The stand-in was checked once against the FPN testbench of section 13, which
+holds the 40 real columns on one ``column_bias``. Both ran at tt on the
+schematic at commit 265b2c9 with four units, in copies of the two decks
+that also wrote the waveforms of IBIAS, IREF, COL and OUT. The FPN
+testbench ran through ``signoff sim studies/logpixel_fpn.toml fpn --corner tt
+--schematic --samples 2``, since sign-off takes no single sample. Its row 1
+(10 nA) follows row 0 (1 nA), as row 3 follows row 2 in the readout's
+ascending second pass. The following table gives the time from the phase's
+first edge until COL (signal phase) and OUT (output phase) stay within 1 mV
+of their value at the end of the phase.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20
+
+   * - Testbench
+     - COL (us)
+     - OUT (us)
+   * - FPN, columns 0 to 2, two seeds
+     - 0.881 to 0.941
+     - 0.320 to 0.357
+   * - readout with the stand-in
+     - 0.927
+     - 0.334
+   * - readout without it
+     - 0.414
+     - 0.344
+
+The lines themselves agreed as closely. IBIAS stood 0.73, 0.87, 0.40 and
+0.13 mV below its final value 0.05, 0.3, 1 and 2 us into the signal phase
+in the FPN testbench, and 0.73, 0.86, 0.39 and 0.13 mV in the readout
+testbench. IREF rose by 55.2 and 54.3 mV at the row's first edge, from the
+previous row's REF returning to VDD. The stand-in therefore carries the
+load of the 39 other columns. The two FPN samples gave ratios of 0.191 and
+0.184 at tt with the shared masters, against 0.247 and 0.284 with one master
+per column (section 13.2).
+
+``bias_fingers`` was chosen from 4, 8, 10 and 20. Each count was built in a
+copy of the project at commit 265b2c9 with only that choice changed, then
+run through ``signoff run signoff/logpixel.toml --only drc,lvs,pex`` and
+``signoff sim signoff/logpixel.toml readout --corner C`` on the extraction.
+The following table gives settle_us and second_read_error_mv at each corner
+at its own supply.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 14 14 14 14
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+     - sf
+     - fs
+   * - settle_us, 4 units
+     - 2.197
+     - 2.036
+     - 1.735
+     - 2.192
+     - 2.184
+   * - settle_us, 8 units
+     - 1.230
+     - 1.215
+     - 0.976
+     - 1.219
+     - 1.243
+   * - second read (mV), 4 units
+     - 1.189
+     - 1.015
+     - 0.775
+     - 1.160
+     - 1.246
+   * - second read (mV), 8 units
+     - 0.529
+     - 0.695
+     - -0.263
+     - 0.577
+     - 0.471
+
+Four units miss the 2 us row at four corners and the 0.7 mV budget at every
+corner. Ten and twenty units could not be built. MREF of ten or twenty
+fingers of 0.42 um is written as w=4.2 or w=8.4 with that nf, and the kit's
+combined models then find no model bin for it, because the width of one
+finger falls a rounding step below the bin's 0.42 um edge. w=4.20001 at
+nf=10 finds its bin. Eight units leave 0.76 us of margin on settling at
+every corner. Their second-read error at ss_cold, 0.695 mV, meets the 0.7 mV
+budget with no margin. It was 0.68 mV there before the shared lines were
+loaded (section 7), so the shared lines add little at ss_cold. At tt, sf and
+fs they still add 0.05 to 0.07 mV over the figures with a master per column.
+Each added unit costs 0.25 uA in the bias cell, which is 6.2 nA a column,
+and about 17 um2 of ``column_bias`` for the whole block. Eight units draw
+2.0 uA in the bias cell (50 nA a column) in 147.5 um2. Dawnlog's settling
+and second-read predictions do not model the shared lines.
 
 6 Log slope
 -----------
@@ -1385,10 +1573,9 @@ The FPN testbench ``benches/fpn.sp`` holds 40 ``pixel_column`` instances,
 with COL and OUT of each column carrying their own 1 pF and 0.5 pF. The row,
 MODE, CLAMP and SEL lines are shared, as in the array. Every pixel sees
 1 nA without shot noise, and the kit draws the mismatch of each device
-instance, so one run holds 40 independent columns. While the bias masters sit
-in ``scds_column``, each column's IBIAS and IREF have their own source; once
-they move to a shared bias cell, the testbench instantiates that cell once
-for every column.
+instance, so one run holds 40 independent columns. The masters sit in one
+``column_bias``, which the testbench instantiates once for the 40 columns,
+fed by one IBIAS and one IREF source.
 
 Row 4 holds COL from the operating point through one phase, with SW1 closed
 and OUT driven, so that no node of the 40 columns floats at DC. Row 0 is
@@ -1463,13 +1650,17 @@ of commit 57ebdd4. They match the probe of design review DR23 to within
      - 0.332
      - 0.988
 
-With one segment-sized master per column the 0.3 row fails at ff_hot with
+These figures are of one segment-sized master per column, before the
+masters moved into ``column_bias``. With one master per column the 0.3 row fails at ff_hot with
 seed 2, and no case meets the 0.2 sizing target. The testbench is
 therefore not yet in the sign-off configuration, and the fpn_ratio row stays
 open. The same testbench with the 40 columns' masters and one more master
 pair joined on one IBIAS and one IREF source at 41 times the current, so
 that they act as one shared master, gave 0.225 and 0.179 at tt on the
-schematic, in a run outside ``make fpn``.
+schematic, in a run outside ``make fpn``. With the masters in
+``column_bias`` at four units, the two seeds at tt on the schematic gave
+0.191 and 0.184 (section 5.4). ss_cold and ff_hot were not run with the
+shared masters.
 
 14 Not run
 ----------

@@ -19,7 +19,7 @@ The project needs the machine's `signoff` command, which is the project's sign-o
 
 ## 3 Flow
 
-A design file holds the targets and any sizes fixed by hand. `dawnlog size` turns it into sizes and budgets, printed at every corner and written to `build/logpixel/sizing.json` and `sizing.txt`. A design file may also name a limits file of crossing corners, where the slope prediction and the darkest decade are given for the sizes and biases that the locked corners set. The sizing itself meets the locked corners only. `dawnlog build` also writes the four netlists, the readout, slope and noise testbenches `build/benches/readout.sp`, `slope.sp` and `noise.sp`, the predicted decade slopes `build/logpixel/slope.toml` and `build/logpixel/sizes.tcl`, which the Magic scripts under `layout/` read. Sign-off runs both testbenches on the extracted `pixel_column` and `column_bias` at every corner. Each testbench puts a sixth `log_pixel` on COL, which stands for the rest of a 480-row column. It is read before each pass and stays selected through the frame wait, and the five measured pixels are read once in ascending and once in descending order of photocurrent. The readout's post script `python -m dawnlog.settling` reads the waveforms that the deck writes and prints the settling time of the second read in the worse order. The slope's post script `python -m dawnlog.slope` compares each decade's step on OUT with the prediction for the corner and prints the worst error of either order. Both post scripts fail the run when ngspice's log shows an operating point that did not converge or was replaced by a transient one. The prediction is the weak-inversion law of the load carried through the detector, the off-switch leakage, the follower, the select gate, the SCDS gain and the buffer at their own operating points, so a load driven out of weak inversion shows as a slope error. A size fixed in the design file is built as given, with a warning for each budget that it breaks. Before anything is written, both commands screen every transistor size in ngspice with the kit's model parameter checks on, once for each process and temperature of the limits file, in `build/screen` (`--jobs` runs in parallel, default 2). A size is refused where its model bin fails the check, or where its channel off current at 1.62 V is above 1 fA and above its off current at a corner of faster process and no lower temperature. A refused size that the design file fixes is built as given with a warning, and any other stops the command. The sizer itself steps round the fitted sizes that the same screen refused when the table was made. A design file that is missing, cannot be parsed or names an unknown device stops the command with an error before anything is written.
+A design file holds the targets and any sizes fixed by hand. `dawnlog size` turns it into sizes and budgets, printed at every corner and written to `build/logpixel/sizing.json` and `sizing.txt`. A design file may also name a limits file of crossing corners, where the slope prediction and the darkest decade are given for the sizes and biases that the locked corners set. The sizing itself meets the locked corners only. `dawnlog build` also writes the four netlists, the readout, slope and noise testbenches `build/benches/readout.sp`, `slope.sp` and `noise.sp`, the predicted decade slopes `build/logpixel/slope.toml` and `build/logpixel/sizes.tcl`, which the Magic scripts under `layout/` read. Sign-off runs both testbenches on the extracted `pixel_column` and `column_bias` at every corner. Each testbench loads the shared IBIAS and IREF lines with the other 39 columns' MLOAD, MSRC and MP1 devices, whose drains follow the column under test, and counts a fortieth of `column_bias` in the column current. Each puts a sixth `log_pixel` on COL, which stands for the rest of a 480-row column. It is read before each pass and stays selected through the frame wait, and the five measured pixels are read once in ascending and once in descending order of photocurrent. The readout's post script `python -m dawnlog.settling` reads the waveforms that the deck writes and prints the settling time of the second read in the worse order. The slope's post script `python -m dawnlog.slope` compares each decade's step on OUT with the prediction for the corner and prints the worst error of either order. Both post scripts fail the run when ngspice's log shows an operating point that did not converge or was replaced by a transient one. The prediction is the weak-inversion law of the load carried through the detector, the off-switch leakage, the follower, the select gate, the SCDS gain and the buffer at their own operating points, so a load driven out of weak inversion shows as a slope error. A size fixed in the design file is built as given, with a warning for each budget that it breaks. Before anything is written, both commands screen every transistor size in ngspice with the kit's model parameter checks on, once for each process and temperature of the limits file, in `build/screen` (`--jobs` runs in parallel, default 2). A size is refused where its model bin fails the check, or where its channel off current at 1.62 V is above 1 fA and above its off current at a corner of faster process and no lower temperature. A refused size that the design file fixes is built as given with a warning, and any other stops the command. The sizer itself steps round the fitted sizes that the same screen refused when the table was made. A design file that is missing, cannot be parsed or names an unknown device stops the command with an error before anything is written.
 
 ## 4 Repository
 
