@@ -1315,9 +1315,47 @@ fault's open at both plates, because COL's trunk came down beside its bottom
 plate and the X wire started right of its top-plate island. The fault was
 then caught through a column with no hold capacitor at all, and its runs
 fell back to transient operating points. The script now moves a small
-capacitor under the trunk and starts the X wire at the island, and the
-faulted layout passes DRC and LVS (``signoff run --only drc,lvs`` on a
-copy with the patch applied, run once outside CI).
+capacitor under the trunk and starts the X wire at the island.
+
+Once MBUF could take several fingers, the faulted design placed it at three,
+and the 2 by 2 um capacitor, moved right under COL's trunk, fell over MBUF's
+strap vias and the VSS, VDD and BUF trunks. Extraction then joined VDD, VSS
+and COL into the substrate net, and the fault was reported as an
+extraction error at every corner instead of a missed swing. The script now
+places MBUF right of the capacitor wherever the capacitor lies, so the
+trunks keep 0.4 um of metal3 from the bottom plate. The unfaulted layouts
+are unchanged by this (a KLayout XOR of ``scds_column`` and
+``pixel_column`` against the previous build found no difference). In a
+copy with the patch applied, ``make`` and ``signoff run
+signoff/logpixel.toml --only drc,lvs,pex`` passed DRC, LVS and PEX on all
+four cells. The same run passed in copies of the design file with CH and
+MBUF fixed at the pairs below, each MBUF finger being 4/2.5 um, and with
+MBUF at four fingers and the sized CH of 8.3 um.
+
+.. list-table::
+   :header-rows: 1
+
+   * - CH side (um)
+     - MBUF fingers
+   * - 2
+     - 1, 2, 4
+   * - 3
+     - 4
+   * - 4
+     - 1, 2
+   * - 5
+     - 3
+   * - 6.8
+     - 4
+   * - 10
+     - 1, 4
+   * - 14
+     - 1, 4
+
+On the faulted copy, ``signoff sim signoff/logpixel.toml readout`` on the
+extracted column gave a swing of 188.3 mV at tt, which meets the row, and
+153.6 mV at ss_cold, which misses it. Both runs were made with the layout
+scripts of the commit that brought this placement.
 
 11 Crossing corners
 -------------------

@@ -59,14 +59,22 @@ foreach name [concat $load_names MSRC] {
     set mirror_split [expr {max($mirror_split, $mirror_left + [ring_width $name])}]
 }
 
+# COL's trunk comes down onto the bottom plate, so a small capacitor moves
+# right until the trunk lands on it
+set trunk_col [expr {($mirror_left + $mirror_split) / 2.0}]
+set cap_x     [on_grid [expr {max(0.0, $trunk_col + 1.0 - [instance_width CH])}]]
+set cap_right [expr {$cap_x + [instance_width CH]}]
+
 # Trunks run in metal3 over MBUF's first drain, first gate and first source,
-# clear of the capacitor
+# clear of the capacitor. MBUF stays right of the capacitor, since its strap
+# vias would otherwise fall under the plate (capm.8).
 set mbuf_width   [instance_width MBUF]
 set mbuf_pitch   [finger_pitch MBUF]
 set mbuf_fingers [dict get $geometry(MBUF) nf]
-set trunk_clear  [expr {[instance_width CH] + 0.6}]
+set trunk_clear  [expr {$cap_right + 0.6}]
 set mbuf_reach   [expr {$mbuf_width / 2.0 + $mbuf_fingers * $mbuf_pitch / 2.0}]
-set cell_right   [expr {max($mirror_split + $ring_inset, $trunk_clear + $mbuf_reach)}]
+set cell_right   [expr {max($mirror_split + $ring_inset, $trunk_clear + $mbuf_reach,
+                            $cap_right + $mbuf_width)}]
 set mbuf_left    [expr {$cell_right - $mbuf_width}]
 set mbuf_x       [expr {$mbuf_left + $mbuf_width / 2.0}]
 set trunk_vss    [expr {$mbuf_x - $mbuf_fingers * $mbuf_pitch / 2.0}]
@@ -114,10 +122,6 @@ foreach nfet $nfet_row pfet $pfet_row {
     set x [expr {$x + [ring_width $nfet]}]
 }
 
-# COL's trunk comes down onto the bottom plate, so a small capacitor moves
-# right until the trunk lands on it
-set trunk_col [expr {($mirror_left + $mirror_split) / 2.0}]
-set cap_x     [on_grid [expr {max(0.0, $trunk_col + 1.0 - [instance_width CH])}]]
 place CH   $cap_x $cap_bottom
 place MBUF $mbuf_left $cap_bottom
 
