@@ -18,7 +18,8 @@ and their probes. DR23 to DR28 come from a third review, which probed the
 FPN plan on the schematic with 40 ``pixel_column`` instances, ran the
 extracted readout at more corners, in both photocurrent orders and with a
 row held through the frame wait, and checked the device table at other
-sizes. DM1 is the check of the device model on points that its fit never
+sizes. DR29 and DR30 come from the shared bias cell's testbenches and the
+FPN testbench on the extraction. DM1 is the check of the device model on points that its fit never
 saw. A run that does not exist yet is named as not built. Figures of a
 sizing are Dawnlog's predictions from ``dawnlog size designs/logpixel.toml``
 with the committed device table, not simulations.
@@ -101,9 +102,14 @@ with the committed device table, not simulations.
      - Uncancelled mismatch. A 2 um2 detector and a 2/1 buffer give ratios
        of 0.30 at tt and 0.40 at ss_cold.
      - serious
-     - The detector has 16 um2 of gate and the buffer 10 um2. The FPN
-       prediction needs the mismatch fit, which is not built yet.
-     - The fpn bench is not built yet.
+     - The detector has 16 um2 of gate. Dawnlog predicts every
+       uncancelled term from the mismatch table and grows the buffer MBUF
+       by fingers until the predicted ratio is at most 0.15 at ss_cold and
+       ff_hot, which gives three fingers of 4/2.5 um (30 um2) and a
+       predicted 0.143 at ff_hot (pixel datasheet, section 13).
+     - ``test_fpn.py``, the fpn_ratio row of ``signoff run`` (pixel
+       datasheet, section 13.4), and ``make fpn_groups``, which compares
+       each predicted term with 40-column runs (section 13.3).
    * - DR6
      - Planted faults repaired, refused or not caught by the sizer.
      - serious
@@ -139,10 +145,12 @@ with the committed device table, not simulations.
        runs of the kit's models per geometry, at tt, ss_cold and ff_hot and
        at three levels (devices datasheet, section 8). At 0.42/0.15 um the
        nfet table gives 54.6 mV, 4.1 times the coefficient alone. The FPN
-       prediction and the bitcell sizing do not use the table yet.
+       prediction takes every threshold and capacitor sigma from the
+       table. The bitcell sizing does not use it yet.
      - ``test_table_against_a_separate_40_instance_run``: 40 instances of
-       MBUF at 1 uA gave 2.486 mV against the table's 3.224 mV. The
-       read_snm row is not built yet.
+       MBUF at 1 uA gave 2.486 mV against the table's 3.224 mV, and
+       ``make fpn_groups`` (pixel datasheet, section 13.3). The read_snm
+       row is not built yet.
    * - DR9
      - Clamp switch against the buffer window. An nfet SW1 and an nfet
        buffer leave no VCLAMP that serves both at ss_cold.
@@ -330,12 +338,17 @@ with the committed device table, not simulations.
        segment sets VBREF for all five segments, so its mismatch is not
        divided.
      - serious
-     - Not fixed yet. The masters are to grow in the column or move to one
-       bias cell shared by every column, and Dawnlog is to predict every
-       column term.
-     - ``benches/fpn.sp`` with ``make fpn``, outside CI, gave 0.231 to
-       0.332 on the landed design, the probe's figures (pixel datasheet,
-       section 13). ``test_fpn_bench.py`` holds its statistics.
+     - The masters XMBIAS and XMREF moved into one ``column_bias`` cell
+       shared by every column, eight units each, so their mismatch is common
+       to all columns. The cell draws 2.0 uA and takes 147.5 um2 for the
+       block, 50 nA and 3.7 um2 per column. The readout and slope testbenches load
+       the shared lines with the other 39 columns' devices, which settle
+       COL within 0.93 us against 0.88 to 0.94 us in the 40-column
+       testbench (pixel datasheet, section 5.4).
+     - The fpn_ratio row of ``signoff run`` on the extraction (pixel
+       datasheet, section 13.4), ``test_fpn_bench.py`` and
+       ``test_column_bias.py``. ss_cold gives no figure, since the
+       40-column extracted operating point does not converge there, and
        ``fpn_ratio`` stays in ``signoff/pending``.
    * - DR24
      - The readout testbench passed in one photocurrent order only. Its
@@ -407,7 +420,10 @@ with the committed device table, not simulations.
        to 10.63 and at fs from 9.99 to 9.48, against 10.60 and 9.42 from
        ngspice on the schematic. The extracted layout holds one device per
        finger, so sign-off's column current at sf and fs still follows
-       single fingers (device datasheet, section 7.3).
+       single fingers (device datasheet, section 7.3). The schematic keeps
+       one instance per multi-finger device. Writing each finger as its own
+       instance would make schematic and extraction agree, and is not done
+       yet.
      - ``test_fingers.py``, ``test_mirror_ratios_against_ngspice`` at the
        five corners (ss_cold a listed miss at 1.7 %), and the held-out
        points f01 to f08 at sf and fs, within 15 % at every corner
@@ -431,6 +447,28 @@ with the committed device table, not simulations.
        ss_cold run at 1e-5, ``test_fallen_back_operating_point_fails`` for
        both post scripts, ``test_own_runs_fail_on_a_fallen_back_operating_point``,
        and ``make tolerance`` (pixel datasheet, section 5).
+   * - DR29
+     - Dawnlog's settling and second-read predictions leave out the shared
+       bias lines. They give 0.43 to 0.55 us of settling where the
+       extraction with the 39 neighbouring columns gives 0.98 to 1.24 us.
+       The IREF line carries five segments per neighbouring column, where a
+       480-row column holds about 96 times that gate.
+     - moderate
+     - Not fixed. The settling row is met with 0.73 us to spare at every
+       corner, and the second-read error at ss_cold is 0.704 mV, just over
+       the 0.7 mV sizing budget, with the three-finger buffer.
+     - The readout rows of ``signoff run`` (pixel datasheet, section 5.4).
+       The full IREF load was not simulated.
+   * - DR30
+     - The 40-column FPN testbench has no operating point at ss_cold on the
+       extraction. Gmin and source stepping fail, and ngspice falls back to
+       a transient operating point, which the post script fails as DR28
+       requires. The schematic converges at ss_cold by gmin stepping.
+     - serious
+     - Not fixed. The row is met at tt and ff_hot after extraction, and
+       ss_cold gives no figure.
+     - The fpn runs at ss_cold of ``signoff run``. ``fpn_ratio`` stays in
+       ``signoff/pending``.
    * - DM1
      - The first device model missed the kit's currents at points its fit
        never saw. With 0.3 V of source-body bias it predicted 0.01 to 0.37

@@ -1632,14 +1632,200 @@ drops out of it. A missing or repeated level, an unreadable line, a gain
 outside 0.5 to 1.2, a run without mismatch and a failed operating point each
 fail the run.
 
-13.2 Figures
-~~~~~~~~~~~~
+13.2 Prediction
+~~~~~~~~~~~~~~~
 
-``make fpn`` runs the testbench through ``signoff sim
-studies/logpixel_fpn.toml`` on the schematic with two seeds at tt, ss_cold
-and ff_hot. The following table gives the figures of that run on the cells
-of commit 57ebdd4. They match the probe of design review DR23 to within
-0.002 in every case.
+Dawnlog predicts the column-to-column sigma at 1 nA from the threshold
+sigma of each device, taken from the mismatch table of the devices datasheet
+(section 8) at its total width, length and finger count, the greatest over
+the table's levels and corners. Each mismatch is a threshold shift, so a
+device's gate voltage at a fixed current moves by its shift in every region,
+and a shift common to the signal and the reference read cancels up to the
+difference of the chain's transfer at the two levels. The terms are
+independent and add as a root sum of squares. The sizing report
+(``dawnlog size designs/logpixel.toml``) prints every term at every corner.
+
+The raw sigma on COL in the signal phase has the following terms.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 78
+
+   * - Term
+     - Source
+   * - follower
+     - MP3's threshold, through the follower's transfer at the signal level
+   * - load
+     - MN2's threshold, through the same transfer
+   * - detector
+     - PD's threshold on the channel's share of the load current
+   * - column load
+     - MLOAD's current spread into MP3 and the select gate
+   * - select gate
+     - MP4's and MN4's thresholds on the select drop
+
+After SCDS, referred to COL, the pixel terms are those that the reference
+step leaves. The detector stays whole, since only the signal read carries
+it. The load and follower thresholds remain as far as the transfer differs
+between the two levels, the column load as far as the select drop differs,
+and the select gate as far as its sensitivity differs. The five reference
+segments MP1 add in parallel, so their spread is one segment's divided by
+the square root of five. The column adds the buffer MBUF's threshold, the
+buffer source MSRC's current spread through MBUF's gate voltage step, SW1's
+channel charge on CH and the spread of the hold gain CH over CH plus Cx. The
+masters XMBIAS and XMREF of ``column_bias`` are common to every column and
+add nothing. Every term above is divided by the hold gain.
+
+The sizing grows MBUF by fingers, CH following, until the predicted ratio
+is at most 0.15 (``fpn_ratio_max``) at ss_cold and ff_hot. A sigma from 40
+samples spreads by about 11 %, so the ratio of two spreads by about 16 %.
+With one finger, the prediction's 0.199 at ff_hot, the extracted ratio
+with seed 1 was 0.310, as that draw gave a raw sigma 30 % under the
+prediction (``signoff run`` at commit 1f0129c). Three fingers of
+4/2.5 um meet 0.15, with a predicted 0.117, 0.120 and 0.143 at tt, ss_cold
+and ff_hot, and CH grows to 7.9 x 7.9 um. A size fixed in the design file
+outside the mismatch table builds with the ratio broken and a note.
+
+13.3 Terms against simulation
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make fpn_groups`` runs the testbench on the schematic at tt with two
+seeds, once with every device's mismatch and once for each group of devices
+with their mismatch silenced. A silenced instance carries ``mult=1e8``,
+which enters the kit's models only in the mismatch term, so the operating
+point stays. A seed draws the same numbers in every run, so each column's
+difference from the full run is the group's own share, and its sigma over
+the 40 columns is the group's term. The following table gives these terms
+beside Dawnlog's prediction for the same group, which is the prediction
+with every other device's sigma at zero. The runs are at commit cc14c77.
+Every term of at least a tenth of the run's own sigma agrees within a
+factor of 2. The masters in ``column_bias`` leave under 0.1 mV, since
+their draw is common to every column.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 14 11 11 11 11 11 11
+
+   * - Group
+     - Devices
+     - Raw, seed 1 (mV)
+     - Raw, seed 2 (mV)
+     - Raw, predicted (mV)
+     - SCDS, seed 1 (mV)
+     - SCDS, seed 2 (mV)
+     - SCDS, predicted (mV)
+   * - detector
+     - PD
+     - 0.034
+     - 0.031
+     - 0.040
+     - 0.034
+     - 0.031
+     - 0.040
+   * - load
+     - MN2
+     - 0.541
+     - 0.538
+     - 0.531
+     - 0.007
+     - 0.007
+     - 0.004
+   * - follower
+     - MP3
+     - 22.318
+     - 19.287
+     - 25.076
+     - 0.348
+     - 0.326
+     - 0.197
+   * - column load
+     - MLOAD
+     - 2.571
+     - 2.654
+     - 2.409
+     - 0.060
+     - 0.054
+     - 0.078
+   * - select gate
+     - MP4 MN4
+     - 0.624
+     - 0.815
+     - 0.564
+     - 0.360
+     - 0.370
+     - 0.308
+   * - segments
+     - MP1
+     - 0.000
+     - 0.000
+     - 0.000
+     - 1.562
+     - 1.517
+     - 1.550
+   * - bias master
+     - MBIAS
+     - 0.072
+     - 0.070
+     - 0.000
+     - 0.075
+     - 0.083
+     - 0.000
+   * - reference master
+     - MREF
+     - 0.000
+     - 0.000
+     - 0.000
+     - 0.010
+     - 0.025
+     - 0.000
+   * - buffer source
+     - MSRC
+     - 0.000
+     - 0.000
+     - 0.000
+     - 1.500
+     - 1.510
+     - 1.537
+   * - buffer
+     - MBUF
+     - 0.000
+     - 0.000
+     - 0.000
+     - 2.153
+     - 2.061
+     - 1.927
+   * - injection
+     - MCLN MCLP
+     - 0.000
+     - 0.000
+     - 0.000
+     - 0.059
+     - 0.049
+     - 0.109
+   * - hold capacitor
+     - CH
+     - 0.000
+     - 0.000
+     - 0.000
+     - 0.001
+     - 0.001
+     - 0.003
+
+With every group on, the runs gave a raw sigma of 21.69 and 19.57 mV
+against a predicted 25.20 mV, a corrected sigma of 2.89 and 2.42 mV
+against 2.94 mV, and ratios of 0.133 and 0.124 against 0.117. The raw
+prediction is 16 to 29 % high, almost all of it in the follower's term.
+
+13.4 Figures after extraction
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Sign-off runs the testbench on the extracted cells at tt, ss_cold and
+ff_hot with two seeds. The following table gives the figures at commit
+cc14c77. The ff_hot runs are from ``signoff run signoff/logpixel.toml``.
+In that run the tt runs were stopped when the machine ran out of memory, so
+the tt figures are from ``signoff sim signoff/logpixel.toml fpn --corner tt
+--samples 2`` on the same commit. Each extracted 40-column run needs about
+2 GB at tt and 3.5 GB at ss_cold, and about six minutes of one core.
 
 .. list-table::
    :header-rows: 1
@@ -1653,52 +1839,38 @@ of commit 57ebdd4. They match the probe of design review DR23 to within
      - Mean gain
    * - tt
      - 1
-     - 24.53
-     - 6.05
-     - 0.247
-     - 0.987
+     - 20.24
+     - 2.68
+     - 0.133
+     - 0.944
    * - tt
      - 2
-     - 23.08
-     - 6.54
-     - 0.284
-     - 0.987
-   * - ss_cold
-     - 1
-     - 24.93
-     - 5.77
-     - 0.231
-     - 0.989
-   * - ss_cold
-     - 2
-     - 23.34
-     - 6.30
-     - 0.270
-     - 0.986
+     - 20.69
+     - 3.24
+     - 0.157
+     - 0.944
    * - ff_hot
      - 1
-     - 22.11
-     - 6.23
-     - 0.282
-     - 0.987
+     - 18.03
+     - 3.05
+     - 0.169
+     - 0.937
    * - ff_hot
      - 2
-     - 20.73
-     - 6.88
-     - 0.332
-     - 0.988
+     - 18.42
+     - 3.49
+     - 0.190
+     - 0.937
 
-These figures are of one segment-sized master per column, before the
-masters moved into ``column_bias``. With one master per column the 0.3 row fails at ff_hot with
-seed 2, and no case meets the 0.2 sizing target. The testbench is
-therefore not yet in the sign-off configuration, and the fpn_ratio row stays
-open. The same testbench with the 40 columns' masters and one more master
-pair joined on one IBIAS and one IREF source at 41 times the current, so
-that they act as one shared master, gave 0.225 and 0.179 at tt on the
-schematic, in a run outside ``make fpn``. With the masters in
-``column_bias`` at four units, the two seeds at tt on the schematic gave
-0.191 and 0.184 (section 5.4). ss_cold and ff_hot were not run with the
-shared masters.
+At ss_cold the extracted operating point of the 40 columns does not
+converge. Gmin and source stepping fail, ngspice falls back to a transient
+operating point, and the post script fails both runs, so ss_cold gives no
+figure and the fpn_ratio row stays open. The schematic converges at ss_cold
+by gmin stepping. The same run met every readout and slope row at the five
+corners, with settling of 0.99 to 1.27 us, column currents of 3.20 to
+3.29 uA and swings of 229.97 to 299.00 mV. Its second-read error is
+0.704 mV at ss_cold, just over the 0.7 mV sizing budget. ``scds_column``
+takes 588.1 um2.
 
 14 Not run
 ----------

@@ -11,7 +11,7 @@ Two commands do all of the set-up and work, from the project's root.
 | `make` | makes a Python environment in `.venv`, sizes `designs/logpixel.toml`, writes the netlists to `build/cells/` and the layouts to `build/gds/` |
 | `make test` | does all that `make` does, runs the pytest suite, then `signoff run signoff/logpixel.toml` whole, and fails when sign-off fails |
 
-`make cells` copies the built netlists and testbenches over the committed ones in `cells/` and `benches/` after a change of sizes. `make characterise` refits the device table `dawnlog/data/devices.toml` from ngspice sweeps at every process and temperature of both locked limits files and of the design's crossing corners, fits the photodetector at each corner of the pixel block and its crossings, and screens every fitted size. It takes about ten minutes on six workers (`make characterise JOBS=6`). It ends by fitting every multi-finger device that the sizing places at its own finger count, and `make fingers` runs that step alone after a change of size, in about two minutes. `dawnlog heldout` compares the table with ngspice at the fixed points of `tests/cases/heldout_points.toml`, which the fit never saw. `PYTHONPATH=$PWD .venv/bin/python tests/kick_probe.py` runs the second read with a sixth row held through the frame wait, on the schematic or, with `--extracted`, on an extraction, and prints it beside Dawnlog's prediction. `make noise` runs the shot noise testbench of one pixel at every corner and writes its figures, beside their hand figures, to `build/noise/report.txt`. `make crossings` runs the slope testbench on the extracted `pixel_column` at the locked and crossing corners of `studies/logpixel_crossings.toml`, outside CI, and writes each darkest decade and row beside its prediction to `build/crossings/report.txt`. `make tolerance` runs the readout and slope testbenches at their solver tolerance and one tenfold tighter, outside CI, and writes their figures to `build/tolerance/report.txt`.
+`make cells` copies the built netlists and testbenches over the committed ones in `cells/` and `benches/` after a change of sizes. `make characterise` refits the device table `dawnlog/data/devices.toml` from ngspice sweeps at every process and temperature of both locked limits files and of the design's crossing corners, fits the photodetector at each corner of the pixel block and its crossings, and screens every fitted size. It takes about ten minutes on six workers (`make characterise JOBS=6`). It ends by fitting every multi-finger device that the sizing places at its own finger count, and `make fingers` runs that step alone after a change of size, in about two minutes. `dawnlog heldout` compares the table with ngspice at the fixed points of `tests/cases/heldout_points.toml`, which the fit never saw. `PYTHONPATH=$PWD .venv/bin/python tests/kick_probe.py` runs the second read with a sixth row held through the frame wait, on the schematic or, with `--extracted`, on an extraction, and prints it beside Dawnlog's prediction. `make noise` runs the shot noise testbench of one pixel at every corner and writes its figures, beside their hand figures, to `build/noise/report.txt`. `make crossings` runs the slope testbench on the extracted `pixel_column` at the locked and crossing corners of `studies/logpixel_crossings.toml`, outside CI, and writes each darkest decade and row beside its prediction to `build/crossings/report.txt`. `make tolerance` runs the readout and slope testbenches at their solver tolerance and one tenfold tighter, outside CI, and writes their figures to `build/tolerance/report.txt`. `make mismatch` refits the threshold and MIM mismatch table `dawnlog/data/mismatch.toml` from 400-instance runs of the kit's models, in about 40 minutes on two cores. `make fpn` runs the 40-column FPN testbench on the schematic at tt, ss_cold and ff_hot with two seeds, and `make fpn_groups` runs it at tt once with every mismatch and once with each group of devices silenced, and writes each group's sigma beside Dawnlog's predicted term to `build/fpn_groups/report.txt`. Both run outside CI.
 
 ## 2 Tools the project needs
 
