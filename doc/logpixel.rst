@@ -21,8 +21,9 @@ MN6, have their gates on LOG and their diffusions on RSB and RS. The
 select edges move them in opposite senses, and MN5's extra width returns
 the charge that selecting a row moves into LOG through MP3's gate.
 
-The block runs from one 1.8 V supply, with VPD for the photodetectors and two
-bias currents into IBIAS and IREF.
+The block runs from one 1.8 V supply, with VPD for the photodetectors. One
+``column_bias`` cell takes the two bias currents into its masters and gives
+every column the gate voltages IBIAS and IREF.
 
 The law holds over the four decades at every corner of 27 C and -40 C. At
 85 C the darkest decade flattens at every process and supply. The load then
@@ -53,10 +54,10 @@ pixel, 0 at the bottom.
      - photodetector sources
    * - IBIAS
      - bias
-     - 200 nA drawn out of the pin, sets the column load and the buffer
+     - gate voltage of the column load and the buffer source, from ``column_bias``
    * - IREF
      - bias
-     - 49.8 nA drawn out of the pin, sets each pixel's reference segment
+     - gate voltage of each pixel's reference segment, from ``column_bias``
    * - VCLAMP
      - bias
      - 0.230 V, the level of X in the signal phase
@@ -182,12 +183,74 @@ following table, with w the width of one finger.
      - 6.9 / 6.9
      - hold capacitor, about 100 fF
 
-The column cell's devices are in ``cells/scds_column.spice``. The areas
-that ``signoff run signoff/logpixel.toml --only drc,lvs,pex`` gave at commit
-aca0c74 are 280.2 um2 for ``log_pixel`` (stretch row 150 um2, missed),
-475.0 um2 for ``scds_column`` and 2039.9 um2 for ``pixel_column``. MN3's
-16 um channel runs along the bottom of the pixel, and the load row moves
-right to make room for it.
+The column cell's devices are in ``cells/scds_column.spice``. The bias
+masters of every column sit in one ``column_bias`` cell, whose devices and
+currents are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 16 18 14 40
+
+   * - Device
+     - Kind
+     - w / l (um), fingers
+     - Current
+     - Role
+   * - MBIAS
+     - pfet_01v8
+     - 2 / 2, 8
+     - 1600 nA
+     - diode on IBIAS, master of MLOAD and MSRC
+   * - MREF
+     - pfet_01v8
+     - 0.42 / 2, 8
+     - 398.2 nA
+     - diode on IREF, master of every MP1
+
+Each master is eight units of the device it mirrors (``bias_fingers`` in the
+design file) and carries eight times the current of one unit, so that the
+mirror ratios, COL and the gate voltages stay where one unit sets them. The
+currents are drawn out of the cell's IBIAS and IREF pins. A master of one
+unit in each column was as small as one mirrored finger, and its mismatch
+moved its whole column, so the masters of VBREF and of the column bias set
+most of the corrected FPN (DR23). Shared by every column, a master's
+mismatch is common to all of them and drops out of the FPN, and no column
+carries a master's area or current. Section 5.4 gives the reason for eight
+units.
+
+The cells and the areas that ``signoff run signoff/logpixel.toml --only
+drc,lvs,pex`` gave at commit 240c87f are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 58 24
+
+   * - Cell
+     - Contents
+     - Area (um2)
+   * - ``log_pixel``
+     - one pixel
+     - 280.2 (stretch row 150, missed)
+   * - ``scds_column``
+     - column load, hold capacitor, SW1, buffer and SW2
+     - 375.2
+   * - ``column_bias``
+     - MBIAS and MREF, one cell for every column
+     - 147.5
+   * - ``pixel_column``
+     - five ``log_pixel`` above one ``scds_column``
+     - 2023.9
+
+MN3's 16 um channel runs along the bottom of the pixel, and the load row
+moves right to make room for it.
+
+``layout/scds_column.tcl`` draws MBUF with any finger count, and CH follows
+MBUF's gate through Cx. With MBUF fixed at two and at four fingers of
+4/2.5 um in copies of the design file, ``make`` and ``signoff run
+signoff/logpixel.toml --only drc,lvs`` passed DRC and LVS on all four cells.
+CH grew to 7.5 and 8.3 um a side, and ``scds_column`` to 479.8 and
+684.9 um2 (``pixel_column`` 2037.9 and 2341.5 um2). The committed MBUF stays
+at one finger.
 
 5 Readout figures
 -----------------
@@ -195,7 +258,29 @@ right to make room for it.
 5.1 Testbench
 ~~~~~~~~~~~~~
 
-The readout testbench ``benches/readout.sp`` puts a sixth ``log_pixel`` on
+The readout testbench ``benches/readout.sp`` feeds its IBIAS and IREF
+currents into one ``column_bias`` beside ``pixel_column``. One bias cell
+serves 40 columns, so the testbench loads its lines with the other 39
+columns' devices that sit on them, as the kit's devices at the sizes of the
+column and the pixels. Their MLOAD and MSRC gates are on IBIAS and their 195
+reference segments MP1 on IREF. Each drain follows the matching net of the
+column under test (COL, BUF and REF) through a voltage-controlled source, so
+the lines see the gate capacitance of 40 columns and the drain kick of 40
+columns switching with the same row. One instance with ``m=`` stands for
+each device's copies, because 273 single instances gave the same settling
+and second-read figures at tt on the schematic in six times the run time
+(117 s against 22 s a run). The slope testbench carries the same devices.
+The noise testbench leaves them out, because its row holds its signal phase
+and its lines carry no step.
+
+The column current ``column_current_ua`` is the supply current of one column
+at 1.8 V, as the specification defines it. The measured supply VDD feeds
+``pixel_column`` and the sixth row, ``column_bias`` has its own supply VDDB,
+and the other 39 columns draw from VDDN, which is not measured. The figure
+is the average current of VDD over the 100 nA row plus one fortieth of the
+average current of VDDB over the same row, so each column carries its share
+of the bias cell and nothing of its neighbours. Dawnlog's prediction counts
+the same. The testbench puts a sixth ``log_pixel`` on
 COL beside ``pixel_column``. It stands for the rest of a 480-row column, at
 a fixed 1 nA, with its own REF fed by its one reference segment. The sixth
 row is read first (the lead-in read), so that COL and OUT come to the first
@@ -283,6 +368,58 @@ point, the standing sum of the row-select kick and the recovery leftover
 that section 8 predicts. It is larger in descending order, where the dark
 row is read after the other pixels of its group (section 8).
 
+Those figures predate ``column_bias`` and the stand-in of section 5.1. At
+commit 240c87f, with eight units in each master and the other 39 columns on
+the shared lines, ``signoff run signoff/logpixel.toml --only drc,lvs,pex``
+and then ``signoff sim signoff/logpixel.toml readout --corner C`` on the
+extraction gave the figures in the following table, with those of commit
+3ed0368 after the slash. The column current is at 1.8 V and the other
+figures at the corner's own supply. The full ``signoff run`` was not made.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 14 14 14 14 14 14
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+     - sf
+     - fs
+     - Limit
+   * - swing (mV)
+     - 299.7 / 300.0
+     - 230.6 / 231.0
+     - 251.6 / 251.9
+     - 298.6 / 298.9
+     - 294.2 / 294.7
+     - at least 180
+   * - column current (uA)
+     - 3.23 / 3.43
+     - 3.20 / 3.40
+     - 3.29 / 3.49
+     - 3.23 / 3.43
+     - 3.24 / 3.44
+     - at most 10
+   * - settling (us)
+     - 1.23 / 0.69
+     - 1.21 / 0.61
+     - 0.98 / 0.60
+     - 1.22 / 0.66
+     - 1.24 / 0.73
+     - at most 2
+   * - second read (mV)
+     - 0.53 / 0.48
+     - 0.69 / 0.68
+     - -0.26 / -0.35
+     - 0.58 / 0.52
+     - 0.47 / 0.41
+     - budget 0.7
+
+The column current falls by 0.2 uA because a column now carries a fortieth
+of the bias cell instead of a master pair of its own. The settling nearly
+doubles, as the shared lines recover from each row's kick (section 5.4).
+
 5.3 Solver tolerance
 ~~~~~~~~~~~~~~~~~~~~
 
@@ -327,6 +464,113 @@ same happened at tt. The slope testbench's operating point at tt with the
 load_strong_inversion fault planted fell back in the same way at 1e-5 and
 converged at 1e-4. The log of the ss_cold run is kept as the fixture
 ``tests/fixtures/readout_op_fallback.txt``.
+
+5.4 Shared bias lines
+~~~~~~~~~~~~~~~~~~~~~
+
+Every row switches all 40 columns together. COL, BUF and REF of each column
+move, their drains kick IBIAS and IREF through Cgd, and one master must
+restore each line through the gate capacitance of 40 columns. The master
+carries ``bias_fingers`` times one unit's current, so the line recovers
+faster with more units. With four units the readout testbench with the
+stand-in of section 5.1 gave 1.747 us of settling and a second-read error of
+0.698 mV at tt on the schematic (``signoff sim signoff/logpixel.toml readout
+--corner tt --schematic`` at commit 265b2c9), against 0.462 us and 0.081 mV
+without the other columns.
+
+The stand-in was checked once against the FPN testbench of section 13, which
+holds the 40 real columns on one ``column_bias``. Both ran at tt on the
+schematic at commit 265b2c9 with four units, in copies of the two decks
+that also wrote the waveforms of IBIAS, IREF, COL and OUT. The FPN
+testbench ran through ``signoff sim studies/logpixel_fpn.toml fpn --corner tt
+--schematic --samples 2``, since sign-off takes no single sample. Its row 1
+(10 nA) follows row 0 (1 nA), as row 3 follows row 2 in the readout's
+ascending second pass. The following table gives the time from the phase's
+first edge until COL (signal phase) and OUT (output phase) stay within 1 mV
+of their value at the end of the phase.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20
+
+   * - Testbench
+     - COL (us)
+     - OUT (us)
+   * - FPN, columns 0 to 2, two seeds
+     - 0.881 to 0.941
+     - 0.320 to 0.357
+   * - readout with the stand-in
+     - 0.927
+     - 0.334
+   * - readout without it
+     - 0.414
+     - 0.344
+
+The lines themselves agreed as closely. IBIAS stood 0.73, 0.87, 0.40 and
+0.13 mV below its final value 0.05, 0.3, 1 and 2 us into the signal phase
+in the FPN testbench, and 0.73, 0.86, 0.39 and 0.13 mV in the readout
+testbench. IREF rose by 55.2 and 54.3 mV at the row's first edge, from the
+previous row's REF returning to VDD. The stand-in therefore carries the
+load of the 39 other columns. The two FPN samples gave ratios of 0.191 and
+0.184 at tt with the shared masters, against 0.247 and 0.284 with one master
+per column (section 13.2).
+
+``bias_fingers`` was chosen from 4, 8, 10 and 20. Each count was built in a
+copy of the project at commit 265b2c9 with only that choice changed, then
+run through ``signoff run signoff/logpixel.toml --only drc,lvs,pex`` and
+``signoff sim signoff/logpixel.toml readout --corner C`` on the extraction.
+The following table gives settle_us and second_read_error_mv at each corner
+at its own supply.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 14 14 14 14
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+     - sf
+     - fs
+   * - settle_us, 4 units
+     - 2.197
+     - 2.036
+     - 1.735
+     - 2.192
+     - 2.184
+   * - settle_us, 8 units
+     - 1.230
+     - 1.215
+     - 0.976
+     - 1.219
+     - 1.243
+   * - second read (mV), 4 units
+     - 1.189
+     - 1.015
+     - 0.775
+     - 1.160
+     - 1.246
+   * - second read (mV), 8 units
+     - 0.529
+     - 0.695
+     - -0.263
+     - 0.577
+     - 0.471
+
+Four units miss the 2 us row at four corners and the 0.7 mV budget at every
+corner. Ten and twenty units could not be built. MREF of ten or twenty
+fingers of 0.42 um is written as w=4.2 or w=8.4 with that nf, and the kit's
+combined models then find no model bin for it, because the width of one
+finger falls a rounding step below the bin's 0.42 um edge. w=4.20001 at
+nf=10 finds its bin. Eight units leave 0.76 us of margin on settling at
+every corner. Their second-read error at ss_cold, 0.695 mV, meets the 0.7 mV
+budget with no margin. It was 0.68 mV there before the shared lines were
+loaded (section 7), so the shared lines add little at ss_cold. At tt, sf and
+fs they still add 0.05 to 0.07 mV over the figures with a master per column.
+Each added unit costs 0.25 uA in the bias cell, which is 6.2 nA a column,
+and about 17 um2 of ``column_bias`` for the whole block. Eight units draw
+2.0 uA in the bias cell (50 nA a column) in 147.5 um2. Dawnlog's settling
+and second-read predictions do not model the shared lines.
 
 6 Log slope
 -----------
@@ -1071,9 +1315,47 @@ fault's open at both plates, because COL's trunk came down beside its bottom
 plate and the X wire started right of its top-plate island. The fault was
 then caught through a column with no hold capacitor at all, and its runs
 fell back to transient operating points. The script now moves a small
-capacitor under the trunk and starts the X wire at the island, and the
-faulted layout passes DRC and LVS (``signoff run --only drc,lvs`` on a
-copy with the patch applied, run once outside CI).
+capacitor under the trunk and starts the X wire at the island.
+
+Once MBUF could take several fingers, the faulted design placed it at three,
+and the 2 by 2 um capacitor, moved right under COL's trunk, fell over MBUF's
+strap vias and the VSS, VDD and BUF trunks. Extraction then joined VDD, VSS
+and COL into the substrate net, and the fault was reported as an
+extraction error at every corner instead of a missed swing. The script now
+places MBUF right of the capacitor wherever the capacitor lies, so the
+trunks keep 0.4 um of metal3 from the bottom plate. The unfaulted layouts
+are unchanged by this (a KLayout XOR of ``scds_column`` and
+``pixel_column`` against the previous build found no difference). In a
+copy with the patch applied, ``make`` and ``signoff run
+signoff/logpixel.toml --only drc,lvs,pex`` passed DRC, LVS and PEX on all
+four cells. The same run passed in copies of the design file with CH and
+MBUF fixed at the pairs below, each MBUF finger being 4/2.5 um, and with
+MBUF at four fingers and the sized CH of 8.3 um.
+
+.. list-table::
+   :header-rows: 1
+
+   * - CH side (um)
+     - MBUF fingers
+   * - 2
+     - 1, 2, 4
+   * - 3
+     - 4
+   * - 4
+     - 1, 2
+   * - 5
+     - 3
+   * - 6.8
+     - 4
+   * - 10
+     - 1, 4
+   * - 14
+     - 1, 4
+
+On the faulted copy, ``signoff sim signoff/logpixel.toml readout`` on the
+extracted column gave a swing of 188.3 mV at tt, which meets the row, and
+153.6 mV at ss_cold, which misses it. Both runs were made with the layout
+scripts of the commit that brought this placement.
 
 11 Crossing corners
 -------------------
@@ -1329,10 +1611,9 @@ The FPN testbench ``benches/fpn.sp`` holds 40 ``pixel_column`` instances,
 with COL and OUT of each column carrying their own 1 pF and 0.5 pF. The row,
 MODE, CLAMP and SEL lines are shared, as in the array. Every pixel sees
 1 nA without shot noise, and the kit draws the mismatch of each device
-instance, so one run holds 40 independent columns. While the bias masters sit
-in ``scds_column``, each column's IBIAS and IREF have their own source; once
-they move to a shared bias cell, the testbench instantiates that cell once
-for every column.
+instance, so one run holds 40 independent columns. The masters sit in one
+``column_bias``, which the testbench instantiates once for the 40 columns,
+fed by one IBIAS and one IREF source.
 
 Row 4 holds COL from the operating point through one phase, with SW1 closed
 and OUT driven, so that no node of the 40 columns floats at DC. Row 0 is
@@ -1351,14 +1632,200 @@ drops out of it. A missing or repeated level, an unreadable line, a gain
 outside 0.5 to 1.2, a run without mismatch and a failed operating point each
 fail the run.
 
-13.2 Figures
-~~~~~~~~~~~~
+13.2 Prediction
+~~~~~~~~~~~~~~~
 
-``make fpn`` runs the testbench through ``signoff sim
-studies/logpixel_fpn.toml`` on the schematic with two seeds at tt, ss_cold
-and ff_hot. The following table gives the figures of that run on the cells
-of commit 57ebdd4. They match the probe of design review DR23 to within
-0.002 in every case.
+Dawnlog predicts the column-to-column sigma at 1 nA from the threshold
+sigma of each device, taken from the mismatch table of the devices datasheet
+(section 8) at its total width, length and finger count, the greatest over
+the table's levels and corners. Each mismatch is a threshold shift, so a
+device's gate voltage at a fixed current moves by its shift in every region,
+and a shift common to the signal and the reference read cancels up to the
+difference of the chain's transfer at the two levels. The terms are
+independent and add as a root sum of squares. The sizing report
+(``dawnlog size designs/logpixel.toml``) prints every term at every corner.
+
+The raw sigma on COL in the signal phase has the following terms.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 78
+
+   * - Term
+     - Source
+   * - follower
+     - MP3's threshold, through the follower's transfer at the signal level
+   * - load
+     - MN2's threshold, through the same transfer
+   * - detector
+     - PD's threshold on the channel's share of the load current
+   * - column load
+     - MLOAD's current spread into MP3 and the select gate
+   * - select gate
+     - MP4's and MN4's thresholds on the select drop
+
+After SCDS, referred to COL, the pixel terms are those that the reference
+step leaves. The detector stays whole, since only the signal read carries
+it. The load and follower thresholds remain as far as the transfer differs
+between the two levels, the column load as far as the select drop differs,
+and the select gate as far as its sensitivity differs. The five reference
+segments MP1 add in parallel, so their spread is one segment's divided by
+the square root of five. The column adds the buffer MBUF's threshold, the
+buffer source MSRC's current spread through MBUF's gate voltage step, SW1's
+channel charge on CH and the spread of the hold gain CH over CH plus Cx. The
+masters XMBIAS and XMREF of ``column_bias`` are common to every column and
+add nothing. Every term above is divided by the hold gain.
+
+The sizing grows MBUF by fingers, CH following, until the predicted ratio
+is at most 0.15 (``fpn_ratio_max``) at ss_cold and ff_hot. A sigma from 40
+samples spreads by about 11 %, so the ratio of two spreads by about 16 %.
+With one finger, the prediction's 0.199 at ff_hot, the extracted ratio
+with seed 1 was 0.310, as that draw gave a raw sigma 30 % under the
+prediction (``signoff run`` at commit 1f0129c). Three fingers of
+4/2.5 um meet 0.15, with a predicted 0.117, 0.120 and 0.143 at tt, ss_cold
+and ff_hot, and CH grows to 7.9 x 7.9 um. A size fixed in the design file
+outside the mismatch table builds with the ratio broken and a note.
+
+13.3 Terms against simulation
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make fpn_groups`` runs the testbench on the schematic at tt with two
+seeds, once with every device's mismatch and once for each group of devices
+with their mismatch silenced. A silenced instance carries ``mult=1e8``,
+which enters the kit's models only in the mismatch term, so the operating
+point stays. A seed draws the same numbers in every run, so each column's
+difference from the full run is the group's own share, and its sigma over
+the 40 columns is the group's term. The following table gives these terms
+beside Dawnlog's prediction for the same group, which is the prediction
+with every other device's sigma at zero. The runs are at commit cc14c77.
+Every term of at least a tenth of the run's own sigma agrees within a
+factor of 2. The masters in ``column_bias`` leave under 0.1 mV, since
+their draw is common to every column.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 14 11 11 11 11 11 11
+
+   * - Group
+     - Devices
+     - Raw, seed 1 (mV)
+     - Raw, seed 2 (mV)
+     - Raw, predicted (mV)
+     - SCDS, seed 1 (mV)
+     - SCDS, seed 2 (mV)
+     - SCDS, predicted (mV)
+   * - detector
+     - PD
+     - 0.034
+     - 0.031
+     - 0.040
+     - 0.034
+     - 0.031
+     - 0.040
+   * - load
+     - MN2
+     - 0.541
+     - 0.538
+     - 0.531
+     - 0.007
+     - 0.007
+     - 0.004
+   * - follower
+     - MP3
+     - 22.318
+     - 19.287
+     - 25.076
+     - 0.348
+     - 0.326
+     - 0.197
+   * - column load
+     - MLOAD
+     - 2.571
+     - 2.654
+     - 2.409
+     - 0.060
+     - 0.054
+     - 0.078
+   * - select gate
+     - MP4 MN4
+     - 0.624
+     - 0.815
+     - 0.564
+     - 0.360
+     - 0.370
+     - 0.308
+   * - segments
+     - MP1
+     - 0.000
+     - 0.000
+     - 0.000
+     - 1.562
+     - 1.517
+     - 1.550
+   * - bias master
+     - MBIAS
+     - 0.072
+     - 0.070
+     - 0.000
+     - 0.075
+     - 0.083
+     - 0.000
+   * - reference master
+     - MREF
+     - 0.000
+     - 0.000
+     - 0.000
+     - 0.010
+     - 0.025
+     - 0.000
+   * - buffer source
+     - MSRC
+     - 0.000
+     - 0.000
+     - 0.000
+     - 1.500
+     - 1.510
+     - 1.537
+   * - buffer
+     - MBUF
+     - 0.000
+     - 0.000
+     - 0.000
+     - 2.153
+     - 2.061
+     - 1.927
+   * - injection
+     - MCLN MCLP
+     - 0.000
+     - 0.000
+     - 0.000
+     - 0.059
+     - 0.049
+     - 0.109
+   * - hold capacitor
+     - CH
+     - 0.000
+     - 0.000
+     - 0.000
+     - 0.001
+     - 0.001
+     - 0.003
+
+With every group on, the runs gave a raw sigma of 21.69 and 19.57 mV
+against a predicted 25.20 mV, a corrected sigma of 2.89 and 2.42 mV
+against 2.94 mV, and ratios of 0.133 and 0.124 against 0.117. The raw
+prediction is 16 to 29 % high, almost all of it in the follower's term.
+
+13.4 Figures after extraction
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Sign-off runs the testbench on the extracted cells at tt, ss_cold and
+ff_hot with two seeds. The following table gives the figures at commit
+cc14c77. The ff_hot runs are from ``signoff run signoff/logpixel.toml``.
+In that run the tt runs were stopped when the machine ran out of memory, so
+the tt figures are from ``signoff sim signoff/logpixel.toml fpn --corner tt
+--samples 2`` on the same commit. Each extracted 40-column run needs about
+2 GB at tt and 3.5 GB at ss_cold, and about six minutes of one core.
 
 .. list-table::
    :header-rows: 1
@@ -1372,48 +1839,38 @@ of commit 57ebdd4. They match the probe of design review DR23 to within
      - Mean gain
    * - tt
      - 1
-     - 24.53
-     - 6.05
-     - 0.247
-     - 0.987
+     - 20.24
+     - 2.68
+     - 0.133
+     - 0.944
    * - tt
      - 2
-     - 23.08
-     - 6.54
-     - 0.284
-     - 0.987
-   * - ss_cold
-     - 1
-     - 24.93
-     - 5.77
-     - 0.231
-     - 0.989
-   * - ss_cold
-     - 2
-     - 23.34
-     - 6.30
-     - 0.270
-     - 0.986
+     - 20.69
+     - 3.24
+     - 0.157
+     - 0.944
    * - ff_hot
      - 1
-     - 22.11
-     - 6.23
-     - 0.282
-     - 0.987
+     - 18.03
+     - 3.05
+     - 0.169
+     - 0.937
    * - ff_hot
      - 2
-     - 20.73
-     - 6.88
-     - 0.332
-     - 0.988
+     - 18.42
+     - 3.49
+     - 0.190
+     - 0.937
 
-With one segment-sized master per column the 0.3 row fails at ff_hot with
-seed 2, and no case meets the 0.2 sizing target. The testbench is
-therefore not yet in the sign-off configuration, and the fpn_ratio row stays
-open. The same testbench with the 40 columns' masters and one more master
-pair joined on one IBIAS and one IREF source at 41 times the current, so
-that they act as one shared master, gave 0.225 and 0.179 at tt on the
-schematic, in a run outside ``make fpn``.
+At ss_cold the extracted operating point of the 40 columns does not
+converge. Gmin and source stepping fail, ngspice falls back to a transient
+operating point, and the post script fails both runs, so ss_cold gives no
+figure and the fpn_ratio row stays open. The schematic converges at ss_cold
+by gmin stepping. The same run met every readout and slope row at the five
+corners, with settling of 0.99 to 1.27 us, column currents of 3.20 to
+3.29 uA and swings of 229.97 to 299.00 mV. Its second-read error is
+0.704 mV at ss_cold, just over the 0.7 mV sizing budget. ``scds_column``
+takes 588.1 um2.
 
 14 Not run
 ----------
