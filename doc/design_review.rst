@@ -424,8 +424,9 @@ with the committed device table, not simulations.
        one instance per multi-finger device. Writing each finger as its own
        instance would make schematic and extraction agree, and is not done
        yet.
-     - ``test_fingers.py``, ``test_mirror_ratios_against_ngspice`` at the
-       five corners (ss_cold a listed miss at 1.7 %), and the held-out
+     - ``test_fingers.py``, ``test_mirror_ratios_against_ngspice`` within
+       1.5 % at the five corners with the masters of ``column_bias`` fitted
+       at eight fingers, and the held-out
        points f01 to f08 at sf and fs, within 15 % at every corner
        (device datasheet, section 7.2).
    * - DR28

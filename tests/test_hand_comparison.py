@@ -164,11 +164,7 @@ def test_reference_drive_against_ngspice(tmp_path, table, corners, name, ngspice
 MIRROR_TOLERANCE = 0.015                  # of the simulated ratio
 
 # Corners whose ratio misses, to the reason
-MIRROR_MISSES = {
-    "ss_cold": "MSRC over MBIAS 5.165 against 5.078 from ngspice, while MLOAD and MSRC each lie "
-               "within 0.6 % of ngspice at the master's gate voltage and the one-finger 2/2 um "
-               "master, blended from the 1 and 3 um fits, carries 0.980 of the kit's current",
-}
+MIRROR_MISSES = {}
 MIRROR_CORNERS = [pytest.param(name, marks=pytest.mark.xfail(strict=True, reason=MIRROR_MISSES[name])
                                if name in MIRROR_MISSES else ())
                   for name in ("tt", "ss_cold", "ff_hot", "sf", "fs")]
