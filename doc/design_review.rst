@@ -464,7 +464,9 @@ with the committed device table, not simulations.
      - The 40-column FPN testbench has no operating point at ss_cold on the
        extraction. Gmin and source stepping fail, and ngspice falls back to
        a transient operating point, which the post script fails as DR28
-       requires. The schematic converges at ss_cold by gmin stepping.
+       requires. The schematic converges at ss_cold by gmin stepping. The
+       held-row probe of ``test_second_read_against_ngspice`` meets the same
+       fallback on the schematic at tt and fs, and is a listed miss.
      - serious
      - Not fixed. The row is met at tt and ff_hot after extraction, and
        ss_cold gives no figure.
